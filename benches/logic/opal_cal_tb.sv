@@ -1,0 +1,349 @@
+`timescale 1ns / 1ps
+
+module opal_cal_tb;
+
+    localparam real PERIOD = 50.0;          // ns, 20 MHz
+    localparam real A0 = 0.140;             // V, OUTN amplitude at the notch
+    localparam real DETECTOR_GAIN = 0.6;
+    localparam real LIMIT_CLOCKS = 40.0;
+    localparam integer WAIT_CLOCKS = 60;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       en = 1'b0;
+    logic       cmp = 1'b0;
+    logic [3:0] code;
+    logic       samp_a;
+    logic       samp_b;
+    logic       strobe;
+    logic       done;
+
+    opal_cal dut (.*);
+
+    always #(PERIOD / 2.0) clk = ~clk;
+
+    // BOOKKEEPING
+    integer failures = 0;
+    integer cases = 0;
+    real    worst_clocks = 0.0;
+
+    task automatic fail(input string what);
+        failures = failures + 1;
+        $display("FAIL at %0.1f ns: %0s", $realtime, what);
+    endtask
+
+    // NOTCH MODEL
+    real notch = 7.0;
+    real width = 3.0;
+    real offset = 0.0;                      // V, comparator input offset
+
+    function automatic real level(input integer k, input real n, input real w);
+        real x;
+        x = (k - n) / w;
+        return DETECTOR_GAIN * A0 * $sqrt(1.0 + x * x);
+    endfunction
+
+    // An exact tie has no physical outcome, so the model resolves it towards the held
+    // sample. That is the case the earlier-code rule describes.
+    function automatic logic compare(input real a, input real b, input real os, input logic new_on_a);
+        real diff;
+        diff = a - b + os;
+        if (diff > 0.0) return 1'b1;
+        if (diff < 0.0) return 1'b0;
+        return new_on_a;
+    endfunction
+
+    function automatic integer lowest(input real n, input real w);
+        integer k;
+        integer best;
+        best = 0;
+        for (k = 1; k < 16; k = k + 1)
+            if (level(k, n, w) < level(best, n, w)) best = k;
+        return best;
+    endfunction
+
+    // Ping-pong search on the model with the same comparator, for the code an offset allows.
+    function automatic integer predicted(input real n, input real w, input real os);
+        integer k;
+        integer best;
+        logic   best_on_a;
+        logic   q;
+        real    a;
+        real    b;
+        a = level(0, n, w);
+        b = 0.0;
+        best = 0;
+        best_on_a = 1'b1;
+        for (k = 1; k < 16; k = k + 1) begin
+            if (best_on_a) b = level(k, n, w);
+            else           a = level(k, n, w);
+            q = compare(a, b, os, ~best_on_a);
+            if (best_on_a ? q : ~q) begin
+                best = k;
+                best_on_a = ~best_on_a;
+            end
+        end
+        return best;
+    endfunction
+
+    // SAMPLE CAPACITORS
+    real    va = 0.0;
+    real    vb = 0.0;
+    logic   last_on_a = 1'b1;
+    logic   tracking_a = 1'b0;
+    logic   tracking_b = 1'b0;
+    integer code_at_track;
+    integer sampled [0:63];
+    integer sample_count = 0;
+    integer strobe_count = 0;
+
+    task automatic log_sample(input integer k);
+        if (sample_count < 64) sampled[sample_count] = k;
+        sample_count = sample_count + 1;
+    endtask
+
+    always @(samp_a) begin
+        if (samp_a === 1'b1) begin
+            tracking_a = 1'b1;
+            code_at_track = code;
+        end else if (tracking_a) begin
+            tracking_a = 1'b0;
+            if (rst_n === 1'b1 && code !== code_at_track[3:0]) fail("code changed while A tracked");
+            va = level(code, notch, width);
+            last_on_a = 1'b1;
+            log_sample(code);
+        end
+    end
+
+    always @(samp_b) begin
+        if (samp_b === 1'b1) begin
+            tracking_b = 1'b1;
+            code_at_track = code;
+        end else if (tracking_b) begin
+            tracking_b = 1'b0;
+            if (rst_n === 1'b1 && code !== code_at_track[3:0]) fail("code changed while B tracked");
+            vb = level(code, notch, width);
+            last_on_a = 1'b0;
+            log_sample(code);
+        end
+    end
+
+    always @(samp_a or samp_b)
+        if (samp_a === 1'b1 && samp_b === 1'b1) fail("samp_a and samp_b both high");
+
+    // COMPARATOR
+    real strobe_rise = -1.0;
+
+    always @(posedge strobe) begin
+        strobe_rise = $realtime;
+        strobe_count = strobe_count + 1;
+        if (clk !== 1'b0) fail("strobe rose away from a falling clock edge");
+        if (samp_a !== 1'b0 || samp_b !== 1'b0) fail("strobe while a capacitor tracks");
+        cmp <= #2 compare(va, vb, offset, last_on_a);
+    end
+
+    always @(negedge strobe)
+        if (strobe_rise >= 0.0 && $realtime - strobe_rise > PERIOD + 0.01)
+            fail("strobe high for more than one clock");
+
+    real done_rise = 0.0;
+
+    always @(posedge done) done_rise = $realtime;
+
+    // CHECKS
+    task automatic begin_run();
+        sample_count = 0;
+        strobe_count = 0;
+    endtask
+
+    task automatic wait_done(output logic seen);
+        integer clocks;
+        clocks = 0;
+        while (done !== 1'b1 && clocks < WAIT_CLOCKS) begin
+            @(posedge clk);
+            #1;
+            clocks = clocks + 1;
+        end
+        seen = (done === 1'b1);
+        if (!seen) fail($sformatf("done missing %0d clocks after start", WAIT_CLOCKS));
+    endtask
+
+    task automatic check_run(input real since, input string label);
+        logic   seen;
+        real    clocks;
+        integer expected;
+        integer allowed;
+        integer k;
+        integer final_code;
+
+        wait_done(seen);
+        if (seen) begin
+            clocks = (done_rise - since) / PERIOD;
+            if (clocks > worst_clocks) worst_clocks = clocks;
+            if (clocks >= LIMIT_CLOCKS) fail($sformatf("%0s: done %0.2f clocks after start", label, clocks));
+
+            final_code = code;
+            expected = lowest(notch, width);
+            allowed = predicted(notch, width, offset);
+            if (offset == 0.0 && final_code != expected)
+                fail($sformatf("%0s: code %0d, lowest amplitude at %0d", label, final_code, expected));
+            if (final_code > expected + 1 || final_code < expected - 1)
+                fail($sformatf("%0s: code %0d more than one code from %0d", label, final_code, expected));
+            if (final_code != allowed)
+                fail($sformatf("%0s: code %0d, the comparator model gives %0d", label, final_code, allowed));
+
+            if (sample_count != 16) fail($sformatf("%0s: %0d samples taken", label, sample_count));
+            for (k = 0; k < 16 && k < sample_count; k = k + 1)
+                if (sampled[k] != k) fail($sformatf("%0s: sample %0d was taken on code %0d", label, k, sampled[k]));
+            if (strobe_count != 15) fail($sformatf("%0s: %0d strobes", label, strobe_count));
+
+            repeat (3) begin
+                @(posedge clk);
+                #1;
+                if (done !== 1'b1 || code !== final_code[3:0]) fail($sformatf("%0s: result did not hold", label));
+                if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0)
+                    fail($sformatf("%0s: sampling still active after done", label));
+            end
+        end
+    endtask
+
+    // Drops en for a few clocks and checks that the FSM idles on its code.
+    task automatic pause_en(input integer clocks);
+        logic [3:0] held;
+        integer     samples;
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #1;
+        held = code;
+        samples = sample_count;
+        if (done !== 1'b0) fail("done high while en is low");
+        repeat (clocks) begin
+            @(posedge clk);
+            #1;
+            if (code !== held) fail("code moved while en is low");
+            if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0)
+                fail("FSM active while en is low");
+        end
+        if (sample_count != samples) fail("samples taken while en is low");
+    endtask
+
+    task automatic start_run(input real phase, output real since);
+        @(posedge clk);
+        #(phase);
+        begin_run();
+        en = 1'b1;
+        since = $realtime;
+    endtask
+
+    task automatic calibrate(input real n, input real w, input real os, input real phase);
+        real since;
+        notch = n;
+        width = w;
+        offset = os;
+        pause_en(3);
+        start_run(phase, since);
+        check_run(since, $sformatf("notch %0.2f width %0.1f offset %0.1f mV", n, w, os * 1e3));
+        cases = cases + 1;
+    endtask
+
+    // STIMULUS
+    // Halfway notches (1.5, 4.5 and so on) give two codes of equal amplitude.
+    function automatic real notch_case(input integer i);
+        case (i)
+            0:       return 0.3;
+            1:       return 1.0;
+            2:       return 1.5;
+            3:       return 2.2;
+            4:       return 3.7;
+            5:       return 4.5;
+            6:       return 5.0;
+            7:       return 6.6;
+            8:       return 7.5;
+            9:       return 8.1;
+            10:      return 9.5;
+            11:      return 10.4;
+            12:      return 11.5;
+            13:      return 12.9;
+            14:      return 14.5;
+            default: return 14.7;
+        endcase
+    endfunction
+
+    function automatic real offset_case(input integer i);
+        case (i)
+            0:       return 0.0;
+            1:       return 3.0e-3;
+            default: return -3.0e-3;
+        endcase
+    endfunction
+
+    initial begin : main
+        integer i;
+        integer j;
+        integer m;
+        real    since;
+        real    phase;
+
+        // Reset and idle
+        #1 rst_n = 1'b0;
+        #6;
+        if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0)
+            fail("outputs not at their reset values");
+        repeat (3) @(posedge clk);
+        #11 rst_n = 1'b1;
+        repeat (20) begin
+            @(posedge clk);
+            #1;
+            if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0)
+                fail("FSM left idle with en low after reset");
+        end
+
+        // Notch sweep
+        phase = 3.0;
+        for (i = 0; i < 16; i = i + 1)
+            for (j = 0; j < 3; j = j + 1)
+                for (m = 0; m < 3; m = m + 1) begin
+                    calibrate(notch_case(i), 2.5 + 0.5 * j, offset_case(m), phase);
+                    phase = phase + 7.3;
+                    if (phase > PERIOD - 2.0) phase = phase - PERIOD + 2.0;
+                end
+
+        // Restart by rst_n mid-run, en held high
+        notch = 4.2;
+        width = 3.0;
+        offset = 0.0;
+        pause_en(3);
+        start_run(9.0, since);
+        repeat (15) @(posedge clk);
+        #7 rst_n = 1'b0;
+        #1;
+        if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0)
+            fail("rst_n did not reset the outputs at once");
+        notch = 11.6;
+        repeat (3) @(posedge clk);
+        #13;
+        begin_run();
+        rst_n = 1'b1;
+        since = $realtime;
+        check_run(since, "restart by rst_n");
+        cases = cases + 1;
+
+        // Restart by a new en mid-run
+        notch = 3.3;
+        pause_en(3);
+        start_run(21.0, since);
+        repeat (12) @(posedge clk);
+        #4;
+        notch = 12.4;
+        pause_en(4);
+        start_run(33.0, since);
+        check_run(since, "restart by en");
+        cases = cases + 1;
+
+        $display("cases = %0d", cases);
+        $display("worst_clocks = %0.2f", worst_clocks);
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule
