@@ -2,7 +2,9 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/opal_cal_cosim.so
 COSIM_RTL := rtl/opal_cal_cosim.sv rtl/opal_cal.sv
 
-.PHONY: cosim clean
+.PHONY: all cosim test signoff cal-tt cal-step clean
+
+all: cosim
 
 cosim: $(COSIM_SO)
 
@@ -14,6 +16,20 @@ $(COSIM_SO): $(COSIM_RTL)
 	ln -s ../../rtl/opal_cal_cosim.sv $(COSIM_DIR)/opal_cal_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- -Wall --top-module opal_cal_cosim opal_cal_cosim.v ../../rtl/opal_cal.sv > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	test -f $@ || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
+
+# TESTS AND SIGN-OFF
+test: cosim
+	python3 -m pytest -q -p no:cacheprovider tests
+
+signoff: cosim
+	signoff run signoff/opal.toml
+
+cal-tt: cosim
+	signoff sim signoff/opal.toml cal --corner tt
+
+# The whole-circuit run at a 5 ps step, against the 8 ps of sign-off, for the integration warp of the notch.
+cal-step: cosim
+	signoff sim signoff/opal.toml cal_step5 --corner tt
 
 clean:
 	rm -rf $(COSIM_DIR)

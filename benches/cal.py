@@ -1,0 +1,149 @@
+"""Whole-circuit calibration from power-up, with the FSM co-simulated, against an AC sweep of all codes."""
+
+import argparse
+import math
+import sys
+
+from opal import deck, measure, ngspice, sweep
+
+CLOCK_HZ = 20e6
+EN_S = 0.2e-6
+RESET_RELEASE_S = 0.12e-6
+STOP_S = 2.3e-6  # the latest legal done (2 us after en) plus the 100 ns gain window
+WINDOW_S = (20e-9, 100e-9)  # after done
+TONE_DBM = -20.0
+COSIM = deck.ROOT / "build" / "cosim" / "opal_cal_cosim.so"
+
+
+def tone_peak_v():
+    """Open-circuit peak of a 50 ohm source that makes TONE_DBM available."""
+    watts = 1e-3 * 10 ** (TONE_DBM / 10)
+    return math.sqrt(8 * 50 * watts)
+
+
+def transient_deck(env, step_ps, ripple_hz):
+    vdd = env["vdd"]
+    period = 1 / CLOCK_HZ
+    ripple = f"Vripple vdd_ramp vdd_src sin(0 20m {ripple_hz})" if ripple_hz else "Vripple vdd_ramp vdd_src 0"
+    return "\n".join([
+        deck.preamble("* opal whole-circuit calibration", env),
+        f".model fsm d_cosim simulation=\"{COSIM}\"",
+        f".model to_logic adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=10p fall_delay=10p)",
+        f".model to_pins dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+
+        "* SUPPLY AND REFERENCE",
+        f"Vramp vdd_ramp 0 pwl(0 0 100n {vdd})",
+        ripple,
+        "Rsupply vdd_src vdd 0.2",
+        "Iref vdd iref 100u",
+
+        "* TONE",
+        f"Vs src 0 sin(0 {tone_peak_v()} {deck.TONE_HZ})",
+        "Rs src rfin 50 temp=16.85",
+
+        "* BENCH LOGIC INPUTS",
+        f"Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period / 2 - 0.2e-9} {period})",
+        "Rclk clk_src clk_a 100",
+        "Cclk clk_a 0 5f",
+        f"Vrst rst_src 0 pwl(0 0 {RESET_RELEASE_S} 0 {RESET_RELEASE_S + 0.2e-9} {vdd})",
+        "Rrst rst_src rst_a 100",
+        "Crst rst_a 0 5f",
+        f"Ven en_src 0 pwl(0 0 {EN_S} 0 {EN_S + 0.2e-9} {vdd})",
+        "Ren en_src en_a 100",
+        "Cen en_a 0 5f",
+
+        "* FSM",
+        "Aadc [cmp clk_a rst_a en_a] [cmp_d clk_d rst_d en_d] to_logic",
+        "Afsm [cmp_d en_d rst_d clk_d] [done_d strobe_d sampb_d sampa_d code3_d code2_d code1_d code0_d] fsm",
+        "Adac [code0_d code1_d code2_d code3_d sampa_d sampb_d strobe_d done_d]"
+        " [c0 c1 c2 c3 sampa sampb strb done] to_pins",
+        "Xcmpload cmp 0 0 vdd vdd cmp_unused sky130_fd_sc_hd__buf_4",
+
+        "* CIRCUIT",
+        "Cmixp outp 0 300f",
+        "Cmixn outn 0 300f",
+        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top",
+        ".save v(outp) v(outn) v(rfin) v(en_a) v(done) v(c0) v(c1) v(c2) v(c3) v(vdd)",
+
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "echo deck_temperature $temp",
+        f"tran {step_ps}p {STOP_S} 0 {step_ps}p",
+        "wrdata calibration.txt v(outp) v(outn) v(rfin) v(en_a) v(done) v(c0) v(c1) v(c2) v(c3) v(vdd)",
+        ".endc",
+        ".end",
+    ])
+
+
+def run_transient(env, step_ps, ripple_hz, name):
+    work = env["dir"] / name
+    work.mkdir(parents=True, exist_ok=True)
+    output = ngspice.run(transient_deck(env, step_ps, ripple_hz), work, "calibration")
+    names = ["v(outp)", "v(outn)", "v(rfin)", "v(en_a)", "v(done)", "v(c0)", "v(c1)", "v(c2)", "v(c3)", "v(vdd)"]
+    waves = ngspice.read_wrdata(work / "calibration.txt", names, False)
+    return output, waves
+
+
+def judge(env, waves):
+    """Code, time from en to done, and the tone gain after done."""
+    vdd = env["vdd"]
+    t = waves["scale"]
+    en_at = measure.rise_time(t, waves["v(en_a)"], vdd / 2)
+    done_at = measure.rise_time(t, waves["v(done)"], vdd / 2, after=en_at)
+    start, stop = done_at + WINDOW_S[0], done_at + WINDOW_S[1]
+    if stop > t[-1]:
+        raise deck.BenchError(f"done at {done_at * 1e6:.3f} us leaves no gain window before the end of the run")
+    settled = waves["v(vdd)"][-1]
+    if abs(settled - vdd) > 0.02 * vdd:
+        raise deck.BenchError(f"supply settled at {settled:.3f} V, corner is {vdd} V")
+    last = [waves[f"v(c{bit})"][-1] for bit in range(4)]
+    code = measure.bits_to_code(last, vdd / 2)
+    gain = measure.tone_gain_db(t, waves["v(outp)"] - waves["v(outn)"], waves["v(rfin)"], deck.TONE_HZ, start, stop)
+    return {"code": code, "time_us": (done_at - en_at) * 1e6, "gain_db": gain}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ripple-mhz", type=float, action="append", default=[])
+    parser.add_argument("--step-ps", type=float, default=8.0)
+    args = parser.parse_args()
+    env = deck.corner()
+    if not COSIM.is_file():
+        raise deck.BenchError(f"{COSIM} is missing, run make cosim")
+
+    # REFERENCE CODE
+    table, conditions = sweep.run(env, noise=False)
+    reference = measure.highest_code([row["gain"] for row in table])
+
+    # TRANSIENTS
+    ripples = [mhz * 1e6 for mhz in args.ripple_mhz] or [0.0]
+    results = [run_transient(env, args.step_ps, ripple, f"ripple_{ripple / 1e6:g}") for ripple in ripples]
+
+    verdicts = []
+    for ripple, (output, waves) in zip(ripples, results):
+        deck.check_temperature(output, env)
+        verdict = judge(env, waves)
+        verdict["error"] = abs(verdict["code"] - reference)
+        verdicts.append(verdict)
+        tag = f"{ripple / 1e6:g}mhz"
+        ngspice.emit(f"code_{tag}", verdict["code"])
+        ngspice.emit(f"time_us_{tag}", verdict["time_us"])
+        ngspice.emit(f"gain_db_{tag}", verdict["gain_db"])
+
+    # ROWS
+    ngspice.emit("code_error_lsb", max(verdict["error"] for verdict in verdicts))
+    ngspice.emit("time_us", max(verdict["time_us"] for verdict in verdicts))
+    ngspice.emit("gain_db", min(verdict["gain_db"] for verdict in verdicts))
+    ngspice.emit("reference_code", reference)
+    ngspice.emit("reference_gain_db", table[reference]["gain"])
+    ngspice.emit("deck_temp_c", conditions["temp_c"])
+    ngspice.emit("deck_vdd_v", conditions["vdd_v"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (deck.BenchError, ngspice.SimulationError, measure.NeverRose, ValueError, KeyError) as error:
+        print(f"cal: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,76 @@
+"""Trim search over the 16 codes in AC, then the small-signal figures after calibration."""
+
+import sys
+
+from opal import deck, measure, ngspice, sweep
+
+MID_CODE = 7
+NOISE_SOURCES = {
+    "rs": "source",
+    "xtop.xcore.xm1a": "m1a",
+    "xtop.xcore.xm1b": "m1b",
+    "xtop.xcore.xm2a": "m2a",
+    "xtop.xcore.xm2b": "m2b",
+    "xtop.xcore.xrla": "rla",
+    "xtop.xcore.xrlb": "rlb",
+    "xtop.xlg.r1": "lg",
+    "xtop.xlf.r1": "lf",
+    "xtop.xlsa.r1": "lsa",
+    "xtop.xlsb.r1": "lsb",
+    "xtop.xbias.xrg": "rbig",
+}
+
+
+def main():
+    env = deck.corner()
+    table, conditions = sweep.run(env)
+    trimmed, best, codes = sweep.worst_codes(table)
+
+    # ROWS
+    # Calibration may keep any code within one LSB of the highest-gain code, so each row takes the
+    # worst of those codes and of the code that the FSM's own criterion picks.
+    rows = [table[code] for code in codes]
+    ngspice.emit("gain_db", min(row["gain"] for row in rows))
+    ngspice.emit("rej_2g0_db", min(row["rej_2g0"] for row in rows))
+    ngspice.emit("rej_2g8_db", min(row["rej_2g8"] for row in rows))
+    ngspice.emit("psrr_db", min(row["psrr"] for row in rows))
+    ngspice.emit("nf_db", max(row["nf"] for row in rows))
+    ngspice.emit("s11_db", max(row["s11"] for row in rows))
+
+    # TRIM
+    outn = [row["outn"] for row in table]
+    gain = [row["gain"] for row in table]
+    ngspice.emit("trimmed_code", trimmed)
+    ngspice.emit("highest_gain_code", best)
+    ngspice.emit("lowest_outn_position", measure.fractional_peak(outn, "min"))
+    ngspice.emit("highest_gain_position", measure.fractional_peak(gain, "max"))
+    ngspice.emit("criterion_gap_lsb", measure.fractional_peak(gain, "max") - measure.fractional_peak(outn, "min"))
+    ngspice.emit("code_gap", abs(best - trimmed))
+    ngspice.emit("contrast_one_pct", 100 * measure.contrast(outn, trimmed, 1))
+    ngspice.emit("contrast_two_pct", 100 * measure.contrast(outn, trimmed, 2))
+    ngspice.emit("trimmed_gain_db", table[trimmed]["gain"])
+    ngspice.emit("trimmed_nf_db", table[trimmed]["nf"])
+
+    # NOISE SHARES AT THE TRIMMED CODE
+    shares = dict(table[trimmed]["noise_shares"])
+    for name, label in NOISE_SOURCES.items():
+        ngspice.emit(f"noise_pct_{label}", 100 * shares.pop(name, 0.0))
+    ngspice.emit("noise_pct_other", 100 * sum(shares.values()))
+
+    # UNTRIMMED
+    mid = table[MID_CODE]
+    ngspice.emit("untrimmed_gain_db", mid["gain"])
+    ngspice.emit("untrimmed_rej_2g0_db", mid["rej_2g0"])
+    ngspice.emit("untrimmed_rej_2g8_db", mid["rej_2g8"])
+    ngspice.emit("untrimmed_nf_db", mid["nf"])
+
+    ngspice.emit("deck_temp_c", conditions["temp_c"])
+    ngspice.emit("deck_vdd_v", conditions["vdd_v"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (deck.BenchError, ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"lna: {error}", file=sys.stderr)
+        sys.exit(1)

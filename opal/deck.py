@@ -1,0 +1,71 @@
+"""Deck pieces shared by the command benches."""
+
+import os
+import re
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TONE_HZ = 2.4e9
+LOAD_F = "300f"
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def corner():
+    """The corner that signoff passes in the environment."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff, missing " + " ".join(missing))
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def preamble(title, env):
+    """Title, models, cells and the top level."""
+    return "\n".join([
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice' / 'opal_top.spice'}",
+    ])
+
+
+def harness(env, vdd_ac=0, source_ac=1):
+    """Supply, reference, 50 ohm source at 290 K, mixer loads and the top instance."""
+    return "\n".join([
+        f"Vdd vdd 0 dc {env['vdd']} ac {vdd_ac}",
+        "Iref vdd iref 100u",
+        f"Vs src 0 dc 0 ac {source_ac}",
+        # the source resistor is held at 290 K so that the noise figure keeps its definition at every corner
+        "Rs src rfin 50 temp=16.85",
+        f"Cmixp outp 0 {LOAD_F}",
+        f"Cmixn outn 0 {LOAD_F}",
+        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top",
+    ])
+
+
+def check_temperature(output, env):
+    """The deck's own temperature, which ngspice echoes, must be the corner's."""
+    match = re.search(r"^deck_temperature\s+(\S+)", output, re.M)
+    if not match:
+        raise BenchError("ngspice did not report its temperature")
+    if abs(float(match.group(1)) - env["temp"]) > 1e-6:
+        raise BenchError(f"deck ran at {match.group(1)} C, corner is {env['temp']} C")
+    return float(match.group(1))
+
+
+def check_conditions(figures, env):
+    """The deck's own temperature and supply must be the corner's."""
+    if abs(figures["temp_c"] - env["temp"]) > 1e-6:
+        raise BenchError(f"deck ran at {figures['temp_c']} C, corner is {env['temp']} C")
+    if abs(figures["vdd_v"] - env["vdd"]) > 1e-6:
+        raise BenchError(f"deck ran at {figures['vdd_v']} V, corner is {env['vdd']} V")
