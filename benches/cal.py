@@ -1,6 +1,7 @@
 """Whole-circuit calibration from power-up, with the FSM co-simulated, against an AC sweep of all codes."""
 
 import argparse
+import concurrent.futures
 import math
 import sys
 
@@ -118,7 +119,10 @@ def main():
 
     # TRANSIENTS
     ripples = [mhz * 1e6 for mhz in args.ripple_mhz] or [0.0]
-    results = [run_transient(env, args.step_ps, ripple, f"ripple_{ripple / 1e6:g}") for ripple in ripples]
+    # The ripple runs are independent, so each gets its own ngspice process and folder.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(ripples)) as pool:
+        jobs = [pool.submit(run_transient, env, args.step_ps, ripple, f"ripple_{ripple / 1e6:g}") for ripple in ripples]
+        results = [job.result() for job in jobs]
 
     verdicts = []
     for ripple, (output, waves) in zip(ripples, results):
