@@ -27,9 +27,9 @@ signoff: cosim
 cal-tt: cosim
 	signoff sim signoff/opal.toml cal --corner tt
 
-# The whole-circuit run at a 5 ps step, against the 8 ps of sign-off, for the integration warp of the notch.
+# The whole-circuit run at a 4 ps step, against the 8 ps of sign-off, for the integration warp of the notch.
 cal-step: cosim
-	signoff sim signoff/opal.toml cal_step5 --corner tt
+	signoff sim signoff/opal.toml cal_step4 --corner tt
 
 clean:
 	rm -rf $(COSIM_DIR)
