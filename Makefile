@@ -2,7 +2,7 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/opal_cal_cosim.so
 COSIM_RTL := rtl/opal_cal_cosim.sv rtl/opal_cal.sv
 
-.PHONY: all cosim test signoff cal-tt cal-step clean
+.PHONY: all cosim test signoff cal-tt cal-step cal-mismatch clean
 
 all: cosim
 
@@ -30,6 +30,10 @@ cal-tt: cosim
 # The whole-circuit run at a 4 ps step, against the 8 ps of sign-off, for the integration warp of the notch.
 cal-step: cosim
 	signoff sim signoff/opal.toml cal_step4 --corner tt
+
+# Ten fixed-seed mismatch samples of the whole-circuit calibration at tt, which CI has no time for.
+cal-mismatch: cosim
+	signoff sim signoff/opal.toml cal --corner tt --samples 10
 
 clean:
 	rm -rf $(COSIM_DIR)

@@ -4,9 +4,17 @@ OPAL comparator offset by bisection of the trip point
 Vdd vdd 0 {vdd}
 
 * INPUTS
-* The common mode is that of the sample capacitors at tt. INP sits vdiff above INN.
-Vcm inn 0 0.8
-Vdiff inp inn dc 0
+* The comparator sees the held sample capacitors, as in the detector, so the kickback of its
+* input pair onto them counts in the offset. 0.55 V is their common mode at tt. The source
+* sits vdiff above the common mode and is released 0.5 ns before the strobe.
+Vcm cm 0 0.55
+Vdiff source cm dc 0
+Vhold hold 0 pulse(1 0 1.5n 10p 10p 30n 60n)
+Sa source inp hold 0 track
+Sb cm inn hold 0 track
+.model track sw vt=0.5 vh=0.1 ron=100 roff=1e15
+XCA inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCB inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * CLOCK
 * reset until 2 ns, then 20 ns of evaluation, within the 25 ns that the strobe gives
@@ -25,45 +33,70 @@ echo "temperature $temp C"
 op
 print v(vdd)
 
-* BRACKET
+* SEARCH STATE
 * The search vectors live in the const plot, which every transient's plot can see.
 setplot const
+let low = 0
+let high = 0
 let middle = 0
 let decision = 0
 let q_low = 0
 let q_high = 0
 let halvings = 0
-let low = -10m
-let high = 10m
-alter vdiff dc = -10m
-tran 20p 22n
-let q_low = v(q)[length(v(q)) - 1]
-alter vdiff dc = 10m
-tran 20p 22n
-let q_high = v(q)[length(v(q)) - 1]
-if q_low > 0.9 or q_high < 0.9
-  echo "error: the comparator does not trip inside 10 mV"
-  quit 1
+let held = 0
+let driven_offset_mv = 0
+let offset_mv = 0
+
+* TWO SEARCHES
+* The first keeps the source on the capacitors through the decision, which gives the
+* comparator's own offset. The second releases them before the strobe, as the detector does,
+* and is the figure that the row judges.
+while held < 2
+  if held = 0
+    alter @vhold[pulse] = [ 1 1 1.5n 10p 10p 30n 60n ]
+  else
+    alter @vhold[pulse] = [ 1 0 1.5n 10p 10p 30n 60n ]
+  end
+
+  * BRACKET
+  alter vdiff dc = -10m
+  tran 20p 22n
+  let q_low = v(q)[length(v(q)) - 1]
+  alter vdiff dc = 10m
+  tran 20p 22n
+  let q_high = v(q)[length(v(q)) - 1]
+  if q_low > 0.9 or q_high < 0.9
+    echo "error: the comparator does not trip inside 10 mV"
+    quit 1
+  end
+
+  * BISECTION
+  * 14 halvings of 20 mV leave a 1.2 uV step
+  let low = -10m
+  let high = 10m
+  let halvings = 0
+  while halvings < 14
+    let middle = (low + high) / 2
+    alter vdiff dc = middle
+    tran 20p 22n
+    let decision = v(q)[length(v(q)) - 1]
+    if decision > 0.9
+      let high = middle
+    else
+      let low = middle
+    end
+    let halvings = halvings + 1
+  end
+  if held = 0
+    let driven_offset_mv = 1e3 * (low + high) / 2
+  else
+    let offset_mv = 1e3 * (low + high) / 2
+  end
+  let held = held + 1
 end
 
-* BISECTION
-* 14 halvings of 20 mV leave a 1.2 uV step
-let halvings = 0
-while halvings < 14
-  let middle = (low + high) / 2
-  alter vdiff dc = middle
-  tran 20p 22n
-  let decision = v(q)[length(v(q)) - 1]
-  if decision > 0.9
-    let high = middle
-  else
-    let low = middle
-  end
-  let halvings = halvings + 1
-end
 setplot const
-let offset_mv = 1e3 * (low + high) / 2
-print offset_mv
+print driven_offset_mv offset_mv
 .endc
 
 .end

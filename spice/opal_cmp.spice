@@ -6,18 +6,19 @@
 XM0 T CLK VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * INPUT PAIR
-* low-threshold devices, because the sample capacitors sit near 0.8 V and a standard pfet barely turns on there
-* 1200 um2 per side holds the pair's own offset sigma near 0.35 mV. The latch pmos add about as much,
-* and larger latch devices make it worse, because they turn on earlier in the integration.
-XM1 X1 INP T VDD sky130_fd_pr__pfet_01v8_lvt l=3 w=400 nf=32 ad=58 as=61.62 pd=409.3 ps=434.9
-XM2 X2 INN T VDD sky130_fd_pr__pfet_01v8_lvt l=3 w=400 nf=32 ad=58 as=61.62 pd=409.3 ps=434.9
+* low-threshold devices, because the sample capacitors sit near 0.55 V and a standard pfet is slow there
+* 576 um2 per side. A 1200 um2 pair lowered the offset from a driven source but not the offset seen
+* from the held sample capacitors, which its channel charge kicks when the tail turns on.
+XM1 X1 INP T VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=288 nf=24 ad=41.76 as=45.24 pd=295 ps=319.5
+XM2 X2 INN T VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=288 nf=24 ad=41.76 as=45.24 pd=295 ps=319.5
 
 * LATCH
-* 4 um by 0.5 um, the best of the latch sizes tried for offset
-XM3 O1 O2 X1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 O2 O1 X2 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5 O1 O2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-threshold pmos, because standard ones barely conduct from X nodes near 1.3 V and the latch
+* then fails to regenerate. Their mismatch reaches the input divided by only about 4, so they are long.
+XM3 O1 O2 X1 VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM4 O2 O1 X2 VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM5 O1 O2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM6 O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * RESET
 * outputs and both internal nodes are pulled to VSS while CLK is high

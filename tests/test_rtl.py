@@ -13,6 +13,7 @@ RTL = ROOT / "rtl" / "opal_cal.sv"
 SMOKE_AMPLITUDES_MV = [60, 52, 45, 41, 40, 43, 47, 44, 39, 33, 28, 25, 27, 31, 36, 42]
 
 INVERTED_CMP = """
+// Deliberate test bug: the comparator output is inverted.
 module opal_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -29,6 +30,7 @@ endmodule
 """
 
 UNRESET_OUTPUTS = """
+// Deliberate test bug: the outputs pass through flops that reset never reaches.
 module opal_cal (
     input  logic       clk,
     input  logic       rst_n,

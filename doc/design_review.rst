@@ -1,0 +1,87 @@
+Design review
+=============
+
+OPAL subtracts a notched cascode path from a plain one, so the wanted band survives in OUTP minus OUTN while blockers cancel. The calibration loop picks the bank code of lowest OUTN amplitude at start-up. The plan was reviewed before any design work, and a second reading of the plan added three cases. This table keeps every fault found, the fix that went into the plan or the circuit, and the run that now covers it, with the first-cut result.
+
+All figures are from the schematic (no layout exists yet). Runs named ``lna``, ``cal`` and so on are ``signoff sim signoff/opal.toml BENCH`` at the named corner, or the full ``signoff run`` of CI.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the first-cut result
+   * - DR1
+     - The code of lowest OUTN (the loop's criterion) and the code of highest OUTP minus OUTN gain sit 0.5 to 1.4 LSB apart, so an ideal comparator can land two codes off.
+     - high
+     - LSB near 2 % in frequency, XA and XB wired alike, gm2 ro2 of at least 30, and a gap budget of 0.6 LSB.
+     - ``lna`` prints both codes and the fractional gap at every corner. The gap is 0.94 LSB at tt, 0.85 at ss_hot, 0.68 at ss_cold and 0.84 at ff_cold, above the budget, so it stays open. The calibrated code still lands within one LSB of the highest-gain code at every corner (``cal``).
+   * - DR2
+     - An 18 ps transient step warps 2.4 GHz by trapezoidal integration and moves the notch by half an LSB.
+     - high
+     - A step of at most 8 ps in every whole-circuit transient.
+     - ``cal`` at tt runs at 8 ps, and ``make cal-step`` reruns it at 4 ps. Both keep code 6. A 5 ps step stops in ngspice at the first DAC edge (see the design notes), so 4 ps stands in for it.
+   * - DR3
+     - One code moves the comparator input by only 0.7 to 2 mV, against a planned 3 mV of offset at 3 sigma.
+     - high
+     - Comparator offset sigma of at most 0.5 mV, strobe on the falling edge half a clock after the hold, detector gain of at least 0.6, and a gain stage ahead of the sample capacitors as the fallback.
+     - ``cmp_offset`` (30 samples at tt) against the one-code contrast that ``lna`` prints, the logic bench with plus and minus 3 mV of comparator offset, and ``make cal-mismatch`` (10 samples of ``cal`` at tt). See the comparator section below for the figures.
+   * - DR4
+     - The noise figure budget does not close, because M1's noise is not cancelled and is divided by the small residual gain.
+     - high
+     - M1 at high current density, a budget of 7.7 dB at tt with M1 first, and the source held at 290 K.
+     - ``lna.nf_db`` at every corner, with the noise share of each device. The noise figure is 7.29 dB at tt and 8.24 dB at ss_hot (limit 9 dB). At tt M1A carries 26 % of the output noise, the source 21 %, M1B 13 %, Lg 10 % and each load about 7 %.
+   * - DR5
+     - Rejection at 2.0 GHz has under 1 dB of margin at ss_hot, because the gate voltage rises below the match.
+     - medium
+     - Input Q near 1.5 to 2.
+     - ``lna.rej_2g0_db`` at every corner and the 30-sample mismatch row. The worst corner is ss_hot at 7.36 dB and the worst mismatch sample 6.92 dB (limit 4 dB).
+   * - DR6
+     - The bank runs out of range at the cap-low corner.
+     - low
+     - C15/C0 of at least 1.8 with off-switch capacitance, a 2 % LSB, and 2.4 GHz near code 7 at tt.
+     - ``lna`` prints the trimmed code at every corner, which must stay within 1 to 14. It is 6 at tt, 3 at ss_hot and ss_cold, and 10 at ff_cold.
+   * - DR7
+     - Series MIM units leave a bank node with only capacitors on it, so every operating point fails.
+     - medium
+     - One 2 um unit for the LSB, and a DC path at every bank node through a switch junction.
+     - An operating point of opal_core alone at tt, with no rshunt option, converges at codes 0, 10 and 15. Every bench also starts from an operating point of the whole circuit.
+   * - DR8
+     - CI time was never budgeted.
+     - medium
+     - ``en`` at 0.2 us, the run ending 100 ns after ``done``, one ngspice session for each trim search, and no planted fault aimed at ``cal``.
+     - The CPU time of each bench from the final CI run is in the README.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the first-cut result
+   * - S1
+     - ``lna`` judged every row at the ideal code, while the loop may keep a code one LSB from the highest-gain code and still pass ``cal_code``.
+     - high
+     - Each ``lna`` row takes the worst value over the trimmed code and the codes within one LSB of the highest-gain code.
+     - Fixed in ``lna``. At tt the set is codes 6, 7 and 8.
+   * - S2
+     - 50 MHz ripple is coherent with the 100 ns hold, so every sample sees the same ripple phase and the ripple run cannot show a ripple error.
+     - medium
+     - A second ripple run at 55 MHz, where successive holds see opposite phases, and the worse of the two goes to the row.
+     - Fixed in ``cal_ripple``. At tt the 50 MHz run keeps code 6 and the 55 MHz run code 7, both within one LSB of the highest-gain code 7.
+   * - S3
+     - The model's gain could be checked against the schematic it was fitted to, which hides layout losses.
+     - medium
+     - The model bench takes its reference gain from the extracted opal_core netlist at each corner and fails when that netlist is absent.
+     - Not built yet. The rule stands in the pending list with the model, and the locked row ``model_gain`` has no cell key, which only the owner of the limits can add.

@@ -27,3 +27,32 @@ The code of lowest OUTN and the code of highest gain sit 0.9 LSB apart at tt (lo
 | 2.5 um bank unit (LSB near 3 %) | 0.72 | 7.6 | breaks the rule of one 2 um unit for the LSB |
 
 The gap stays under one LSB, so an ideal comparator lands within one code of the highest-gain code. It is open until the criterion budget is met.
+
+## Standard pfet pair would not turn on
+The first comparator used a standard pfet_01v8 pair. With the sample capacitors near 0.8 V the pair saw under 1 V of source-gate voltage and barely conducted, so the internal nodes never left VSS and the bisection found no trip point inside 10 mV. We moved the pair to pfet_01v8_lvt, which decides within a few nanoseconds.
+
+## Comparator offset above its budget
+The kit's mismatch model gives the low-threshold pfet about 8.6 mV um (Vgs spread of 40 copies at 100 uA, 1.9 mV for 24 um by 1 um and 0.88 mV for 48 um by 2 um), so a pair alone needs over 1000 um2 a side for 0.25 mV. Sensitivity runs with a 5 mV gate shift on one device at a time, mismatch off, show that besides the pair only the latch devices reach the input: the latch pmos at 0.24 mV per mV and the latch nmos at 0.14 mV per mV, once both are low-threshold and long.
+
+Three faults held the offset up on the way.
+- The first NOR latch loaded O1 and O2 by its previous state. Both outputs now drive equal inverters ahead of a NAND latch.
+- Standard pfet latch devices barely conducted from X nodes near 1.3 V, so larger ones failed to regenerate within 20 ns and the search found no trip point. Low-threshold latch pmos fixed it.
+- The bench first drove the inputs from ideal sources at 0.8 V. The sample capacitors sit near 0.55 V at tt, and in the whole-circuit run their common mode jumps by about 0.42 V at each strobe, when the pair's channel forms. The bench now holds the inputs on 500 fF MIM capacitors as the detector does, and prints the driven offset beside the held one.
+
+Each attempt is 30 samples of `cmp_offset` at tt. Figures before the third fix are from driven inputs.
+
+| attempt | driven (mV) | held (mV) | note |
+|---|---|---|---|
+| pair 24 um by 1 um, standard latch pmos 4 um by 0.5 um, inputs at 0.8 V | 3.98 | | first cut |
+| pair 192 um by 2 um, tail 2 um by 1 um, inputs at 0.8 V | 0.92 to 1.02 | | |
+| pair 400 um by 3 um, tail 8 um by 0.5 um, inputs at 0.8 V | 0.79 | | |
+| the same at 0.55 V | 2.43 | | the real common mode |
+| low-threshold latch pmos 16 um by 2 um, nmos 8 um by 1 um, pair 192 um by 2 um | 0.57 | 1.13 | |
+| the same with pair 400 um by 3 um | 0.57 | 1.19 | more kickback |
+| the same with pair 288 um by 2 um | 0.62 | 0.81 | kept |
+| 2 pF sample capacitors, pairs 192 and 400 um | | 0.95, 0.99 | not taken, see below |
+
+With ideal sources on the inputs the 288 um pair reached 0.52 mV. The driven search, whose source reaches the capacitors through 100 ohm, reads 0.62 mV. The held figure is worse, most likely because the common-mode kick at the strobe turns into a differential error through the mismatch of the pair's gate charge and of the capacitors. Larger sample capacitors help only a little. The row stays open at 0.81 mV; the plan's fallback, a gain stage ahead of the sample capacitors, would lower the offset against the code contrast rather than the offset itself.
+
+## Whole-circuit transient stopped at 5 ps
+The calibration transient at a 5 ps step stopped at 0.301 us with "timestep too small" on the DAC bridge that drives code bit 0. The same deck runs at 4 ps and at 8 ps, and neither a 100 ohm series resistor after the bridge, longer bridge edges nor `minbreak` helped. We compare 8 ps with 4 ps, which checks the integration warp more strictly than 5 ps would.

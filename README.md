@@ -1,0 +1,50 @@
+# OPAL
+
+OPAL is a self-tuning, blocker-filtering 2.4 GHz low-noise amplifier on SKY130 for a sensor-node radio. Two equal inductively degenerated cascode paths share one input match and drive a pseudo-differential res_high_po load. Path B carries a series LC notch from its cascode source to VSS, so near resonance OUTN loses the wanted tone while OUTP keeps it, and OUTP minus OUTN is a band-pass. Blockers away from the notch reach both paths alike and cancel in the difference. At start-up a calibration FSM steps the 4-bit notch bank while a 2.4 GHz tone is applied, and keeps the code of lowest OUTN amplitude.
+
+```
+ RFIN - Cdc - Lg -+- G -------+--------------+
+                  Rbig       M1A - Ls_a      M1B - Ls_b
+                  |           | XA            | XB - Lf - NT - bank[3:0] - VSS
+      IREF - opal_bias - VCAS - M2A          M2B
+                              |               |
+                    OUTP -- RLA - VDD - RLB -- OUTN -- opal_det -- VA, VB -- opal_cmp -- CMP
+                     |  (300 fF mixer load per side)                                       |
+                     +- dummy detector load               code[3:0], sample, strobe -- opal_cal (FSM)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make cal-tt` | the whole circuit on transistors calibrating itself at tt, with the FSM co-simulated (about 3.5 CPU minutes) |
+| `make test` | the pytest cases of the measurement code and the logic, which `.ci/run` calls |
+| `make signoff` | the whole sign-off of `signoff/opal.toml` |
+| `make cal-step` | the calibration at a 4 ps step, against the 8 ps of sign-off |
+| `make cal-mismatch` | ten fixed-seed mismatch samples of the calibration at tt |
+
+The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/opal.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, which `.ci/run` prints.
+
+Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Icarus Verilog, GNU make and Python 3 with numpy, scipy and pytest. The SKY130 PDK is read from `$PDK_ROOT`.
+
+## Blocks
+
+| block | file | contents | ports |
+|---|---|---|---|
+| opal_core | `spice/opal_core.spice` | both cascoded paths, loads, VCAS decoupling, notch bank with its switches, XA stub, dummy detector load, wire loads | VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3 |
+| opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias | VDD VSS IREF VG VCAS VBD |
+| opal_det | `spice/opal_det.spice` | band-pass coupled source follower on OUTN, ping-pong sample capacitors | VDD VSS IN VBD SA SB VA VB |
+| opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch | VDD VSS INP INN CLK Q |
+| opal_ind | `spice/opal_ind.spice` | lumped inductor with series loss for Q = 10 at 2.4 GHz | A B (l, q) |
+| opal_top | `spice/opal_top.spice` | all of the above with Cdc, Lg, Ls, Lf and the standard-cell buffers | VDD VSS RFIN IREF OUTP OUTN CODE0..3 SAMPA SAMPB STRB CMP |
+| opal_cal | `rtl/opal_cal.sv` | calibration FSM, 20 MHz | clk rst_n en cmp code[3:0] samp_a samp_b strobe done |
+
+The benches are under `benches/` (plain ngspice decks, and Python command benches that write their decks), the measurement code under `opal/`, and its tests under `tests/`. The design notes (`doc/notes.md`) keep every failure met on the way, and the review table (`doc/design_review.rst`) every fault found in the plan.
+
+## Not built yet
+
+The Verilog-A model, the OpenROAD flow of the FSM, the drawn core and its extraction, and the planted faults on the model and the layout. Each has a row in `signoff/pending`. The model's bench must take its reference gain from the extracted opal_core netlist at each corner and fail when that netlist is absent.
