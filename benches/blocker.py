@@ -132,6 +132,7 @@ def main():
     ngspice.emit("blocked_gain_db", measure.db(blocked["out"] / blocked["pin"]))
     ngspice.emit("deck_temp_c", conditions["temp_c"])
     ngspice.emit("deck_vdd_v", conditions["vdd_v"])
+    ngspice.emit("cpu_s", ngspice.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -143,6 +143,7 @@ def main():
     ngspice.emit("reference_gain_db", table[reference]["gain"])
     ngspice.emit("deck_temp_c", conditions["temp_c"])
     ngspice.emit("deck_vdd_v", conditions["vdd_v"])
+    ngspice.emit("cpu_s", ngspice.cpu_seconds())
 
 
 if __name__ == "__main__":

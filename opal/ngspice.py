@@ -2,6 +2,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -181,3 +182,10 @@ def emit(name, value):
     if not math.isfinite(value):
         raise ValueError(f"{name} is {value}")
     print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import time
 
 import numpy as np
@@ -412,3 +413,10 @@ def test_emit_refused(name, value, capsys):
     with pytest.raises(ValueError):
         ngspice.emit(name, value)
     assert capsys.readouterr().out == ""
+
+
+def test_cpu_seconds_counts_waited_children():
+    before = ngspice.cpu_seconds()
+    subprocess.run(["python3", "-c", "sum(range(3000000))"], check=True)
+    after = ngspice.cpu_seconds()
+    assert after - before > 0.01
