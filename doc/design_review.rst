@@ -31,7 +31,7 @@ Plan review
      - One code moves the comparator input by only 0.7 to 2 mV, against a planned 3 mV of offset at 3 sigma.
      - high
      - Comparator offset sigma of at most 0.5 mV, strobe on the falling edge half a clock after the hold, detector gain of at least 0.6, and a gain stage ahead of the sample capacitors as the fallback.
-     - ``cmp_offset`` (30 samples at tt) against the one-code contrast that ``lna`` prints, the logic bench with plus and minus 3 mV of comparator offset, and ``make cal-mismatch`` (10 samples of ``cal`` at tt). The offset seen from the held sample capacitors is 0.81 mV sigma, above the 0.5 mV budget, so the row stays open. In a whole-circuit run at tt (with an earlier comparator sizing), the held sample of code 7 sat only 0.46 mV above that of code 6 before the strobe, while the comparisons of codes 4, 5 and 6 saw 1.5 to 2.9 mV. The ten mismatch samples of ``cal`` kept code 6 nine times and code 7 once, each within one LSB of the highest-gain code 7.
+     - ``cmp_offset`` (30 samples at tt) against the one-code contrast that ``lna`` prints, the logic bench with plus and minus 3 mV of comparator offset, and ``make cal-mismatch`` (10 samples of ``cal`` at tt). The offset seen from the held sample capacitors is 0.81 mV sigma at tt, above the 0.5 mV budget, so the row stays open. Part of it comes from the common-mode kick that the pair's channel gives the held capacitors at every strobe (0.42 V with an earlier 400 um pair). In a whole-circuit run at tt (with an earlier comparator sizing), the held sample of code 7 sat only 0.46 mV above that of code 6 before the strobe, while the comparisons of codes 4, 5 and 6 saw 1.5 to 2.9 mV. The ten mismatch samples of ``cal`` kept code 6 nine times and code 7 once, each within one LSB of the highest-gain code 7.
    * - DR4
      - The noise figure budget does not close, because M1's noise is not cancelled and is divided by the small residual gain.
      - high

@@ -32,12 +32,14 @@ The gap stays under one LSB, so an ideal comparator lands within one code of the
 The first comparator used a standard pfet_01v8 pair. With the sample capacitors near 0.8 V the pair saw under 1 V of source-gate voltage and barely conducted, so the internal nodes never left VSS and the bisection found no trip point inside 10 mV. We moved the pair to pfet_01v8_lvt, which decides within a few nanoseconds.
 
 ## Comparator offset above its budget
-The kit's mismatch model gives the low-threshold pfet about 8.6 mV um (Vgs spread of 40 copies at 100 uA, 1.9 mV for 24 um by 1 um and 0.88 mV for 48 um by 2 um), so a pair alone needs over 1000 um2 a side for 0.25 mV. Sensitivity runs with a 5 mV gate shift on one device at a time, mismatch off, show that besides the pair only the latch devices reach the input: the latch pmos at 0.24 mV per mV and the latch nmos at 0.14 mV per mV, once both are low-threshold and long.
+The kit's mismatch model gives the low-threshold pfet about 8.6 mV um (Vgs spread of 40 copies at 100 uA, 1.9 mV for 24 um by 1 um and 0.88 mV for 48 um by 2 um), so the pair needs over 1000 um2 a side. Sensitivity runs with a 5 mV gate shift on one device at a time, mismatch off, show that besides the pair only the latch devices reach the input: the latch pmos at 0.24 mV per mV and the latch nmos at 0.14 mV per mV, once both are low-threshold and long.
 
-Three faults held the offset up on the way.
+Three faults held the offset up on the way, and a fourth fix was undone.
 - The first NOR latch loaded O1 and O2 by its previous state. Both outputs now drive equal inverters ahead of a NAND latch.
 - Standard pfet latch devices barely conducted from X nodes near 1.3 V, so larger ones failed to regenerate within 20 ns and the search found no trip point. Low-threshold latch pmos fixed it.
-- The bench first drove the inputs from ideal sources at 0.8 V. The sample capacitors sit near 0.55 V at tt, and in the whole-circuit run their common mode jumps by about 0.42 V at each strobe, when the pair's channel forms. The bench now holds the inputs on 500 fF MIM capacitors as the detector does, and prints the driven offset beside the held one.
+- The bench first drove the inputs from ideal sources at 0.8 V. The sample capacitors sit near 0.55 V at tt, so the bench now holds its inputs on 500 fF MIM capacitors at that level, as the detector does, and prints the driven offset beside the held one.
+- In the whole-circuit run the common mode of the held capacitors jumps at every strobe (by 0.42 V with the 400 um pair), because the clocked tail forms the large pair's channel from nothing. Through mismatch this kick adds about as much offset as the pair itself.
+- An always-on tail removed most of the kick and gave 0.46 mV held at tt and 0.43 to 0.50 mV at the other corners. It broke the calibration, which then kept code 0 at tt. With the pair always conducting, its gate capacitance (several pF) ties each held capacitor (500 fF) to the shared tail node, so the held sample follows the sample being tracked on the other capacitor, and the held best lost 6 to 13 mV at each strobe. The bench holds both inputs at once and cannot show this. Ending the strobe at the rising edge, before the next sample tracks, did not help. We went back to the clocked tail.
 
 Each attempt is 30 samples of `cmp_offset` at tt. Figures before the third fix are from driven inputs.
 
@@ -47,12 +49,18 @@ Each attempt is 30 samples of `cmp_offset` at tt. Figures before the third fix a
 | pair 192 um by 2 um, tail 2 um by 1 um, inputs at 0.8 V | 0.92 to 1.02 | | |
 | pair 400 um by 3 um, tail 8 um by 0.5 um, inputs at 0.8 V | 0.79 | | |
 | the same at 0.55 V | 2.43 | | the real common mode |
-| low-threshold latch pmos 16 um by 2 um, nmos 8 um by 1 um, pair 192 um by 2 um | 0.57 | 1.13 | |
+| low-threshold latch pmos 16 um by 2 um, nmos 8 um by 1 um, pair 192 um by 2 um | 0.57 | 1.13 | clocked tail |
 | the same with pair 400 um by 3 um | 0.57 | 1.19 | more kickback |
 | the same with pair 288 um by 2 um | 0.62 | 0.81 | kept |
-| 2 pF sample capacitors, pairs 192 and 400 um | | 0.95, 0.99 | not taken, see below |
+| 2 pF sample capacitors, pairs 192 and 400 um | | 0.95, 0.99 | not taken |
+| pair 400 um by 3 um, tail always on, 8 um by 1 um | 0.46 | 0.46 | breaks the calibration |
 
-With ideal sources on the inputs the 288 um pair reached 0.52 mV. The driven search, whose source reaches the capacitors through 100 ohm, reads 0.62 mV. The held figure is worse, most likely because the common-mode kick at the strobe turns into a differential error through the mismatch of the pair's gate charge and of the capacitors. Larger sample capacitors help only a little. The row stays open at 0.81 mV; the plan's fallback, a gain stage ahead of the sample capacitors, would lower the offset against the code contrast rather than the offset itself.
+The kept comparator is the 288 um pair with a clocked tail. It gives 0.73, 0.57 and 1.05 mV held at ss_hot, ss_cold and ff_cold, with the bench's inputs at 0.55 V there too. The row stays open at 0.81 mV. The plan's fallback, a gain stage ahead of the sample capacitors, would lower the offset against the code contrast rather than the offset itself.
+
+The search is exact to its 1.2 uV step once the latch pmos are low-threshold: a mismatch-free comparator then gave the same trip point at every time step and reltol tried. With standard latch pmos it moved between -0.52 and +0.13 mV, because the slow regeneration was sensitive to the integration steps.
 
 ## Whole-circuit transient stopped at 5 ps
 The calibration transient at a 5 ps step stopped at 0.301 us with "timestep too small" on the DAC bridge that drives code bit 0. The same deck runs at 4 ps and at 8 ps, and neither a 100 ohm series resistor after the bridge, longer bridge edges nor `minbreak` helped. We compare 8 ps with 4 ps, which checks the integration warp more strictly than 5 ps would.
+
+## Blocker compresses the input pair
+The stretch row asks for at most 1 dB of in-band gain loss under a -15 dBm blocker at 2.0 GHz. The first cut loses 2.52 dB at tt, referred to the source (2.10 dB referred to the pin, the input match taking the rest). The blocker reaches the shared gate unfiltered, because the notch acts only after M1, and the output common mode falls by 66 mV under it. A -20 dBm blocker costs 0.52 dB, so the 1 dB point is near -18 dBm. No fix has been tried yet. More degeneration or a lower input Q would help linearity at the cost of gain and noise figure.
