@@ -1,5 +1,4 @@
 import math
-import sys
 
 from opal import deck, measure, ngspice, sweep
 
@@ -130,14 +129,8 @@ def main():
     ngspice.emit("trimmed_code", code)
     ngspice.emit("gain_db", measure.db(clean["out"] / clean["pin"]))
     ngspice.emit("blocked_gain_db", measure.db(blocked["out"] / blocked["pin"]))
-    ngspice.emit("deck_temp_c", conditions["temp_c"])
-    ngspice.emit("deck_vdd_v", conditions["vdd_v"])
-    ngspice.emit("cpu_s", ngspice.cpu_seconds())
+    deck.emit_run(conditions)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.BenchError, ngspice.SimulationError, ValueError, KeyError) as error:
-        print(f"blocker: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.run_bench("blocker", main)

@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import math
-import sys
 
 from opal import deck, measure, ngspice, sweep
 
@@ -141,14 +140,8 @@ def main():
     ngspice.emit("gain_db", min(verdict["gain_db"] for verdict in verdicts))
     ngspice.emit("reference_code", reference)
     ngspice.emit("reference_gain_db", table[reference]["gain"])
-    ngspice.emit("deck_temp_c", conditions["temp_c"])
-    ngspice.emit("deck_vdd_v", conditions["vdd_v"])
-    ngspice.emit("cpu_s", ngspice.cpu_seconds())
+    deck.emit_run(conditions)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.BenchError, ngspice.SimulationError, measure.NeverRose, ValueError, KeyError) as error:
-        print(f"cal: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.run_bench("cal", main)

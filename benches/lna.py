@@ -1,6 +1,5 @@
 """Trim search over the 16 codes in AC, then the small-signal figures after calibration."""
 
-import sys
 
 from opal import deck, measure, ngspice, sweep
 
@@ -64,14 +63,8 @@ def main():
     ngspice.emit("untrimmed_rej_2g8_db", mid["rej_2g8"])
     ngspice.emit("untrimmed_nf_db", mid["nf"])
 
-    ngspice.emit("deck_temp_c", conditions["temp_c"])
-    ngspice.emit("deck_vdd_v", conditions["vdd_v"])
-    ngspice.emit("cpu_s", ngspice.cpu_seconds())
+    deck.emit_run(conditions)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.BenchError, ngspice.SimulationError, ValueError, KeyError) as error:
-        print(f"lna: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.run_bench("lna", main)

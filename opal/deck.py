@@ -3,6 +3,9 @@
 import os
 import re
 import pathlib
+import sys
+
+from opal import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TONE_HZ = 2.4e9
@@ -69,3 +72,19 @@ def check_conditions(figures, env):
         raise BenchError(f"deck ran at {figures['temp_c']} C, corner is {env['temp']} C")
     if abs(figures["vdd_v"] - env["vdd"]) > 1e-6:
         raise BenchError(f"deck ran at {figures['vdd_v']} V, corner is {env['vdd']} V")
+
+
+def emit_run(conditions):
+    """The deck's own temperature and supply, and the CPU time of the bench."""
+    ngspice.emit("deck_temp_c", conditions["temp_c"])
+    ngspice.emit("deck_vdd_v", conditions["vdd_v"])
+    ngspice.emit("cpu_s", ngspice.cpu_seconds())
+
+
+def run_bench(name, main, errors=()):
+    """Run a bench's main, and exit non-zero with one line when it cannot give its figures."""
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, ValueError, KeyError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
