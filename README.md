@@ -15,7 +15,37 @@ OPAL is a self-tuning, blocker-filtering 2.4 GHz low-noise amplifier on SKY130 f
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic, because no block is drawn yet, and come from one `.ci/run` on a clean clone (`signoff run signoff/opal.toml`). The worst value over the corners tt, ss_hot, ss_cold and ff_cold is given with its corner. Rows marked tt are judged at tt alone.
+
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| gain (dB) | at least 6 | 10.37 | ff_cold (11.65 at tt) | met |
+| rejection at 2.0 GHz (dB) | at least 4 | 7.29 | ss_hot | met |
+| rejection at 2.8 GHz (dB) | at least 4 | 12.13 | ss_hot | met |
+| rejection at 2.0 GHz, 30 mismatch samples (dB) | at least 4 | 6.89 | tt | met |
+| rejection at 2.8 GHz, 30 mismatch samples (dB) | at least 4 | 11.91 | tt | met |
+| noise figure (dB) | at most 9 | 8.26 | ss_hot (7.27 at tt) | met |
+| PSRR margin, 2.3 to 2.5 GHz (dB) | at least 10 | 39.7 | ss_hot | met |
+| calibrated code error (LSB) | at most 1 | 1 | every corner | met |
+| calibration time (us) | at most 2 | 1.70 | every corner | met |
+| calibrated code error with 50 and 55 MHz ripple (LSB) | at most 1 | 1 | tt | met |
+| calibration time with ripple (us) | at most 2 | 1.70 | tt | met |
+| whole-circuit tone gain after calibration (dB) | at least 6 | 10.17 | ff_cold (11.29 at tt) | met |
+| ringing after a kick (dB) | at most -40 | -91.8 | ss_cold | met |
+| power (mW) | at most 24 | 16.85 | tt | met |
+| logic bench failures | 0 | 0 (146 cases) | | met |
+| unknown outputs after reset | 0 | 0 | | met |
+| comparator offset sigma, own row (mV) | at most 0.5 | 0.81 | tt | pending |
+| input return loss, stretch (dB) | at most -8 | -16.4 | ff_cold | met |
+| gain loss under a -15 dBm blocker, stretch (dB) | at most 1 | 2.52 | tt | missed |
+| P1dB, model gain error | | | | not built |
+| flow violations, setup and hold slack | | | | not built |
+
+The calibration lands one code below the code of highest gain at every corner (6 against 7 at tt). That is the 0.68 to 0.95 LSB gap between the loop's criterion, the lowest OUTN amplitude, and the gain peak. Ten mismatch samples of the calibration at tt (`make cal-mismatch`) kept code 6 nine times and code 7 once.
+
+The CI run took 4 minutes on 8 cores and 25 CPU minutes. The whole-circuit calibration takes 205 s of CPU time at one corner (`cal` at tt), the four corners of `cal` 818 s, the two ripple runs 409 s, the 34 runs of `lna` 62 s and `blocker` 11 s, as each bench prints in `cpu_s`. The plain decks, the logic benches, the planted faults, the Verilator build and pytest take the remaining 4 minutes.
+
+Two planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row: the OUTN load drawn 7 um long in place of 0.7 um fails the 2.0 GHz rejection, and the comparator sense taken for the wrong capacitor fails the logic bench.
 
 ## Commands
 
@@ -43,7 +73,7 @@ Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Ica
 | opal_top | `spice/opal_top.spice` | all of the above with Cdc, Lg, Ls, Lf and the standard-cell buffers | VDD VSS RFIN IREF OUTP OUTN CODE0..3 SAMPA SAMPB STRB CMP |
 | opal_cal | `rtl/opal_cal.sv` | calibration FSM, 20 MHz | clk rst_n en cmp code[3:0] samp_a samp_b strobe done |
 
-The benches are under `benches/` (plain ngspice decks, and Python command benches that write their decks), the measurement code under `opal/`, and its tests under `tests/`. The design notes (`doc/notes.md`) keep every failure met on the way, and the review table (`doc/design_review.rst`) every fault found in the plan.
+The benches are under `benches/` (plain ngspice decks, and Python command benches that write their decks), the measurement code under `opal/`, and its tests under `tests/`. The design notes and the design review, both under `doc/`, keep every failure met on the way and every fault found in the plan, with the run that covers it.
 
 ## Not built yet
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while bringing up the first cut, with its cause and the fix. Figures are from the schematic at tt unless a corner is named, from the AC sweep of the `lna` bench or the scratch sweep that preceded it.
+Each entry is a failure met while bringing up the first cut, with its cause and the fix. Figures are from the schematic at tt unless a corner is named. They come from `signoff sim` runs of the `lna`, `cmp_offset` and `cal` benches, or from scratch decks and sweeps built from the same netlists.
 
 ## Load resistors dropped 1 V
 The first loads (res_high_po, 5.73 um by 3 um) measured 244 ohm at 4.1 mA, which left OUTP near 0.8 V and M2 out of saturation. The head resistance of the kit's poly resistor is a large part of a short wide body. We cut the body to 0.7 um, which gives 112 ohm and OUTP near 1.3 V at tt and 1.1 V at ss_hot.
