@@ -63,4 +63,12 @@ The search is exact to its 1.2 uV step once the latch pmos are low-threshold: a 
 The calibration transient at a 5 ps step stopped at 0.301 us with "timestep too small" on the DAC bridge that drives code bit 0. The same deck runs at 4 ps and at 8 ps, and neither a 100 ohm series resistor after the bridge, longer bridge edges nor `minbreak` helped. We compare 8 ps with 4 ps, which checks the integration warp more strictly than 5 ps would.
 
 ## Blocker compresses the input pair
-The stretch row asks for at most 1 dB of in-band gain loss under a -15 dBm blocker at 2.0 GHz. The first cut loses 2.52 dB at tt, referred to the source (2.10 dB referred to the pin, the input match taking the rest). The blocker reaches the shared gate unfiltered, because the notch acts only after M1, and the output common mode falls by 66 mV under it. A -20 dBm blocker costs 0.52 dB, so the 1 dB point is near -18 dBm. No fix has been tried yet. More degeneration or a lower input Q would help linearity at the cost of gain and noise figure.
+The stretch row asks for at most 1 dB of in-band gain loss under a -15 dBm blocker at 2.0 GHz. The first cut loses 2.52 dB at tt, referred to the source (2.10 dB referred to the pin, the input match taking the rest). The blocker reaches the shared gate unfiltered, because the notch acts only after M1, and the output common mode falls by 66 mV under it. A -20 dBm blocker costs 0.52 dB, so the 1 dB point is near -18 dBm. More source degeneration helps linearity but costs gain and noise figure. Each attempt is `blocker` and `lna` at tt in a scratch copy:
+
+| Ls each side | gain loss (dB) | gain (dB) | noise figure (dB) | 2.0 GHz rejection (dB) |
+|---|---|---|---|---|
+| 0.4 nH | 2.52 | 11.65 | 7.27 | 8.13 |
+| 0.6 nH | 1.85 | 9.97 | 7.83 | 7.35 |
+| 0.8 nH | 1.36 | 8.57 | 8.30 | 6.84 |
+
+At 0.8 nH the noise figure rises by 1 dB at tt, and ss_hot, already at 8.26 dB with 0.4 nH, would then be near or past 9 dB, so we kept 0.4 nH. Neither corner was run with the larger inductors. The stretch row stays missed.
