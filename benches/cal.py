@@ -1,5 +1,3 @@
-"""Whole-circuit calibration from power-up, with the FSM co-simulated, against an AC sweep of all codes."""
-
 import argparse
 import concurrent.futures
 import math

@@ -1,6 +1,3 @@
-"""Trim search over the 16 codes in AC, then the small-signal figures after calibration."""
-
-
 from opal import deck, measure, ngspice, sweep
 
 MID_CODE = 7

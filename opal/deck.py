@@ -1,5 +1,3 @@
-"""Deck pieces shared by the command benches."""
-
 import os
 import re
 import pathlib
@@ -81,10 +79,10 @@ def emit_run(conditions):
     ngspice.emit("cpu_s", ngspice.cpu_seconds())
 
 
-def run_bench(name, main, errors=()):
+def run_bench(name, main):
     """Run a bench's main, and exit non-zero with one line when it cannot give its figures."""
     try:
         main()
-    except (BenchError, ngspice.SimulationError, ValueError, KeyError, *errors) as error:
+    except (BenchError, ngspice.SimulationError, ValueError, KeyError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

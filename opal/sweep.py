@@ -1,5 +1,3 @@
-"""Small-signal sweep of all 16 bank codes in one ngspice session."""
-
 import re
 
 import numpy as np

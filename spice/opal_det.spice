@@ -16,7 +16,8 @@ XRS S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5
 XCH S VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * PING-PONG SAMPLES
-* 500 fF each keeps kT/C noise and comparator kickback well under the 2 mV code contrast
+* 500 fF each keeps kT/C noise near 0.1 mV. The comparator's gate charge kicks their common mode
+* at every strobe, which the offset bench counts.
 XMSA S SA VA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB S SB VB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA VA VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7

@@ -12,42 +12,10 @@ RTL = ROOT / "rtl" / "opal_cal.sv"
 # Sampled amplitudes behind the comparator pattern in tests/cases/cosim_smoke.sp
 SMOKE_AMPLITUDES_MV = [60, 52, 45, 41, 40, 43, 47, 44, 39, 33, 28, 25, 27, 31, 36, 42]
 
-INVERTED_CMP = """
-// Deliberate test bug: the comparator output is inverted.
-module opal_cal (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       en,
-    input  logic       cmp,
-    output logic [3:0] code,
-    output logic       samp_a,
-    output logic       samp_b,
-    output logic       strobe,
-    output logic       done
-);
-    opal_cal_core core (.clk, .rst_n, .en, .cmp(~cmp), .code, .samp_a, .samp_b, .strobe, .done);
-endmodule
-"""
-
-UNRESET_OUTPUTS = """
-// Deliberate test bug: the outputs pass through flops that reset never reaches.
-module opal_cal (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       en,
-    input  logic       cmp,
-    output logic [3:0] code,
-    output logic       samp_a,
-    output logic       samp_b,
-    output logic       strobe,
-    output logic       done
-);
-    logic [7:0] inner;
-    opal_cal_core core (.clk, .rst_n, .en, .cmp, .code(inner[7:4]), .samp_a(inner[3]),
-                        .samp_b(inner[2]), .strobe(inner[1]), .done(inner[0]));
-    always_ff @(posedge clk) {code, samp_a, samp_b, strobe, done} <= inner;
-endmodule
-"""
+BENCHES = {
+    "logic": ("opal_cal_tb", "failures"),
+    "reset": ("opal_cal_reset_tb", "unknown_outputs"),
+}
 
 
 def require(*tools):
@@ -66,23 +34,26 @@ def figures(text):
 
 def run_bench(name, tmp_path, *designs):
     require("iverilog", "vvp")
+    top, figure = BENCHES[name]
     work = tmp_path / name
     result = subprocess.run(
-        ["bash", str(ROOT / "benches" / name / "run.sh"), *map(str, designs)],
+        ["bash", str(ROOT / "benches" / "icarus.sh"), name, top, figure, *map(str, designs)],
         cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(work)},
         capture_output=True, text=True, timeout=300,
     )
     return result
 
 
-def wrapped(tmp_path, wrapper):
-    core = tmp_path / "opal_cal_core.sv"
-    text = RTL.read_text()
-    assert "module opal_cal (" in text
-    core.write_text(text.replace("module opal_cal (", "module opal_cal_core (", 1))
-    top = tmp_path / "opal_cal_wrapper.sv"
-    top.write_text(wrapper)
-    return core, top
+def patched(tmp_path, patch):
+    """A copy of the FSM with one of the deliberate test bugs of tests/faults applied."""
+    require("patch")
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl" / RTL.name)
+    result = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)],
+                            cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy / "rtl" / RTL.name
 
 
 def last_count(result, name):
@@ -97,8 +68,8 @@ def test_logic_bench_passes(tmp_path):
     assert last_count(run_bench("logic", tmp_path), "failures") == 0
 
 
-def test_logic_bench_catches_inverted_cmp(tmp_path):
-    result = run_bench("logic", tmp_path, *wrapped(tmp_path, INVERTED_CMP))
+def test_logic_bench_catches_swapped_sense(tmp_path):
+    result = run_bench("logic", tmp_path, patched(tmp_path, "swapped_sense.patch"))
     assert last_count(result, "failures") > 0
 
 
@@ -107,11 +78,11 @@ def test_reset_outputs_known(tmp_path):
     assert last_count(run_bench("reset", tmp_path), "unknown_outputs") == 0
 
 
-def test_reset_catches_unreset_outputs(tmp_path):
-    # A still clock leaves all eight bits unknown in 54 cases, and a running clock
-    # loads the reset values in the other 18.
-    result = run_bench("reset", tmp_path, *wrapped(tmp_path, UNRESET_OUTPUTS))
-    assert last_count(result, "unknown_outputs") == 54 * 8
+def test_reset_catches_sync_reset(tmp_path):
+    # A still clock leaves code, samp_a, samp_b and done unknown in 54 cases, and a running
+    # clock loads the reset values in the other 18. The strobe flop keeps its own reset.
+    result = run_bench("reset", tmp_path, patched(tmp_path, "sync_reset.patch"))
+    assert last_count(result, "unknown_outputs") == 54 * 7
 
 
 @pytest.mark.parametrize("bench", ["logic", "reset"])
