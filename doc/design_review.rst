@@ -21,7 +21,7 @@ Plan review
      - The code of lowest OUTN (the loop's criterion) and the code of highest OUTP minus OUTN gain sit 0.5 to 1.4 LSB apart, so an ideal comparator can land two codes off.
      - high
      - LSB near 2 % in frequency, XA and XB wired alike, gm2 ro2 of at least 30, and a gap budget of 0.6 LSB.
-     - ``lna`` prints both codes and the fractional gap at every corner. The gap is 0.95 LSB at tt, 0.88 at ss_hot, 0.68 at ss_cold and 0.84 at ff_cold, above the budget, so it stays open. The calibrated code still lands within one LSB of the highest-gain code at every corner (``cal``).
+     - ``lna`` prints both codes and the fractional gap at every corner. The gap is 0.92 LSB at tt, 0.85 at ss_hot, 0.66 at ss_cold and 0.81 at ff_cold, above the budget, so it stays open. The calibrated code still lands within one LSB of the highest-gain code at every corner (``cal``).
    * - DR2
      - An 18 ps transient step warps 2.4 GHz by trapezoidal integration and moves the notch by half an LSB.
      - high
@@ -36,12 +36,12 @@ Plan review
      - The noise figure budget does not close, because M1's noise is not cancelled and is divided by the small residual gain.
      - high
      - M1 at high current density, a budget of 7.7 dB at tt with M1 first, and the source held at 290 K.
-     - ``lna.nf_db`` at every corner, with the noise share of each device. The noise figure is 7.27 dB at tt and 8.26 dB at ss_hot (limit 9 dB). At tt M1A carries 26 % of the output noise, the source 21 %, M1B 13 %, Lg 10 % and each load about 7 %.
+     - ``lna.nf_db`` at every corner, with the noise share of each device. The noise figure is 7.27 dB at tt and 8.25 dB at ss_hot (limit 9 dB). At tt M1A carries 26 % of the output noise, the source 21 %, M1B 13 %, Lg 10 % and each load about 7 %.
    * - DR5
      - Rejection at 2.0 GHz has under 1 dB of margin at ss_hot, because the gate voltage rises below the match.
      - medium
      - Input Q near 1.5 to 2.
-     - ``lna.rej_2g0_db`` at every corner and the 30-sample mismatch row. The worst corner is ss_hot at 7.29 dB and the worst mismatch sample 6.89 dB (limit 4 dB).
+     - ``lna.rej_2g0_db`` at every corner and the 30-sample mismatch row. The worst corner is ss_hot at 7.20 dB and the worst mismatch sample 6.80 dB (limit 4 dB).
    * - DR6
      - The bank runs out of range at the cap-low corner.
      - low
@@ -56,7 +56,7 @@ Plan review
      - CI time was never budgeted.
      - medium
      - ``en`` at 0.2 us, the run ending 100 ns after ``done``, one ngspice session for each trim search, and no planted fault aimed at ``cal``.
-     - The final CI run took 4 minutes on 8 cores and 25 CPU minutes. ``cal`` takes 205 s of CPU time at tt and 818 s over its four corners, ``cal_ripple`` 409 s for its two runs, the 34 runs of ``lna`` 62 s and ``blocker`` 11 s (the ``cpu_s`` figure of each). The plain decks, the logic benches, the planted faults, the build and pytest take the rest.
+     - The final CI run took 4 minutes on 8 cores and 25 CPU minutes. ``cal`` takes 205 s of CPU time at tt and 823 s over its four corners, ``cal_ripple`` 412 s for its two runs, the 34 runs of ``lna`` 59 s and ``blocker`` 11 s (the ``cpu_s`` figure of each). The plain decks, the logic benches, the planted faults, the build and pytest take the rest.
 
 Second reading
 --------------

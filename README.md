@@ -19,18 +19,18 @@ All figures are from the schematic, because no block is drawn yet, and come from
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| gain (dB) | at least 6 | 10.37 | ff_cold (11.65 at tt) | met |
-| rejection at 2.0 GHz (dB) | at least 4 | 7.29 | ss_hot | met |
-| rejection at 2.8 GHz (dB) | at least 4 | 12.13 | ss_hot | met |
-| rejection at 2.0 GHz, 30 mismatch samples (dB) | at least 4 | 6.89 | tt | met |
-| rejection at 2.8 GHz, 30 mismatch samples (dB) | at least 4 | 11.91 | tt | met |
-| noise figure (dB) | at most 9 | 8.26 | ss_hot (7.27 at tt) | met |
-| PSRR margin, 2.3 to 2.5 GHz (dB) | at least 10 | 39.7 | ss_hot | met |
+| gain (dB) | at least 6 | 10.40 | ff_cold (11.67 at tt) | met |
+| rejection at 2.0 GHz (dB) | at least 4 | 7.20 | ss_hot | met |
+| rejection at 2.8 GHz (dB) | at least 4 | 12.20 | ss_hot | met |
+| rejection at 2.0 GHz, 30 mismatch samples (dB) | at least 4 | 6.80 | tt | met |
+| rejection at 2.8 GHz, 30 mismatch samples (dB) | at least 4 | 11.99 | tt | met |
+| noise figure (dB) | at most 9 | 8.25 | ss_hot (7.27 at tt) | met |
+| PSRR margin, 2.3 to 2.5 GHz (dB) | at least 10 | 40.4 | ss_hot | met |
 | calibrated code error (LSB) | at most 1 | 1 | every corner | met |
 | calibration time (us) | at most 2 | 1.70 | every corner | met |
 | calibrated code error with 50 and 55 MHz ripple (LSB) | at most 1 | 1 | tt | met |
 | calibration time with ripple (us) | at most 2 | 1.70 | tt | met |
-| whole-circuit tone gain after calibration (dB) | at least 6 | 10.17 | ff_cold (11.29 at tt) | met |
+| whole-circuit tone gain after calibration (dB) | at least 6 | 10.20 | ff_cold (11.33 at tt) | met |
 | ringing after a kick (dB) | at most -40 | -91.8 | ss_cold | met |
 | power (mW) | at most 24 | 16.85 | tt | met |
 | logic bench failures | 0 | 0 (146 cases) | | met |
@@ -41,9 +41,9 @@ All figures are from the schematic, because no block is drawn yet, and come from
 | P1dB, model gain error | | | | not built |
 | flow violations, setup and hold slack | | | | not built |
 
-The calibration lands one code below the code of highest gain at every corner (6 against 7 at tt). That is the 0.68 to 0.95 LSB gap between the loop's criterion, the lowest OUTN amplitude, and the gain peak. Ten mismatch samples of the calibration at tt (`make cal-mismatch`) kept code 6 nine times and code 7 once.
+The calibration lands one code below the code of highest gain at every corner (6 against 7 at tt). That is the 0.66 to 0.92 LSB gap between the loop's criterion, the lowest OUTN amplitude, and the gain peak. Ten mismatch samples of the calibration at tt (`make cal-mismatch`) kept code 6 nine times and code 7 once.
 
-The CI run took 4 minutes on 8 cores and 25 CPU minutes. The whole-circuit calibration takes 205 s of CPU time at one corner (`cal` at tt), the four corners of `cal` 818 s, the two ripple runs 409 s, the 34 runs of `lna` 62 s and `blocker` 11 s, as each bench prints in `cpu_s`. The plain decks, the logic benches, the planted faults, the Verilator build and pytest take the remaining 4 minutes.
+The CI run took 4 minutes on 8 cores and 25 CPU minutes. The whole-circuit calibration takes 205 s of CPU time at one corner (`cal` at tt), the four corners of `cal` 823 s, the two ripple runs 412 s, the 34 runs of `lna` 59 s and `blocker` 11 s, as each bench prints in `cpu_s`. The plain decks, the logic benches, the planted faults, the Verilator build and pytest take the remaining 4 minutes.
 
 Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row: the OUTN load drawn 7 um long in place of 0.7 um fails the 2.0 GHz rejection, the comparator sense taken for the wrong capacitor fails the logic bench, and a sequencer reset taken only at a clock edge fails the reset test.
 

@@ -63,12 +63,15 @@ The search is exact to its 1.2 uV step once the latch pmos are low-threshold: a 
 The calibration transient at a 5 ps step stopped at 0.301 us with "timestep too small" on the DAC bridge that drives code bit 0. The same deck runs at 4 ps and at 8 ps, and neither a 100 ohm series resistor after the bridge, longer bridge edges nor `minbreak` helped. We compare 8 ps with 4 ps, which checks the integration warp more strictly than 5 ps would.
 
 ## Blocker compresses the input pair
-The stretch row asks for at most 1 dB of in-band gain loss under a -15 dBm blocker at 2.0 GHz. The first cut loses 2.52 dB at tt, referred to the source (2.10 dB referred to the pin, the input match taking the rest). The blocker reaches the shared gate unfiltered, because the notch acts only after M1, and the output common mode falls by 66 mV under it. A -20 dBm blocker costs 0.52 dB, so the 1 dB point is near -18 dBm. More source degeneration helps linearity but costs gain and noise figure. Each attempt is `blocker` and `lna` at tt in a scratch copy:
+The stretch row asks for at most 1 dB of in-band gain loss under a -15 dBm blocker at 2.0 GHz. The first cut loses 2.52 dB at tt, referred to the source (2.10 dB referred to the pin, the input match taking the rest). The blocker reaches the shared gate unfiltered, because the notch acts only after M1, and the output common mode falls by 66 mV under it. A -20 dBm blocker costs 0.52 dB, so the 1 dB point is near -18 dBm. More source degeneration helps linearity but costs gain and noise figure. Each attempt is `blocker` and `lna` at tt. The 0.4 nH row is from the final CI run, the others from a scratch copy made before the dummy detector load was resized by 0.5 um:
 
 | Ls each side | gain loss (dB) | gain (dB) | noise figure (dB) | 2.0 GHz rejection (dB) |
 |---|---|---|---|---|
-| 0.4 nH | 2.52 | 11.65 | 7.27 | 8.13 |
+| 0.4 nH | 2.52 | 11.67 | 7.27 | 8.04 |
 | 0.6 nH | 1.85 | 9.97 | 7.83 | 7.35 |
 | 0.8 nH | 1.36 | 8.57 | 8.30 | 6.84 |
 
-At 0.8 nH the noise figure rises by 1 dB at tt, and ss_hot, already at 8.26 dB with 0.4 nH, would then be near or past 9 dB, so we kept 0.4 nH. Neither corner was run with the larger inductors. The stretch row stays missed.
+At 0.8 nH the noise figure rises by 1 dB at tt, and ss_hot, already at 8.25 dB with 0.4 nH, would then be near or past 9 dB, so we kept 0.4 nH. Neither corner was run with the larger inductors. The stretch row stays missed.
+
+## Dummy detector load did not match
+The dummy network on OUTP had a 3 um capacitor where the detector has 2 um plus its follower gate, so OUTP saw about 2.3 fF more than OUTN at 2.4 GHz. A scratch AC run of both networks at tt showed the detector's input at 0.323 mS and 8.4 fF, the 3 um dummy at 10.7 fF and a 2 um one at 6.5 fF. A 2.5 um capacitor gives 8.4 fF within 1 %, and the criterion gap at tt fell from 0.95 to 0.92 LSB.
