@@ -11,8 +11,9 @@ module opal_cal (
     output logic       done
 );
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
+        PRIME,
         TRACK,
         HOLD,
         FINISHED
@@ -40,6 +41,7 @@ module opal_cal (
 
     // DECISION
     state_t     state;
+    logic       compare_phase;  // high through PRIME and HOLD
     logic [3:0] best;
     logic       best_on_b;    // capacitor B holds the best sample
     logic       new_lower;
@@ -63,28 +65,40 @@ module opal_cal (
             samp_a    <= 1'b0;
             samp_b    <= 1'b0;
             done      <= 1'b0;
+            compare_phase <= 1'b0;
         end else if (!en_sync) begin
             state  <= IDLE;
             samp_a <= 1'b0;
             samp_b <= 1'b0;
             done   <= 1'b0;
+            compare_phase <= 1'b0;
         end else if (start) begin
-            // Code 0 goes on A, so B is marked as holding the best until then.
-            state     <= TRACK;
-            code      <= 4'd0;
+            state     <= PRIME;
+            compare_phase <= 1'b1;
             best      <= 4'd0;
             best_on_b <= 1'b1;
-            samp_a    <= 1'b1;
+            samp_a    <= 1'b0;
             samp_b    <= 1'b0;
             done      <= 1'b0;
         end else begin
             case (state)
+                // A dummy strobe ends as code 0 starts to track, so that code 0's sample
+                // recovers from the comparator's kick exactly as every later one does.
+                // Code 0 goes on A, so B is marked as holding the best until then.
+                PRIME: begin
+                    state  <= TRACK;
+                    code   <= 4'd0;
+                    samp_a <= 1'b1;
+                    compare_phase <= 1'b0;
+                end
                 TRACK: begin
                     state  <= HOLD;
                     samp_a <= 1'b0;
                     samp_b <= 1'b0;
+                    compare_phase <= 1'b1;
                 end
                 HOLD: begin
+                    compare_phase <= 1'b0;
                     best      <= next_best;
                     best_on_b <= next_on_b;
                     if (code == 4'd15) begin
@@ -104,11 +118,15 @@ module opal_cal (
     end
 
     // STROBE
-    // The comparator is strobed on the falling edge, half a clock after the hold, so that
-    // its decision is ready at the rising edge that reads cmp. Code 0 has nothing to compare.
+    // The comparator is strobed for the second half of each hold, from the falling edge to
+    // the rising edge that reads cmp and starts the next track. Its latch keeps the decision.
+    logic strobe_armed;
+
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) strobe <= 1'b0;
-        else        strobe <= (state == HOLD) && (code != 4'd0);
+        if (!rst_n) strobe_armed <= 1'b0;
+        else        strobe_armed <= compare_phase;
     end
+
+    assign strobe = compare_phase & strobe_armed;
 
 endmodule

@@ -107,8 +107,8 @@ def test_cosim_smoke():
     for name in ("done_time_us", "cal_time_us", "final_code"):
         assert name in values, log
 
-    # en rises at 200 ns and the first code starts on the third clock edge after it.
-    assert 1.90 < values["done_time_us"] < 1.95
+    # en rises at 200 ns, and the first code starts on the fourth clock edge after it, after the dummy strobe.
+    assert 1.95 < values["done_time_us"] < 2.0
     assert values["cal_time_us"] < 2.0
     expected = SMOKE_AMPLITUDES_MV.index(min(SMOKE_AMPLITUDES_MV))
     assert values["final_code"] == expected

@@ -143,8 +143,20 @@ module opal_cal_tb;
     end
 
     always @(negedge strobe)
-        if (strobe_rise >= 0.0 && $realtime - strobe_rise > PERIOD + 0.01)
-            fail("strobe high for more than one clock");
+        if (strobe_rise >= 0.0 && $realtime - strobe_rise > PERIOD / 2.0 + 0.01)
+            fail("strobe high for more than half a clock");
+
+    // Every track, code 0's too, starts as a strobe ends.
+    real strobe_fall = -1.0;
+
+    always @(negedge strobe) strobe_fall = $realtime;
+
+    always @(posedge samp_a or posedge samp_b) begin
+        #1;
+        if (strobe !== 1'b0) fail("strobe high while a capacitor tracks");
+        if (rst_n === 1'b1 && (strobe_fall < 0.0 || $realtime - strobe_fall > 1.01))
+            fail("track started without a strobe ending at its edge");
+    end
 
     real done_rise = 0.0;
 
@@ -195,7 +207,8 @@ module opal_cal_tb;
             if (sample_count != 16) fail($sformatf("%0s: %0d samples taken", label, sample_count));
             for (k = 0; k < 16 && k < sample_count; k = k + 1)
                 if (sampled[k] != k) fail($sformatf("%0s: sample %0d was taken on code %0d", label, k, sampled[k]));
-            if (strobe_count != 15) fail($sformatf("%0s: %0d strobes", label, strobe_count));
+            // one before code 0's track and one in every hold
+            if (strobe_count != 17) fail($sformatf("%0s: %0d strobes", label, strobe_count));
 
             repeat (3) begin
                 @(posedge clk);

@@ -11,8 +11,8 @@ OPAL calibration FSM in d_cosim with a fixed comparator pattern
 vclk clk 0 pulse(0 1.8 25n 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 100n 0 101n 1.8)
 ven en 0 pwl(0 0 200n 0 201n 1.8)
-vcmp cmp 0 pwl(0 0 500n 0 501n 1.8 600n 1.8 601n 0 700n 0 701n 1.8 800n 1.8 801n 0
-+ 1200n 0 1201n 1.8 1300n 1.8 1301n 0 1400n 0 1401n 1.8 1500n 1.8 1501n 0)
+vcmp cmp 0 pwl(0 0 550n 0 551n 1.8 650n 1.8 651n 0 750n 0 751n 1.8 850n 1.8 851n 0
++ 1250n 0 1251n 1.8 1350n 1.8 1351n 0 1450n 0 1451n 1.8 1550n 1.8 1551n 0)
 
 * FSM
 * d_cosim takes each vector most significant bit first.
