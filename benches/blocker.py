@@ -32,7 +32,7 @@ def transient_deck(env, code):
         "* WANTED TONE AND BLOCKER",
         f"Vs src blk sin(0 {source_peak_v(WANTED_DBM)} {deck.TONE_HZ})",
         f"Vblock blk 0 sin(0 0 {BLOCKER_HZ})",
-        "Rs src rfin 50 temp=16.85",
+        "Rs src rfin 50",
 
         "* CIRCUIT",
         f"Cmixp outp 0 {deck.LOAD_F}",

@@ -37,7 +37,7 @@ def transient_deck(env, step_ps, ripple_hz):
 
         "* TONE",
         f"Vs src 0 sin(0 {tone_peak_v()} {deck.TONE_HZ})",
-        "Rs src rfin 50 temp=16.85",
+        "Rs src rfin 50",
 
         "* BENCH LOGIC INPUTS",
         f"Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period / 2 - 0.2e-9} {period})",

@@ -7,9 +7,9 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 
 * SOURCE
-* 50 ohm held at 290 K
+* 50 ohm
 Vsrc src 0 0
-Rs src rfin 50 temp=16.85
+Rs src rfin 50
 
 * DEVICE UNDER TEST
 XTOP vdd 0 rfin iref outp outn code0 code1 code2 code3 sampa sampb strb cmp opal_top

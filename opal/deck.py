@@ -41,13 +41,13 @@ def preamble(title, env):
 
 
 def harness(env, vdd_ac=0, source_ac=1):
-    """Supply, reference, 50 ohm source at 290 K, mixer loads and the top instance."""
+    """Supply, reference, 50 ohm source, mixer loads and the top instance."""
     return "\n".join([
         f"Vdd vdd 0 dc {env['vdd']} ac {vdd_ac}",
         "Iref vdd iref 100u",
         f"Vs src 0 dc 0 ac {source_ac}",
-        # the source resistor is held at 290 K so that the noise figure keeps its definition at every corner
-        "Rs src rfin 50 temp=16.85",
+        # the noise figure replaces this resistor's own noise by that of 290 K
+        "Rs src rfin 50",
         f"Cmixp outp 0 {LOAD_F}",
         f"Cmixn outn 0 {LOAD_F}",
         "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top",

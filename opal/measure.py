@@ -77,28 +77,26 @@ def psrr_margin_db(freq, h_in, h_vdd, f_low, f_high):
     return float(np.min(db(h_in[band]) - db(h_vdd[band])))
 
 
-def noise_figure_db(out_noise_density, gain_source_to_out, source_ohms=50.0, temp_k=290.0):
-    """Noise figure from the total output noise density S_out in V^2/Hz.
+def noise_figure_db(out_noise_density, source_density, gain_source_to_out, source_ohms=50.0, temp_k=290.0):
+    """Noise figure against a source at temp_k, from densities at the output in V^2/Hz.
 
-    ngspice reports onoise_spectrum in V/sqrt(Hz), so it must be squared first. The gain is
-    the voltage transfer from the source EMF to the output, and S_out must include the
-    noise of the source resistor itself.
+    F = 1 + (total - source) / (4 k T0 R |H|^2). The source resistor's own contribution is
+    taken out and replaced by its noise at T0, because ngspice gives a resistor's temp= the
+    noise of 300.15 K plus the value. ngspice reports root densities, so square them first.
     """
-    density = float(out_noise_density)
+    total = float(out_noise_density)
+    source = float(source_density)
     gain = abs(complex(gain_source_to_out))
-    if not (math.isfinite(density) and density > 0):
-        raise ValueError(f"output noise density must be positive, got {density}")
+    if not (math.isfinite(total) and total > 0):
+        raise ValueError(f"output noise density must be positive, got {total}")
+    if not (math.isfinite(source) and source > 0):
+        raise ValueError(f"source noise density must be positive, got {source}")
+    if source > total * (1 + 1e-6):
+        raise ValueError(f"source noise {source:.4g} exceeds the total {total:.4g}")
     if not (math.isfinite(gain) and gain > 0):
         raise ValueError(f"gain from the source must be nonzero, got {gain}")
-    source_share = 4 * constants.k * temp_k * source_ohms * gain**2
-    figure = 10 * math.log10(density / source_share)
-
-    # Below 0 dB the density cannot hold the source noise, so the source resistor is
-    # missing from the noise run or the gain is too high. The 1 mdB allowance covers
-    # the digits that ngspice prints.
-    if figure < -1e-3:
-        raise ValueError(f"noise figure {figure:.3f} dB is below 0 dB, check the density units and the gain")
-    return figure
+    reference = 4 * constants.k * temp_k * source_ohms * gain**2
+    return 10 * math.log10(1 + max(total - source, 0.0) / reference)
 
 
 # CODE SEARCH

@@ -106,7 +106,9 @@ def read_code(work, code, noise):
     if noise:
         contributions = noise_contributions((work / f"noise_{code}.txt").read_text())
         total = contributions.pop("total")
-        row["nf"] = measure.noise_figure_db(total, row["h_source"])
+        if "rs" not in contributions:
+            raise deck.BenchError("the source resistor's noise is missing from the noise summary")
+        row["nf"] = measure.noise_figure_db(total, contributions["rs"], row["h_source"])
         row["noise_shares"] = {name: value / total for name, value in contributions.items()}
     return row
 

@@ -73,25 +73,36 @@ def test_psrr_refused():
 
 
 def test_noise_figure():
-    source = 4 * constants.k * 290 * 50
-    assert measure.noise_figure_db(source * 100, 10) == pytest.approx(0, abs=1e-9)
-    assert measure.noise_figure_db(2 * source * 100, 10) == pytest.approx(3.0103, abs=1e-4)
-    assert measure.noise_figure_db(4 * source * 100, -6 + 8j) == pytest.approx(6.0206, abs=1e-4)
+    reference = 4 * constants.k * 290 * 50 * 100  # 290 K source through a gain of 10
+    assert measure.noise_figure_db(reference, reference, 10) == pytest.approx(0, abs=1e-9)
+    assert measure.noise_figure_db(2 * reference, reference, 10) == pytest.approx(3.0103, abs=1e-4)
+    assert measure.noise_figure_db(4 * reference, reference, -6 + 8j) == pytest.approx(6.0206, abs=1e-4)
     hot = 4 * constants.k * 300 * 100
-    assert measure.noise_figure_db(2 * hot, 1, source_ohms=100, temp_k=300) == pytest.approx(3.0103, abs=1e-4)
+    assert measure.noise_figure_db(2 * hot, hot, 1, source_ohms=100, temp_k=300) == pytest.approx(3.0103, abs=1e-4)
 
 
-@pytest.mark.parametrize("density, gain", [
-    (4 * constants.k * 290 * 50 * 100, 20),  # less than the source alone gives
-    (4 * constants.k * 290 * 50 * 99, 10),
-    (0.0, 10),
-    (-1e-17, 10),
-    (float("nan"), 10),
-    (1e-17, 0),
+def test_noise_figure_source_temperature_drops_out():
+    # A source that ngspice runs at 317 K adds 317/290 of the reference. The amplifier's own
+    # noise equals the reference, so the figure is 3.01 dB, where the total alone reads 3.21 dB.
+    reference = 4 * constants.k * 290 * 50 * 4
+    source = reference * 317 / 290
+    figure = measure.noise_figure_db(source + reference, source, 2)
+    assert figure == pytest.approx(3.0103, abs=1e-4)
+    assert 10 * math.log10((source + reference) / reference) == pytest.approx(3.2079, abs=1e-4)
+
+
+@pytest.mark.parametrize("total, source, gain", [
+    (4 * constants.k * 290 * 50 * 100, 4 * constants.k * 290 * 50 * 101, 10),  # source above the total
+    (0.0, 1e-18, 10),
+    (-1e-17, 1e-18, 10),
+    (float("nan"), 1e-18, 10),
+    (1e-17, 0.0, 10),
+    (1e-17, float("nan"), 10),
+    (1e-17, 1e-18, 0),
 ])
-def test_noise_figure_refused(density, gain):
+def test_noise_figure_refused(total, source, gain):
     with pytest.raises(ValueError):
-        measure.noise_figure_db(density, gain)
+        measure.noise_figure_db(total, source, gain)
 
 
 # CODE SEARCH
