@@ -9,17 +9,21 @@ EN_S = 0.2e-6
 RESET_RELEASE_S = 0.12e-6
 STOP_S = 2.3e-6  # the latest legal done (2 us after en) plus the 100 ns gain window
 WINDOW_S = (20e-9, 100e-9)  # after done
-TONE_DBM = -20.0
+TONE_DBM = -20.0  # available at RFIN in the locked rows
 COSIM = deck.ROOT / "build" / "cosim" / "opal_cal_cosim.so"
 
 
-def tone_peak_v():
-    """Open-circuit peak of a 50 ohm source that makes TONE_DBM available."""
-    watts = 1e-3 * 10 ** (TONE_DBM / 10)
+SAVED = ["v(outp)", "v(outn)", "v(rfin)", "v(en_a)", "v(done)", "v(c0)", "v(c1)", "v(c2)", "v(c3)", "v(vdd)",
+         "v(xtop.va)", "v(xtop.vb)", "v(cmp)", "v(strb)", "v(sampa)", "v(sampb)"]
+
+
+def tone_peak_v(dbm):
+    """Open-circuit peak of a 50 ohm source that makes dbm available."""
+    watts = 1e-3 * 10 ** (dbm / 10)
     return math.sqrt(8 * 50 * watts)
 
 
-def transient_deck(env, step_ps, ripple_hz):
+def transient_deck(env, step_ps, ripple_hz, tone_dbm):
     vdd = env["vdd"]
     period = 1 / CLOCK_HZ
     ripple = f"Vripple vdd_ramp vdd_src sin(0 20m {ripple_hz})" if ripple_hz else "Vripple vdd_ramp vdd_src 0"
@@ -36,7 +40,7 @@ def transient_deck(env, step_ps, ripple_hz):
         "Iref vdd iref 100u",
 
         "* TONE",
-        f"Vs src 0 sin(0 {tone_peak_v()} {deck.TONE_HZ})",
+        f"Vs src 0 sin(0 {tone_peak_v(tone_dbm)} {deck.TONE_HZ})",
         "Rs src rfin 50",
 
         "* BENCH LOGIC INPUTS",
@@ -61,26 +65,25 @@ def transient_deck(env, step_ps, ripple_hz):
         "Cmixp outp 0 300f",
         "Cmixn outn 0 300f",
         "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top",
-        ".save v(outp) v(outn) v(rfin) v(en_a) v(done) v(c0) v(c1) v(c2) v(c3) v(vdd)",
+        ".save " + " ".join(SAVED),
 
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "echo deck_temperature $temp",
         f"tran {step_ps}p {STOP_S} 0 {step_ps}p",
-        "wrdata calibration.txt v(outp) v(outn) v(rfin) v(en_a) v(done) v(c0) v(c1) v(c2) v(c3) v(vdd)",
+        "wrdata calibration.txt " + " ".join(SAVED),
         ".endc",
         ".end",
     ])
 
 
-def run_transient(env, step_ps, ripple_hz, name):
+def run_transient(env, step_ps, ripple_hz, tone_dbm, name):
     work = env["dir"] / name
     work.mkdir(parents=True, exist_ok=True)
-    output = ngspice.run(transient_deck(env, step_ps, ripple_hz), work, "calibration")
-    names = ["v(outp)", "v(outn)", "v(rfin)", "v(en_a)", "v(done)", "v(c0)", "v(c1)", "v(c2)", "v(c3)", "v(vdd)"]
-    waves = ngspice.read_wrdata(work / "calibration.txt", names, False)
-    return output, waves
+    output = ngspice.run(transient_deck(env, step_ps, ripple_hz, tone_dbm), work, "calibration")
+    waves = ngspice.read_wrdata(work / "calibration.txt", SAVED, False)
+    return output, waves, work
 
 
 def judge(env, waves):
@@ -98,13 +101,30 @@ def judge(env, waves):
     last = [waves[f"v(c{bit})"][-1] for bit in range(4)]
     code = measure.bits_to_code(last, vdd / 2)
     gain = measure.tone_gain_db(t, waves["v(outp)"] - waves["v(outn)"], waves["v(rfin)"], deck.TONE_HZ, start, stop)
-    return {"code": code, "time_us": (done_at - en_at) * 1e6, "gain_db": gain}
+
+    # DECISIONS
+    signals = {"va": "v(xtop.va)", "vb": "v(xtop.vb)", "cmp": "v(cmp)", "strobe": "v(strb)",
+               "samp_a": "v(sampa)", "samp_b": "v(sampb)"}
+    signals.update({f"code{bit}": f"v(c{bit})" for bit in range(4)})
+    found = measure.decisions(t, {name: waves[saved] for name, saved in signals.items()}, vdd / 2)
+    return {"code": code, "time_us": (done_at - en_at) * 1e6, "gain_db": gain, "decisions": found,
+            "margin_mv": 1e3 * measure.decision_margin(found, code),
+            "wrong": len(measure.wrong_decisions(found))}
+
+
+def write_decisions(path, found):
+    lines = ["time_ns code new_on difference_mv new_lower"]
+    for item in found:
+        lines.append(f"{item['time'] * 1e9:.2f} {item['code']} {'A' if item['new_on_a'] else 'B'} "
+                     f"{item['difference'] * 1e3:+.3f} {int(item['new_lower'])}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ripple-mhz", type=float, action="append", default=[])
     parser.add_argument("--step-ps", type=float, default=8.0)
+    parser.add_argument("--tone-dbm", type=float, default=TONE_DBM)
     args = parser.parse_args()
     env = deck.corner()
     if not COSIM.is_file():
@@ -118,24 +138,30 @@ def main():
     ripples = [mhz * 1e6 for mhz in args.ripple_mhz] or [0.0]
     # The ripple runs are independent, so each gets its own ngspice process and folder.
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(ripples)) as pool:
-        jobs = [pool.submit(run_transient, env, args.step_ps, ripple, f"ripple_{ripple / 1e6:g}") for ripple in ripples]
+        jobs = [pool.submit(run_transient, env, args.step_ps, ripple, args.tone_dbm, f"ripple_{ripple / 1e6:g}")
+                for ripple in ripples]
         results = [job.result() for job in jobs]
 
     verdicts = []
-    for ripple, (output, waves) in zip(ripples, results):
+    for ripple, (output, waves, work) in zip(ripples, results):
         deck.check_temperature(output, env)
         verdict = judge(env, waves)
         verdict["error"] = abs(verdict["code"] - reference)
         verdicts.append(verdict)
+        write_decisions(work / "decisions.txt", verdict["decisions"])
         tag = f"{ripple / 1e6:g}mhz"
         ngspice.emit(f"code_{tag}", verdict["code"])
         ngspice.emit(f"time_us_{tag}", verdict["time_us"])
         ngspice.emit(f"gain_db_{tag}", verdict["gain_db"])
+        ngspice.emit(f"margin_mv_{tag}", verdict["margin_mv"])
+        ngspice.emit(f"wrong_decisions_{tag}", verdict["wrong"])
 
     # ROWS
     ngspice.emit("code_error_lsb", max(verdict["error"] for verdict in verdicts))
     ngspice.emit("time_us", max(verdict["time_us"] for verdict in verdicts))
     ngspice.emit("gain_db", min(verdict["gain_db"] for verdict in verdicts))
+    ngspice.emit("margin_mv", min(verdict["margin_mv"] for verdict in verdicts))
+    ngspice.emit("tone_dbm", args.tone_dbm)
     ngspice.emit("reference_code", reference)
     ngspice.emit("reference_gain_db", table[reference]["gain"])
     deck.emit_run(conditions)

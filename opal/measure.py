@@ -257,3 +257,66 @@ def ringing_db(t, v, early=(0.0, 5e-9), late=(20e-9, 30e-9), t_kick=0.0):
     if early_peak == 0:
         raise ValueError("no deviation in the early window")
     return float(db(late_peak / early_peak))
+
+
+# CALIBRATION DECISIONS
+
+def decisions(t, waves, threshold, guard=0.5e-9, settle=20e-9):
+    """Each comparison of the calibration run, read from its waveforms.
+
+    waves holds va, vb, cmp, strobe, samp_a, samp_b and code0 to code3. A comparison is a
+    strobe that follows a sample taken since the previous strobe, on a code other than 0.
+    The difference is the new sample minus the held one, guard before the strobe rises, and
+    cmp is read settle after it.
+    """
+    t = _time(t)
+    names = ["va", "vb", "cmp", "strobe", "samp_a", "samp_b", "code0", "code1", "code2", "code3"]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise ValueError("waveforms missing: " + " ".join(missing))
+    series = {name: _vector(waves[name], name) for name in names}
+    _same_length(t=t, **series)
+
+    strobes = _crossings(t, series["strobe"], threshold, falling=False)
+    falls_a = _crossings(t, series["samp_a"], threshold, rising=False)
+    falls_b = _crossings(t, series["samp_b"], threshold, rising=False)
+    found = []
+    previous = -math.inf
+    for rise in strobes:
+        held_a = falls_a[(falls_a > previous) & (falls_a < rise)]
+        held_b = falls_b[(falls_b > previous) & (falls_b < rise)]
+        previous = rise
+        if held_a.size + held_b.size == 0:
+            continue
+        if held_a.size + held_b.size > 1:
+            raise ValueError(f"more than one sample taken before the strobe at {rise:g} s")
+        new_on_a = held_a.size == 1
+        held_at = float(held_a[0] if new_on_a else held_b[0])
+        code = bits_to_code([np.interp(held_at, t, series[f"code{bit}"]) for bit in range(4)], threshold)
+        if code == 0:
+            continue
+        if rise + settle > t[-1]:
+            raise ValueError(f"the run ends before the decision at {rise:g} s")
+        va = float(np.interp(rise - guard, t, series["va"]))
+        vb = float(np.interp(rise - guard, t, series["vb"]))
+        difference = va - vb if new_on_a else vb - va
+        a_higher = np.interp(rise + settle, t, series["cmp"]) > threshold
+        new_lower = (not a_higher) if new_on_a else a_higher
+        found.append({"time": float(rise), "code": code, "new_on_a": new_on_a,
+                      "difference": difference, "new_lower": bool(new_lower)})
+    if not found:
+        raise ValueError("no comparison found in the waveforms")
+    return found
+
+
+def decision_margin(found, kept, reach=2):
+    """Smallest |difference| among the comparisons of codes within reach of the kept code."""
+    near = [abs(item["difference"]) for item in found if abs(item["code"] - kept) <= reach]
+    if not near:
+        raise ValueError(f"no comparison within {reach} codes of code {kept}")
+    return float(min(near))
+
+
+def wrong_decisions(found):
+    """Comparisons whose outcome disagrees with the sign of the sampled difference."""
+    return [item for item in found if item["new_lower"] != (item["difference"] < 0)]

@@ -321,3 +321,98 @@ def test_ringing_windows_swapped():
 def test_ringing_refused(t):
     with pytest.raises(ValueError):
         measure.ringing_db(t, ring(t))
+
+
+# CALIBRATION DECISIONS
+
+def ping_pong_run(levels, flip=()):
+    """Waveforms of a ping-pong scan over levels (V) on 50 ns clocks, with the comparator
+    answering wrongly at the codes in flip. Returns t, waves and the kept code."""
+    period, step = 50e-9, 0.1e-9
+    t = np.arange(0, (3 + 2 * len(levels)) * period, step)
+    waves = {name: np.zeros(t.size) for name in
+             ["va", "vb", "cmp", "strobe", "samp_a", "samp_b", "code0", "code1", "code2", "code3"]}
+
+    def span(name, start, stop, value=1.8):
+        waves[name][(t >= start) & (t < stop)] = value
+
+    span("strobe", 0.5 * period, period)  # the dummy strobe before code 0
+    best, best_on_a = 0, True
+    held = {True: 0.0, False: 0.0}
+    for code, level in enumerate(levels):
+        start = (1 + 2 * code) * period
+        new_on_a = True if code == 0 else not best_on_a
+        for bit in range(4):
+            if (code >> bit) & 1:
+                span(f"code{bit}", start, start + 2 * period)
+        span("samp_a" if new_on_a else "samp_b", start, start + period)
+        held[new_on_a] = level
+        span("va" if new_on_a else "vb", start + period, t[-1] + step, level)
+        span("strobe", start + 1.5 * period, start + 2 * period)
+        lower = held[new_on_a] < held[not new_on_a]
+        if code in flip:
+            lower = not lower
+        a_higher = (not lower) if new_on_a else lower
+        span("cmp", start + 1.5 * period + 2e-9, start + 2 * period + 1.5 * period, 1.8 if a_higher else 0.0)
+        if code == 0 or lower:
+            best, best_on_a = code, new_on_a
+    return t, waves, best
+
+
+LEVELS = [0.60, 0.52, 0.45, 0.41, 0.400, 0.403, 0.43, 0.47, 0.50, 0.53, 0.56, 0.58, 0.60, 0.62, 0.64, 0.66]
+
+
+def test_decisions_known_answer():
+    t, waves, kept = ping_pong_run(LEVELS)
+    found = measure.decisions(t, waves, 0.9)
+    assert kept == 4
+    assert [item["code"] for item in found] == list(range(1, 16))
+    # code 5 (0.403) against code 4 (0.400), and code 4 against code 3 (0.41)
+    assert found[4]["difference"] == pytest.approx(0.003, abs=1e-9)
+    assert found[3]["difference"] == pytest.approx(-0.010, abs=1e-9)
+    assert found[0]["difference"] == pytest.approx(-0.08, abs=1e-9)
+    assert measure.decision_margin(found, kept) == pytest.approx(0.003, abs=1e-9)
+    assert measure.decision_margin(found, kept, reach=0) == pytest.approx(0.010, abs=1e-9)
+    assert measure.wrong_decisions(found) == []
+
+
+@pytest.mark.parametrize("levels, margin", [
+    (LEVELS, 0.003),
+    (LEVELS[:4] + [0.400, 0.420] + LEVELS[6:], 0.010),  # code 3 now sets the smallest
+])
+def test_decision_margin_picks_smallest(levels, margin):
+    t, waves, kept = ping_pong_run(levels)
+    assert measure.decision_margin(measure.decisions(t, waves, 0.9), kept) == pytest.approx(margin, abs=1e-9)
+
+
+def test_decisions_reversed_scan():
+    levels = LEVELS[::-1]
+    t, waves, kept = ping_pong_run(levels)
+    found = measure.decisions(t, waves, 0.9)
+    assert kept == 11
+    assert measure.decision_margin(found, kept) == pytest.approx(0.003, abs=1e-9)
+    assert found[10]["difference"] == pytest.approx(-0.003, abs=1e-9)
+
+
+def test_wrong_decision_is_reported():
+    t, waves, kept = ping_pong_run(LEVELS, flip={5})
+    found = measure.decisions(t, waves, 0.9)
+    wrong = measure.wrong_decisions(found)
+    assert [item["code"] for item in wrong] == [5]
+    assert kept == 5
+
+
+def test_decisions_garbled():
+    t, waves, _ = ping_pong_run(LEVELS)
+    with pytest.raises(ValueError, match="missing"):
+        measure.decisions(t, {k: v for k, v in waves.items() if k != "cmp"}, 0.9)
+    with pytest.raises(ValueError):
+        measure.decisions(t, {**waves, "va": waves["va"][:-1]}, 0.9)
+    broken = dict(waves, vb=waves["vb"].copy())
+    broken["vb"][100] = np.nan
+    with pytest.raises(ValueError):
+        measure.decisions(t, broken, 0.9)
+    with pytest.raises(ValueError, match="no comparison"):
+        measure.decisions(t, {**waves, "strobe": np.zeros(t.size)}, 0.9)
+    with pytest.raises(ValueError):
+        measure.decision_margin([], 4)
