@@ -31,9 +31,10 @@ cal-tt: cosim
 cal-step: cosim
 	signoff sim signoff/opal.toml cal_step4 --corner tt
 
-# Ten fixed-seed mismatch samples of the whole-circuit calibration at tt, which CI has no time for.
+# Thirty fixed-seed mismatch samples of the whole-circuit calibration at tt with the -30 dBm tone,
+# which CI has no time for.
 cal-mismatch: cosim
-	signoff sim signoff/opal.toml cal --corner tt --samples 10
+	signoff sim signoff/opal.toml cal_weak --corner tt --samples 30
 
 clean:
 	rm -rf $(COSIM_DIR)
