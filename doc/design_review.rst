@@ -84,4 +84,4 @@ Second reading
      - The model's gain could be checked against the schematic it was fitted to, which hides layout losses.
      - medium
      - The model bench takes its reference gain from the extracted opal_core netlist at each corner and fails when that netlist is absent.
-     - Not built yet. The rule stands in the pending list with the model, and the locked row ``model_gain`` has no cell key, which only the owner of the limits can add.
+     - Not built yet. The rule stands in the pending list with the model, and the locked row ``model_gain`` now names ``opal_core`` as its cell, so it is judged against the extracted core.
