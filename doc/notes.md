@@ -75,3 +75,12 @@ At 0.8 nH the noise figure rises by 1 dB at tt, and ss_hot, already at 8.25 dB w
 
 ## Dummy detector load did not match
 The dummy network on OUTP had a 3 um capacitor where the detector has 2 um plus its follower gate, so OUTP saw about 2.3 fF more than OUTN at 2.4 GHz. A scratch AC run of both networks at tt showed the detector's input at 0.323 mS and 8.4 fF, the 3 um dummy at 10.7 fF and a 2 um one at 6.5 fF. A 2.5 um capacitor gives 8.4 fF within 1 %, and the criterion gap at tt fell from 0.95 to 0.92 LSB.
+
+## Wire loads were half of Magic's
+The estimated wire loads used 0.05 fF/um, while Magic's tech file gives metal 3 12.37 aF/um2 of area and 41 aF/um of each edge, about 90 aF/um for a 0.5 um route. We rescaled every load from the 150 um by 120 um floor plan and added 2 fF from G to each of XA and XB (60 um side by side at 1 um, about 30 aF/um). In `lna` at tt the trimmed code fell from 6 to 5, the 2.0 GHz rejection from 7.24 to 6.52 dB and the input match detuned to -13.2 dB. The bank and the match are retuned with the rest of the core.
+
+## Code 0 was sampled without the strobe's kick
+The strobe lasted a whole clock and ended 25 ns into the next track. When the comparator's tail turned off it pulled the tracking capacitor down, and codes 0 and 1 were tracked without that pull, so code 0's sample sat about 4 mV low. The strobe now lasts the second half of the hold and ends on the rising edge that starts the next track, and a dummy strobe in an extra clock ends as code 0 starts to track. Every sample now starts its track as a strobe ends. The extra clock moves `done` from 1.70 to 1.75 us after `en` (`cal` at tt). The logic bench checks the strobe's length, its count (17) and that every track begins at a strobe's end.
+
+## Noise figure source at 317 K
+The bench gave the 50 ohm source `temp=16.85` to hold it at 290 K, but ngspice 45 adds that value to 300.15 K, so the source made the noise of 317 K and the figure read about 0.08 dB high. The figure is now computed from the noise contributions, F = 1 + (total - source) / (4 k T0 R |H|^2) with T0 = 290 K, so the source's own temperature drops out and the instance parameter is gone. At tt the noise figure moved from 7.60 to 7.53 dB (`lna`, schematic with the new wire loads).
