@@ -2,20 +2,33 @@
 .subckt opal_core VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3
 
 * INPUT PAIR
-* 16 x 6 um at 4.5 mA gives gm near 30 mS and Cgg near 75 fF a side; the pair is placed in common centroid
-XM1A XA G SA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-XM1B XB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+* 16 x 6 um at 4.2 mA gives gm near 30 mS and Cgg near 75 fF a side; the pair is placed in common centroid
+XM1A YA G SA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+XM1B YB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 
 * CASCODES
-* l=0.25 doubles ro against minimum length, which holds the OUTN minimum within 0.7 LSB of the gain peak
+* Each path stacks two cascodes, so the notch node XB sits on M3's drain and not on M1's. With M1's
+* drain on XB, its Cgd fed the code-dependent XB swing back to the shared gate and moved the gain peak
+* by half an LSB against the OUTN minimum.
+XM3A XA VCAS YA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XM3B XB VCAS YB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* l=0.25 doubles ro against minimum length, which keeps the output load from reaching XB through M2
 * 120 um sets 1/gm2 near 30 ohm, which trades a loaded notch Q near 5 for a residual gain near 0.5 and lower noise
-XM2A OUTP VCAS XA VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XM2B OUTN VCAS XB VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XM2A OUTP VG2 XA VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XM2B OUTN VG2 XB VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * LOADS
 * 112 ohm drops 0.5 V at tt and leaves OUTP above 0.65 V at ss_cold with 0.25 V of swing
 XRLA VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 XRLB VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
+
+* UPPER CASCODE GATE
+* VDD through a 12 MHz low-pass, so M2's drain-source voltage is its own Vgs less the load drop at any supply
+* The capacitor is deliberately small. Its 52 ohm at 2.4 GHz lets both M2 gates follow part of the common
+* XA and XB swing, which deepens the notch residual and saves about 1 dB of noise figure against a solid
+* AC ground, at the cost of about 0.15 LSB of criterion gap.
+XRG2 VDD VG2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XCG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * VCAS DECOUPLING
 XCCA VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -73,6 +86,9 @@ CWNT NT VSS 18f
 CWXA XA VSS 14f
 CWSA SA VSS 9f
 CWSB SB VSS 9f
+* M3 sits on M1, so YA and YB are short straps
+CWYA YA VSS 2f
+CWYB YB VSS 2f
 CKGA G XA 2f
 CKGB G XB 2f
 .ends opal_core

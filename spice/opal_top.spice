@@ -2,12 +2,12 @@
 .subckt opal_top VDD VSS RFIN IREF OUTP OUTN CODE0 CODE1 CODE2 CODE3 SAMPA SAMPB STRB CMP
 
 * INPUT MATCH
-* 4 pF of DC block and 17 nH resonate the pair's gate capacitance at 2.4 GHz with 0.4 nH of degeneration
+* 4 pF of DC block and 15.5 nH resonate the pair's gate capacitance at 2.4 GHz with 0.4 nH of degeneration
 XCDC0 RFIN GL sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCDC1 RFIN GL sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCDC2 RFIN GL sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCDC3 RFIN GL sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XLG GL G opal_ind l=17n q=10
+XLG GL G opal_ind l=15.5n q=10
 XLSA SA VSS opal_ind l=0.4n q=10
 XLSB SB VSS opal_ind l=0.4n q=10
 
