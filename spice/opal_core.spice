@@ -64,6 +64,12 @@ XS3 N3 B3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=16 ad=4.64 as=5.22 pd=3
 * fixed part, 76 fF, sets code 7 near 2.4 GHz with the bench's 27 nH notch inductor
 XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
+* GAIN PEAK ALIGNMENT
+* XB's own capacitance tilts the phase of the notch residual, which puts the differential gain peak 0.6 to
+* 0.75 LSB above the OUTN minimum. 160 fF on XB alone moves it back, and trades about 1 dB of 2.0 GHz
+* rejection for 1.7 dB at 2.8 GHz. Path A must not get a copy.
+XCXB XB VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+
 * DUMMY DETECTOR LOAD
 * copies the detector's input network on OUTN, so both loads see the same shunt
 * The 2.5 um capacitor stands for the detector's 2 um one plus its follower gate. It matches the
