@@ -10,6 +10,8 @@ XM1B YB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=
 * Each path stacks two cascodes, so the notch node XB sits on M3's drain and not on M1's. With M1's
 * drain on XB, its Cgd fed the code-dependent XB swing back to the shared gate and moved the gain peak
 * by half an LSB against the OUTN minimum.
+* 120 um holds YA and YB near 30 ohm. At 60 or 90 um their swing reached the gate through M1's Cgd and
+* detuned the match.
 XM3A XA VCAS YA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XM3B XB VCAS YB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 * l=0.25 doubles ro against minimum length, which keeps the output load from reaching XB through M2
@@ -66,7 +68,7 @@ XS3 N3 B3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=16 ad=4.64 as=5.22 pd=3
 XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * GAIN PEAK ALIGNMENT
-* XB's own capacitance tilts the phase of the notch residual, which puts the differential gain peak 0.6 to
+* XB's own capacitance tilts the phase of the notch residual, which puts the differential gain peak 0.65 to
 * 0.75 LSB above the OUTN minimum. 160 fF on XB alone moves it back, and trades about 1 dB of 2.0 GHz
 * rejection for 1.7 dB at 2.8 GHz. Path A must not get a copy.
 XCXB XB VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8

@@ -15,7 +15,7 @@ VCAS came from a diode replica of M2 at equal density over 5.5 kohm, which put X
 Raising Lf from 29 nH to 31 nH moved the code of 2.4 GHz from 5 to 3, not up, because code 15 holds the most capacitance. Lf of 27 nH puts the highest-gain code at 7 at tt.
 
 ## Criterion gap above its budget
-The code of lowest OUTN and the code of highest gain sit 0.9 LSB apart at tt (lowest OUTN at 6.1, highest gain at 7.0), against a budget of 0.6 LSB. The gap comes from the reactive part of the cascode's source impedance (the 300 fF load seen through ro2, and the capacitance at XB) and from M1B's Cgd, which returns the code-dependent XB swing to the shared gate. With separate gates the gap fell from 0.88 to 0.55 LSB in a scratch sweep. Attempts so far, each a sweep of all 16 codes at tt:
+The code of lowest OUTN and the code of highest gain sat 0.9 LSB apart at tt in the first cut (lowest OUTN at 6.1, highest gain at 7.0), against a budget of 0.6 LSB. With separate gates the gap fell from 0.88 to 0.55 LSB in a scratch sweep. The first attempts, each a sweep of all 16 codes at tt, changed M2 alone:
 
 | attempt | gap (LSB) | noise figure (dB) | note |
 |---|---|---|---|
@@ -26,7 +26,51 @@ The code of lowest OUTN and the code of highest gain sit 0.9 LSB apart at tt (lo
 | M2 160 um, l = 0.25 um | 0.85 | 7.6 | |
 | 2.5 um bank unit (LSB near 3 %) | 0.72 | 7.6 | breaks the rule of one 2 um unit for the LSB |
 
-The gap stays under one LSB, so an ideal comparator lands within one code of the highest-gain code. It is open until the criterion budget is met.
+Once the wire loads came from Magic's coefficients the gap was 0.77 LSB at tt, 0.60 to 0.74 LSB at the other CI corners, 1.17 LSB at ss with low res and cap at 1.62 V and 105 C, and 0.49 to 0.89 LSB over the 30 mismatch samples at tt.
+
+### Where the gap came from
+We split it with scratch AC runs of all 16 codes at 2.4 GHz that save G, XA, XB, OUTP and OUTN, and take both criteria referred to G as well as to RFIN. Figures are at tt on that core, with the bench's three-point parabola.
+
+| part | gap (LSB) | run |
+|---|---|---|
+| total | 0.77 | bench figure |
+| gate voltage | 0.48 | total less the gap referred to G |
+| output side | 0.29 | gap referred to G, the same referred to OUTP |
+| XB and XA capacitance | 0.23 of the 0.29 | 190 fF taken off both nodes |
+| load seen through the cascode | 0.13 of the 0.29 | OUTP and OUTN held at AC ground, of which 0.07 is the 300 fF mixer load |
+| 2 fF from G to XA and XB | below 0.02 | couplings removed |
+
+The output-side runs overlap, so their parts do not add up to 0.29 LSB.
+
+The gate term is M1B's Cgd (about 27 fF) carrying the code-dependent XB swing to G. Over the codes |XB/G| moves from 0.53 to 0.80 and its phase from 146 to 174 degrees, so the conductance that M1B adds at G falls from 0.72 mS at code 0 to 0.58 mS at code 8. G sees about 880 ohm, so |G/RFIN| rises by 2.8 % a code at the trim (3.34 at code 0, 3.75 at code 7). The gain peak is flat, so that slope moves it up by about 0.3 LSB and the OUTN minimum down by the rest. Lg from 15 to 20 nH only scales the term (0.64 to 0.21 LSB) while s11 goes from -21 to -5 dB, and no setting nulls it. At ss_hot the split is 0.45 LSB at the gate and 0.30 LSB on the output side.
+
+The output-side term is the phase of the notch residual. OUTN/OUTP traces a circle over the codes whose centre sits 1.7 degrees off the real axis, so the lowest |OUTN| and the highest |OUTP - OUTN| lie 8 degrees apart on it. The circle is swept at 28 degrees a code, which gives 0.30 LSB. XB's capacitance, mostly M2's Cgs, sets that phase.
+
+### Attempts on the loaded core
+Gap in LSB, noise figure and 2.0 GHz rejection in dB. All runs are scratch sweeps of the schematic.
+
+| attempt | gap tt | gap ss_hot | NF ss_hot | rej 2.0 GHz ss_hot | result |
+|---|---|---|---|---|---|
+| starting point | 0.77 | 0.74 | 8.46 | 5.94 | |
+| lower cascode M3 (120 um) between M1 and M2, ideal gate biases of 1.25 V and 1.72 V | 0.43 | 0.67 | 8.22 | 5.76 | gate term 0.06, but M2 had 0.40 V at ss_hot and its ro doubled the output term |
+| M2's gates on VDD, M3's on a retuned VCAS | 0.44 | 0.52 | | 5.57 | |
+| the same with M3 at 60 or 90 um | 0.38, 0.41 | 0.40, 0.47 | | 3.69, 4.88 | match detuned, rejection lost |
+| the same with M2 at l = 0.15, 0.2 or 0.35 um | 0.57, 0.44, 0.62 | 0.48, 0.45, 0.76 | | | no gain |
+| M2's gates on VDD, Lg 15.5 nH, XCF 5 um | 0.52 | 0.67 | | 7.90 | |
+| and 60 fF more on XB alone | 0.26 | 0.40 | 8.72 | 8.48 | noise figure too high, and PSRR fell to 10.1 dB at ss_cold because VDD reached XB through M2 |
+| and 20 fF more on OUTN instead | 0.25 | 0.41 | | 8.61 | |
+| M2's gates on VDD through a low-pass with 0.2, 0.46, 0.9, 1.8, 3.6 or 7.3 pF or an ideal capacitor, 60 fF on XB | 0.96 to 0.25 | 1.05 to 0.42 | 6.12 to 8.68 | 6.7 to 7.3 | the gate capacitor trades noise figure against gap |
+| 30 to 120 fF from XA to XB | 0.72 to 0.84 | 0.86 to 0.98 | | | worse |
+| 1.27 pF on M2's gates, 140 fF MIM on XB, bias from the tapped string | 0.17 | 0.19 | 7.73 | 7.20 | 0.39 LSB at the cap-low crossing |
+| the same with M3 at l = 0.2 um | 0.13 | 0.24 | 8.15 | 7.25 | noise figure |
+| 1.27 pF on M2's gates, 160 fF MIM on XB | 0.09 | 0.10 | 7.68 | 6.94 | kept |
+
+The kept core stacks M3 under M2 in each path, so M1's drain no longer sits on the notch node, and moves M2's gates to VDD through a 12 MHz low-pass. The 1.27 pF of that low-pass is small on purpose, because its reactance deepens the notch residual (0.9 dB of noise figure at ss_hot against an ideal AC ground, for 0.13 LSB of gap). A 160 fF MIM on XB alone moves the gain peak back onto the OUTN minimum. Without it the gap is 0.76 LSB at tt and 0.87 LSB at ss_hot, and it costs about 1 dB of 2.0 GHz rejection. VCAS taps the bias string 5.7 kohm above the replica, and the detector bias stays at the top of the string within 6 mV of its old level at every corner. Lg is 15.5 nH.
+
+The kept core gives -0.03 to 0.10 LSB at the CI corners and 0.04 to 0.26 LSB at the three crossings. Over 30 mismatch samples at each of those seven corners it stays within -0.18 to 0.48 LSB, the worst being ff at 1.62 V and 105 C.
+
+## Bank trimmed low after the wire loads
+With Magic's wire loads the trim fell to code 5 at tt, 2 at both ss corners and 9 at ff_cold. About 7 fF on NT moves the trim by one code, so an extracted route of 10 to 25 fF would have run the ss corners off the bank. We cut XCF from 6 um to 5 um (76 fF to 54 fF). The trim is now code 8 at tt, 5 at ss_hot and ss_cold, 12 at ff_cold, and 8, 12 and 5 at the three crossings (ff at 1.62 V and 105 C, ss at 1.62 V and 105 C with low res and cap, ff at 1.98 V and -40 C with high res and cap). The recentred bank costs 0.23 dB of noise figure at ss_hot, probably from the switch resistance of the higher code.
 
 ## Standard pfet pair would not turn on
 The first comparator used a standard pfet_01v8 pair. With the sample capacitors near 0.8 V the pair saw under 1 V of source-gate voltage and barely conducted, so the internal nodes never left VSS and the bisection found no trip point inside 10 mV. We moved the pair to pfet_01v8_lvt, which decides within a few nanoseconds.
