@@ -2,20 +2,35 @@
 .subckt opal_core VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3
 
 * INPUT PAIR
-* 16 x 6 um at 4.5 mA gives gm near 30 mS and Cgg near 75 fF a side; the pair is placed in common centroid
-XM1A XA G SA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-XM1B XB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+* 16 x 6 um at 4.2 mA gives gm near 30 mS and Cgg near 75 fF a side; the pair is placed in common centroid
+XM1A YA G SA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+XM1B YB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 
 * CASCODES
-* l=0.25 doubles ro against minimum length, which holds the OUTN minimum within 0.7 LSB of the gain peak
+* Each path stacks two cascodes, so the notch node XB sits on M3's drain and not on M1's. With M1's
+* drain on XB, its Cgd fed the code-dependent XB swing back to the shared gate and moved the gain peak
+* by half an LSB against the OUTN minimum.
+* 120 um holds YA and YB near 30 ohm. At 60 or 90 um their swing reached the gate through M1's Cgd and
+* detuned the match.
+XM3A XA VCAS YA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XM3B XB VCAS YB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* l=0.25 doubles ro against minimum length, which keeps the output load from reaching XB through M2
 * 120 um sets 1/gm2 near 30 ohm, which trades a loaded notch Q near 5 for a residual gain near 0.5 and lower noise
-XM2A OUTP VCAS XA VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XM2B OUTN VCAS XB VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XM2A OUTP VG2 XA VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XM2B OUTN VG2 XB VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * LOADS
 * 112 ohm drops 0.5 V at tt and leaves OUTP above 0.65 V at ss_cold with 0.25 V of swing
 XRLA VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 XRLB VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
+
+* UPPER CASCODE GATE
+* VDD through a 12 MHz low-pass, so M2's drain-source voltage is its own Vgs less the load drop at any supply
+* The capacitor is deliberately small. Its 52 ohm at 2.4 GHz lets both M2 gates follow part of the common
+* XA and XB swing, which deepens the notch residual and saves about 1 dB of noise figure against a solid
+* AC ground, at the cost of about 0.15 LSB of criterion gap.
+XRG2 VDD VG2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XCG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * VCAS DECOUPLING
 XCCA VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -48,8 +63,15 @@ XC3_6 NT N3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC3_7 NT N3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XS3 N3 B3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
-* fixed part, 76 fF, sets code 7 near 2.4 GHz with the bench's 27 nH notch inductor
-XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* fixed part, 54 fF, trims to code 8 at tt and 5 at the ss corners with the bench's 27 nH notch inductor
+* About 7 fF on NT moves the trim by one code, which leaves room for the extracted route.
+XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* GAIN PEAK ALIGNMENT
+* XB's own capacitance tilts the phase of the notch residual, which puts the differential gain peak 0.65 to
+* 0.75 LSB above the OUTN minimum. 160 fF on XB alone moves it back, and trades about 1 dB of 2.0 GHz
+* rejection for 1.7 dB at 2.8 GHz. Path A must not get a copy.
+XCXB XB VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * DUMMY DETECTOR LOAD
 * copies the detector's input network on OUTN, so both loads see the same shunt
@@ -73,6 +95,9 @@ CWNT NT VSS 18f
 CWXA XA VSS 14f
 CWSA SA VSS 9f
 CWSB SB VSS 9f
+* M3 sits on M1, so YA and YB are short straps
+CWYA YA VSS 2f
+CWYB YB VSS 2f
 CKGA G XA 2f
 CKGB G XB 2f
 .ends opal_core
