@@ -7,6 +7,8 @@ NOISE_SOURCES = {
     "xtop.xcore.xm1b": "m1b",
     "xtop.xcore.xm2a": "m2a",
     "xtop.xcore.xm2b": "m2b",
+    "xtop.xcore.xm3a": "m3a",
+    "xtop.xcore.xm3b": "m3b",
     "xtop.xcore.xrla": "rla",
     "xtop.xcore.xrlb": "rlb",
     "xtop.xlg.r1": "lg",
