@@ -2,9 +2,12 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/opal_cal_cosim.so
 COSIM_RTL := rtl/opal_cal_cosim.sv rtl/opal_cal.sv
 
-.PHONY: all cosim test signoff cal-tt cal-step cal-mismatch clean
+LAYOUT_GDS := build/gds/opal_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: cosim
+.PHONY: all cosim layout test signoff cal-tt cal-step cal-mismatch clean
+
+all: cosim layout
 
 cosim: $(COSIM_SO)
 
@@ -16,6 +19,17 @@ $(COSIM_SO): $(COSIM_RTL)
 	ln -s ../../rtl/opal_cal_cosim.sv $(COSIM_DIR)/opal_cal_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- -Wall --top-module opal_cal_cosim opal_cal_cosim.v ../../rtl/opal_cal.sv > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	test -f $@ || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
+
+# LAYOUT
+layout: $(LAYOUT_GDS)
+
+# Magic reads its commands from stdin once the script stops, so a script error ends at EOF
+# and leaves no GDS behind.
+$(LAYOUT_GDS): layout/opal_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/opal_core.tcl < /dev/null > build/gds/opal_core.log 2>&1
+	test -f $@ || { tail -n 30 build/gds/opal_core.log; exit 1; }
 
 # TESTS AND SIGN-OFF
 test: cosim
@@ -36,4 +50,4 @@ cal-mismatch: cosim
 	signoff sim signoff/opal.toml cal --corner tt --samples 10
 
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) build/gds

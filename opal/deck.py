@@ -30,14 +30,12 @@ def corner():
     }
 
 
-def preamble(title, env):
-    """Title, models, cells and the top level."""
-    return "\n".join([
-        title,
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {ROOT / 'spice' / 'opal_top.spice'}",
-    ])
+def preamble(title, env, top=True):
+    """Title, models, cells and, unless top is false, the top level."""
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
+    if top:
+        lines.append(f".include {ROOT / 'spice' / 'opal_top.spice'}")
+    return "\n".join(lines)
 
 
 def harness(env, vdd_ac=0, source_ac=1):

@@ -54,12 +54,17 @@ def control(vdd, noise=True):
     return "\n".join(steps)
 
 
-def run(env, noise=True):
-    """Run the sweep at the corner and return the per-code table."""
+def run(env, noise=True, circuit=None):
+    """Run the sweep at the corner and return the per-code table.
+
+    circuit holds the title, models and the netlist around the sources, by default the
+    whole top level in its harness.
+    """
+    if circuit is None:
+        circuit = "\n".join([deck.preamble("* opal small-signal sweep", env), deck.harness(env)])
     text = "\n".join([
-        deck.preamble("* opal small-signal sweep", env),
+        circuit,
         ".options sparse",  # KLU gives wrong .noise results
-        deck.harness(env),
         code_sources(env["vdd"]),
         ".control",
         control(env["vdd"], noise),

@@ -1,0 +1,443 @@
+# DEVICE SIZES
+# Each group follows spice/opal_core.spice. Transistor widths are per finger here,
+# where the netlist gives the total.
+set m1_w 6              ;# XM1A, XM1B
+set m1_l 0.15
+set m1_nf 16
+set m1_unit_nf 4        ;# fingers in one common-centroid unit, an even number of units a side
+set m1_dummy_nf 2
+
+set m2_w 10             ;# XM2A, XM2B
+set m2_l 0.25
+set m2_nf 12
+
+set rl_w 5.73           ;# XRLA, XRLB
+set rl_l 0.7
+
+set cc_w 30             ;# XCCA, XCCB
+set cc_l 30
+
+set bank_unit 2         ;# XCn_m, one MIM unit w = l
+set bank_units {1 2 4 8}
+set sw_w 2              ;# XS0 to XS3
+set sw_l 0.15
+set sw_nf {2 4 8 16}
+set bank_rows 4         ;# units in a full bank column
+set cf_w 6              ;# XCF
+set cf_l 6
+
+set rdp_w 0.69          ;# XRDP
+set rdp_l 1
+set cdp_w 10            ;# XCDP
+set cdp_l 10
+set cgp_w 2.5           ;# XCGP
+set cgp_l 2.5
+set rgp_w 0.35          ;# XRGP
+set rgp_l 1
+
+set gds_file build/gds/opal_core.gds
+
+# HELPERS
+drc off
+units microns
+cellname create opal_core
+load opal_core
+
+proc g {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [g [expr {min($x0, $x1)}]] [g [expr {min($y0, $y1)}]] \
+        [g [expr {max($x0, $x1)}]] [g [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc crect {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Vias from metal lo to metal hi (0 is li), each cut box w by h with pads around it
+proc via {lo hi x y {w 0.4} {h 0.4}} {
+    set metals {li m1 m2 m3 m4}
+    set cuts {mcon via1 via2 via3}
+    for {set level $lo} {$level < $hi} {incr level} {
+        crect [lindex $metals $level] $x $y [expr {$w + 0.2}] [expr {$h + 0.2}]
+        crect [lindex $metals [expr {$level + 1}]] $x $y [expr {$w + 0.2}] [expr {$h + 0.2}]
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        crect [lindex $cuts $level] $x $y $w $h
+    }
+}
+
+# Via on a source or drain finger, with the finger's metal 1 carried past both ends of the cut box
+proc finger_via {x y h} {
+    crect m1 $x $y 0.26 [expr {$h + 0.1}]
+    crect via1 $x $y 0.26 $h
+}
+
+proc pin {name layer x0 y0 x1 y1 index} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+}
+
+# One generated cell for each set of parameters, with its half sizes
+proc device {type args} {
+    global devices
+    set key "$type $args"
+    if {![info exists devices($key)]} {
+        box values -1000 -1000 -1000 -1000
+        magic::gencell sky130::$type scratch {*}$args
+        select cell scratch
+        set bounds [box values]
+        set half_x [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
+        set half_y [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
+        set devices($key) [list [instance list celldef scratch] $half_x $half_y]
+        delete
+    }
+    return $devices($key)
+}
+
+proc place {name cell x y {orient 0}} {
+    box values 0 0 0 0
+    set use [getcell [lindex $cell 0] $orient child 0 0 parent [g $x] [g $y]]
+    select cell $use
+    identify $name
+    select clear
+}
+
+# Finger pitch of the kit's MOS generator; shorter gates are spread to 0.185 um.
+proc pitch {l} {
+    return [expr {2 * ceil(max($l, 0.185) * 100 - 1e-6) / 200.0 + 0.29}]
+}
+
+proc resistor {w} {
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+}
+
+# Guard ring of a generated MOS or resistor: outer half sizes and ring width
+set implant 0.125
+set ring 0.17
+
+# INPUT PAIR
+set p1 [pitch $m1_l]
+set unit [device sky130_fd_pr__nfet_01v8 w $m1_w l $m1_l nf $m1_unit_nf]
+set dummy [device sky130_fd_pr__nfet_01v8 w $m1_w l $m1_l nf $m1_dummy_nf]
+set ring_unit [expr {[lindex $unit 1] - $implant}]
+set ring_dummy [expr {[lindex $dummy 1] - $implant}]
+set ring1_y [expr {[lindex $unit 2] - $implant}]
+set unit_pitch [expr {2 * $ring_unit - $ring}]
+set units_a [expr {$m1_nf / $m1_unit_nf}]
+if {$units_a % 2} {error "M1 needs an even number of units a side for ABBA"}
+set units [expr {2 * $units_a}]
+set half1 [expr {$m1_w / 2.0}]
+
+# Neighbouring units share their guard rings.
+set pattern [string repeat ABBA [expr {$units / 4}]]
+for {set i 0} {$i < $units} {incr i} {
+    set x [expr {($i - ($units - 1) / 2.0) * $unit_pitch}]
+    set side [string index $pattern $i]
+    place m1[string tolower $side]_$i $unit $x 0
+    lappend unit_x $x
+    lappend unit_side $side
+}
+set x_last [lindex $unit_x end]
+set x_dummy [expr {$x_last + $ring_unit + $ring_dummy - $ring}]
+place m1_dummy_left $dummy [expr {-$x_dummy}] 0
+place m1_dummy_right $dummy $x_dummy 0
+set array_edge [expr {$x_dummy + $ring_dummy}]
+
+# Dummies: every terminal on the outer guard ring
+foreach sign {-1 1} {
+    set inner [expr {$sign * ($x_last + $ring_unit - $ring / 2.0 + 0.3)}]
+    set outer [expr {$sign * ($array_edge + 0.06)}]
+    rect m1 $inner [expr {-$ring1_y}] $outer $ring1_y
+    set edge [expr {$sign * ($array_edge - $ring / 2.0)}]
+    crect mcon $edge 0 $ring [expr {2 * $half1}]
+}
+
+# Gate bars over the alternating poly contacts, joined by straps on shared rings
+set gate_lo [expr {$half1 + 0.16}]
+set gate_hi [expr {$half1 + 0.56}]
+set gate_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.1}]
+rect m1 [expr {-$gate_x}] $gate_lo $gate_x $gate_hi
+rect m1 [expr {-$gate_x}] [expr {-$gate_lo}] $gate_x [expr {-$gate_hi}]
+for {set i 1} {$i < $units - 1} {incr i 2} {
+    set x [expr {[lindex $unit_x $i] + $unit_pitch / 2.0}]
+    crect m1 $x 0 0.3 [expr {2 * $gate_hi}]
+}
+
+# Drain and source buses over the fingers
+set bus_h 0.7
+array set bus_y [list XA [expr {0.75 * $half1}] XB [expr {0.25 * $half1}] \
+    SB [expr {-0.25 * $half1}] SA [expr {-0.75 * $half1}]]
+set bus_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.2}]
+foreach net {XA XB SB SA} {
+    rect m2 [expr {-$bus_x}] [expr {$bus_y($net) - $bus_h / 2}] $bus_x [expr {$bus_y($net) + $bus_h / 2}]
+}
+foreach x $unit_x side $unit_side {
+    for {set j 0} {$j <= $m1_unit_nf} {incr j} {
+        set net [expr {$j % 2 ? "X$side" : "S$side"}]
+        finger_via [expr {$x + ($j - $m1_unit_nf / 2.0) * $p1}] $bus_y($net) [expr {$bus_h - 0.2}]
+    }
+}
+
+# CASCODES
+set p2 [pitch $m2_l]
+set cascode [device sky130_fd_pr__nfet_01v8 w $m2_w l $m2_l nf $m2_nf]
+set ring2_x [expr {[lindex $cascode 1] - $implant}]
+set ring2_y [expr {[lindex $cascode 2] - $implant}]
+set half2 [expr {$m2_w / 2.0}]
+set x2 [expr {$ring2_x - $ring / 2.0}]
+set y2 [expr {$ring1_y + 0.6 + $ring2_y}]
+place m2a $cascode [expr {-$x2}] $y2
+place m2b $cascode $x2 $y2
+
+# Source bar low, drain bar high; the outer fingers are sources
+set xa_y [expr {$y2 - 0.75 * $half2}]
+set out_y [expr {$y2 + 0.75 * $half2}]
+set bar2_x [expr {$m2_nf / 2.0 * $p2 + 0.2}]
+foreach sign {-1 1} {
+    set xc [expr {$sign * $x2}]
+    rect m2 [expr {$xc - $bar2_x}] [expr {$xa_y - 0.5}] [expr {$xc + $bar2_x}] [expr {$xa_y + 0.5}]
+    rect m2 [expr {$xc - $bar2_x}] [expr {$out_y - 0.5}] [expr {$xc + $bar2_x}] [expr {$out_y + 0.5}]
+    for {set k 0} {$k <= $m2_nf} {incr k} {
+        set y [expr {$k % 2 ? $out_y : $xa_y}]
+        finger_via [expr {$xc + ($k - $m2_nf / 2.0) * $p2}] $y 0.8
+    }
+}
+
+# VCAS gate bars across both cascodes, joined on the shared ring
+set vcas_lo [expr {$half2 + 0.16}]
+set vcas_hi [expr {$half2 + 0.56}]
+set vcas_x [expr {$x2 + $m2_nf / 2.0 * $p2 + 0.1}]
+set x_vcas [expr {$array_edge + 1.1}]
+rect m1 [expr {-$vcas_x}] [expr {$y2 + $vcas_lo}] $vcas_x [expr {$y2 + $vcas_hi}]
+rect m1 [expr {-$x_vcas - 0.4}] [expr {$y2 - $vcas_lo}] [expr {$x_vcas + 0.4}] [expr {$y2 - $vcas_hi}]
+crect m1 0 $y2 0.3 [expr {2 * $vcas_hi}]
+set vcas_y [expr {$y2 - ($vcas_lo + $vcas_hi) / 2.0}]
+
+# XA and XB: identical vertical runs from the pair to the cascode sources, then equal stubs
+# out to the sides. XB ends at the notch inductor's pin, XA ends open.
+set run_lo [expr {$bus_y(XB) - $bus_h / 2}]
+set stub_x [expr {$x_vcas - 1.0}]
+foreach net {XA XB} sign {-1 1} {
+    set x [expr {$sign * $x2}]
+    rect m3 [expr {$x - 0.3}] $run_lo [expr {$x + 0.3}] [expr {$xa_y + 0.25}]
+    via 2 3 $x $bus_y($net) 0.4 0.4
+    via 2 3 $x $xa_y 0.4 0.6
+    rect m3 $x [expr {$xa_y - 0.25}] [expr {$sign * $stub_x}] [expr {$xa_y + 0.25}]
+}
+pin XB m3 [expr {$stub_x - 0.6}] [expr {$xa_y - 0.25}] $stub_x [expr {$xa_y + 0.25}] 6
+
+# LOADS
+set load [device [resistor $rl_w] w $rl_w l $rl_l]
+set ring_rl_y [expr {[lindex $load 2] - $implant}]
+set y_rl [expr {$y2 + $ring2_y + 0.6 + $ring_rl_y}]
+set pad_rl [expr {[lindex $load 2] - 1.2}]
+place rla $load [expr {-$x2}] $y_rl
+place rlb $load $x2 $y_rl
+
+# Drain taps: on a drain finger next to the centre, mirrored
+set k_out [expr {($m2_nf / 2) % 2 ? $m2_nf / 2 : $m2_nf / 2 - 1}]
+set x_out [expr {$x2 + ($k_out - $m2_nf / 2.0) * $p2}]
+foreach net {OUTP OUTN} sign {-1 1} index {9 10} {
+    set x [expr {$sign * $x_out}]
+    set top [expr {$y_rl - $pad_rl}]
+    pin $net m2 [expr {$x - 0.3}] [expr {$out_y - 0.5}] [expr {$x + 0.3}] [expr {$top + 0.4}] $index
+    via 1 2 $x $top 0.4 0.6
+}
+
+# VDD rail over the top pads of the loads
+set vdd_y [expr {$y_rl + $pad_rl}]
+set rl_pad_w [expr {$rl_w - 1.0}]
+foreach sign {-1 1} {
+    crect via1 [expr {$sign * $x2}] $vdd_y $rl_pad_w 0.6
+}
+pin VDD m2 [expr {-$x_vcas}] [expr {$vdd_y - 0.5}] $x_vcas [expr {$vdd_y + 0.5}] 1
+
+# Guard rings tied by local interconnect to the pair's rings
+foreach x [list [expr {-$x2}] 0 $x2] {
+    rect li [expr {$x - 0.25}] [expr {$ring1_y - 0.1}] [expr {$x + 0.25}] [expr {$y2 - $ring2_y + 0.1}]
+}
+foreach x [list [expr {-$x2}] $x2] {
+    rect li [expr {$x - 0.25}] [expr {$y2 + $ring2_y - 0.1}] [expr {$x + 0.25}] [expr {$y_rl - $ring_rl_y + 0.1}]
+}
+
+# VSS RAIL
+set vss_lo [expr {-$ring1_y - 1.33}]
+set vss_hi [expr {-$ring1_y - 0.53}]
+set vss_y [expr {($vss_lo + $vss_hi) / 2.0}]
+foreach x $unit_x {
+    foreach edge [list [expr {$x - $unit_pitch / 2.0}] [expr {$x + $unit_pitch / 2.0}]] {
+        rect li [expr {$edge - 0.165}] [expr {$vss_y - 0.3}] [expr {$edge + 0.165}] [expr {-$ring1_y + 0.1}]
+        crect mcon $edge $vss_y 0.17 0.4
+    }
+}
+
+# CASCODE DECOUPLING
+set decap [device sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_l]
+set x_decap [expr {[lindex $decap 1] + 0.75}]
+set y_decap [expr {$vss_lo - 0.8 - [lindex $decap 2]}]
+place xcca $decap [expr {-$x_decap}] $y_decap
+place xccb $decap $x_decap $y_decap
+set decap_top [expr {$y_decap + [lindex $decap 2]}]
+foreach sign {-1 1} {
+    set xc [expr {$sign * $x_decap}]
+    rect m3 [expr {$xc - [lindex $decap 1]}] $decap_top [expr {$xc + [lindex $decap 1]}] $vss_hi
+    for {set x [expr {$xc - [lindex $decap 1] + 1}]} {$x < $xc + [lindex $decap 1] - 1} {set x [expr {$x + 3}]} {
+        crect via2 $x $vss_y 0.4 0.4
+    }
+    set x [expr {$sign * $x_vcas}]
+    rect m4 [expr {$x - 0.5}] [expr {$decap_top - 2}] [expr {$x + 0.5}] [expr {$vcas_y + 0.3}]
+    via 1 4 $x $vcas_y 0.4 0.4
+}
+pin VCAS m4 [expr {$x_vcas - 0.5}] [expr {$vcas_y - 2}] [expr {$x_vcas + 0.5}] [expr {$vcas_y - 1}] 8
+
+# NOTCH BANK
+set bank_cell [device sky130_fd_pr__cap_mim_m3_1 w $bank_unit l $bank_unit]
+set unit_half_x [lindex $bank_cell 1]
+set unit_half_y [lindex $bank_cell 2]
+# Separate bottom plates stand 1.2 um apart, which keeps every capm 1.4 um from a neighbour's plate.
+set plate_space 1.2
+set column_pitch [expr {2 * $unit_half_x + $plate_space}]
+set row_pitch [expr {$bank_unit + 0.84}]
+set p_sw [pitch $sw_l]
+set ring_sw_y [expr {$sw_w / 2.0 + 0.87}]
+set y_sw [expr {-$ring1_y + $ring_sw_y}]
+set y_top [expr {$y_sw + $ring_sw_y + 0.5 + $bank_rows * $row_pitch - 0.44}]
+set capm_x [expr {-$unit_half_x + 0.2 + $bank_unit / 2.0}]
+set strip_x [expr {$unit_half_x - 0.26}]
+set cursor [expr {$x_vcas + 2.0}]
+set nt_left {}
+
+for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
+    set count [lindex $bank_units $bit]
+    set nf [lindex $sw_nf $bit]
+    set switch [device sky130_fd_pr__nfet_01v8 w $sw_w l $sw_l nf $nf]
+    set ring_sw [expr {[lindex $switch 1] - $implant}]
+    set columns [expr {($count + $bank_rows - 1) / $bank_rows}]
+    set width [expr {max($columns * $column_pitch, 2 * $ring_sw)}]
+    set xb [expr {$cursor + $width / 2.0}]
+    set cursor [expr {$cursor + $width + 0.4}]
+    place xs$bit $switch $xb $y_sw
+
+    # units from the top of each column; every column joins its plates in metal 4
+    set strips {}
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [expr {$xb + ($c - ($columns - 1) / 2.0) * $column_pitch}]
+        set in_column [expr {min($bank_rows, $count - $c * $bank_rows)}]
+        for {set r 0} {$r < $in_column} {incr r} {
+            set y [expr {$y_top - $unit_half_y - $r * $row_pitch}]
+            place xc${bit}_[expr {$c * $bank_rows + $r}] $bank_cell $x $y
+        }
+        set y_low [expr {$y_top - $unit_half_y - ($in_column - 1) * $row_pitch}]
+        rect m3 [expr {$x - $unit_half_x}] [expr {$y_low - $unit_half_y}] [expr {$x + $unit_half_x}] $y_top
+        rect m4 [expr {$x + $capm_x - 0.4}] $y_low [expr {$x + $capm_x + 0.4}] [expr {$y_top + 0.8}]
+        set xs [expr {$x + $strip_x}]
+        rect m4 [expr {$xs - 0.24}] [expr {$y_top - 0.06}] [expr {$xs + 0.24}] [expr {$y_sw + 0.3}]
+        via 2 4 $xs [expr {$y_sw + 0.55}] 0.32 0.32
+        lappend strips $xs
+        if {$nt_left eq ""} {set nt_left [expr {$x + $capm_x - 0.4}]}
+    }
+
+    # switch: drains on the upper bar, sources on the lower bar
+    set span [expr {$nf / 2.0 * $p_sw}]
+    set n_lo [expr {min($xb - $span, [lindex $strips 0] - 0.2) - 0.2}]
+    set n_hi [expr {max($xb + $span, [lindex $strips end] + 0.2) + 0.2}]
+    rect m2 $n_lo [expr {$y_sw + 0.25}] $n_hi [expr {$y_sw + 0.85}]
+    rect m2 [expr {$xb - $span - 0.2}] [expr {$y_sw - 0.85}] [expr {$xb + $span + 0.2}] [expr {$y_sw - 0.25}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set y [expr {$j % 2 ? $y_sw + 0.55 : $y_sw - 0.55}]
+        finger_via [expr {$xb + ($j - $nf / 2.0) * $p_sw}] $y 0.4
+    }
+    rect m2 [expr {$xb - 0.3}] [expr {$y_sw - 0.55}] [expr {$xb + 0.3}] $vss_y
+
+    # gate bars joined on the right ring, which carries the bit's pin
+    set g_lo [expr {$sw_w / 2.0 + 0.16}]
+    set g_hi [expr {$sw_w / 2.0 + 0.56}]
+    set strap [expr {$xb + $ring_sw - $ring / 2.0}]
+    rect m1 [expr {$xb - $span - 0.1}] [expr {$y_sw + $g_lo}] [expr {$strap + 0.15}] [expr {$y_sw + $g_hi}]
+    rect m1 [expr {$xb - $span - 0.1}] [expr {$y_sw - $g_lo}] [expr {$strap + 0.15}] [expr {$y_sw - $g_hi}]
+    pin B$bit m1 [expr {$strap - 0.15}] [expr {$y_sw - $g_hi}] [expr {$strap + 0.15}] [expr {$y_sw + $g_hi}] [expr {11 + $bit}]
+
+    # ring to the VSS rail
+    foreach x [list [expr {$xb - $ring_sw + $ring / 2.0}] $strap] {
+        rect li [expr {$x - 0.165}] [expr {$vss_y - 0.3}] [expr {$x + 0.165}] [expr {$y_sw - $ring_sw_y + 0.1}]
+        crect mcon $x $vss_y 0.17 0.4
+    }
+}
+
+# Fixed part, top-aligned at the end of the bank
+set fixed [device sky130_fd_pr__cap_mim_m3_1 w $cf_w l $cf_l]
+set x_cf [expr {$cursor + $plate_space + [lindex $fixed 1]}]
+set y_cf [expr {$y_top - [lindex $fixed 2]}]
+place xcf $fixed $x_cf $y_cf
+set cf_capm [expr {$x_cf - [lindex $fixed 1] + 0.2 + $cf_w / 2.0}]
+rect m4 [expr {$cf_capm - 0.4}] $y_cf [expr {$cf_capm + 0.4}] [expr {$y_top + 0.8}]
+rect m3 [expr {$x_cf - [lindex $fixed 1]}] [expr {$y_cf - [lindex $fixed 2]}] [expr {$x_cf + [lindex $fixed 1]}] $vss_lo
+for {set x [expr {$x_cf - [lindex $fixed 1] + 0.6}]} {$x < $x_cf + [lindex $fixed 1] - 0.4} {set x [expr {$x + 2}]} {
+    crect via2 $x $vss_y 0.4 0.4
+}
+set bank_right [expr {$x_cf + [lindex $fixed 1]}]
+
+# NT bus along the top plates
+rect m4 $nt_left [expr {$y_top + 0.3}] [expr {$cf_capm + 0.4}] [expr {$y_top + 1.3}]
+pin NT m4 $nt_left [expr {$y_top + 0.3}] [expr {$nt_left + 1}] [expr {$y_top + 1.3}] 7
+
+# DUMMY DETECTOR LOAD
+set rdp [device [resistor $rdp_w] w $rdp_w l $rdp_l]
+set cdp [device sky130_fd_pr__cap_mim_m3_1 w $cdp_w l $cdp_l]
+set cgp [device sky130_fd_pr__cap_mim_m3_1 w $cgp_w l $cgp_l]
+set rgp [device [resistor $rgp_w] w $rgp_w l $rgp_l]
+set pad_rdp [expr {[lindex $rdp 2] - 1.2}]
+set pad_rgp [expr {[lindex $rgp 2] - 1.2}]
+
+# XRDP hangs from OUTP at the drain bar's height
+set x_rdp [expr {-$x_vcas - 0.5 - [lindex $rdp 1]}]
+set y_rdp [expr {$out_y - $pad_rdp}]
+place xrdp $rdp $x_rdp $y_rdp
+rect m2 [expr {-$x2 - $bar2_x}] [expr {$out_y - 0.3}] $x_rdp [expr {$out_y + 0.3}]
+via 1 2 $x_rdp $out_y 0.3 0.6
+
+# XCDP and XCGP are mirrored, so their top plates face their neighbours on the right.
+set da_y [expr {$y_rdp - $pad_rdp}]
+set x_cdp [expr {$x_rdp - [lindex $rdp 1] - 0.5 - [lindex $cdp 1]}]
+place xcdp $cdp $x_cdp $da_y h
+via 1 4 $x_rdp $da_y 0.32 0.32
+rect m4 [expr {$x_cdp + [lindex $cdp 1] - 0.6}] [expr {$da_y - 0.4}] $x_rdp [expr {$da_y + 0.4}]
+set dg_x [expr {$x_cdp - [lindex $cdp 1] + 0.26}]
+
+set x_cgp [expr {$x_cdp - [lindex $cdp 1] - 1.4 - [lindex $cgp 1]}]
+set y_cgp [expr {$da_y + 2}]
+place xcgp $cgp $x_cgp $y_cgp h
+rect m4 [expr {$x_cgp + [lindex $cgp 1] - 0.6}] [expr {$y_cgp - 0.4}] [expr {$dg_x + 0.24}] [expr {$y_cgp + 0.4}]
+set cgp_strip [expr {$x_cgp - [lindex $cgp 1] + 0.26}]
+rect m4 [expr {$cgp_strip - 0.24}] $vss_y [expr {$cgp_strip + 0.24}] $y_cgp
+via 2 4 $cgp_strip $vss_y 0.32 0.32
+
+set y_rgp [expr {$da_y - [lindex $cdp 2] - 0.4 - [lindex $rgp 2]}]
+place xrgp $rgp $dg_x $y_rgp
+via 1 4 $dg_x [expr {$y_rgp + $pad_rgp}] 0.32 0.32
+rect m4 [expr {$dg_x - 0.24}] [expr {$y_rgp + $pad_rgp}] [expr {$dg_x + 0.24}] [expr {$da_y - [lindex $cdp 2] + 0.5}]
+rect m1 [expr {$dg_x - 0.2}] $vss_y [expr {$dg_x + 0.2}] [expr {$y_rgp - $pad_rgp}]
+set bank_left [expr {$cgp_strip - 0.5}]
+
+# VSS rail from the dummy load to the fixed capacitor
+rect m1 $bank_left $vss_lo $bank_right $vss_hi
+pin VSS m2 $bank_left $vss_lo $bank_right $vss_hi 2
+for {set x [expr {$bank_left + 0.5}]} {$x < $bank_right - 0.5} {set x [expr {$x + 4}]} {
+    crect via1 $x $vss_y 0.4 0.4
+}
+
+# INPUT PINS
+pin G m1 -0.5 [expr {-$gate_hi}] 0.5 [expr {-$gate_lo}] 3
+pin SA m2 [expr {-$bus_x}] [expr {$bus_y(SA) - $bus_h / 2}] [expr {-$bus_x + 0.6}] [expr {$bus_y(SA) + $bus_h / 2}] 4
+pin SB m2 [expr {$bus_x - 0.6}] [expr {$bus_y(SB) - $bus_h / 2}] $bus_x [expr {$bus_y(SB) + $bus_h / 2}] 5
+
+# OUTPUT
+select top cell
+file mkdir [file dirname $gds_file]
+gds write $gds_file
+quit -noprompt
