@@ -4,8 +4,9 @@ COSIM_RTL := rtl/opal_cal_cosim.sv rtl/opal_cal.sv
 
 LAYOUT_GDS := build/gds/opal_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout test signoff cal-tt cal-step cal-mismatch clean
+.PHONY: all cosim layout layout-png test signoff cal-tt cal-step cal-mismatch clean
 
 all: cosim layout
 
@@ -30,6 +31,10 @@ $(LAYOUT_GDS): layout/opal_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/opal_core.tcl < /dev/null > build/gds/opal_core.log 2>&1
 	test -f $@ || { tail -n 30 build/gds/opal_core.log; exit 1; }
+
+# The picture is committed, so it is remade by hand after a layout change.
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) doc/opal_core_layout.py $(LAYOUT_GDS) doc/opal_core_layout.png
 
 # TESTS AND SIGN-OFF
 test: cosim

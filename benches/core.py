@@ -1,10 +1,15 @@
 from opal import deck, measure, ngspice, sweep
 
 
+# The bench's own blocks. They stay schematics here, so the row judges the core alone.
+FIXTURES = ["opal_bias", "opal_det", "opal_ind"]
+
+
 def circuit(env):
     """The drawn core alone, with the input match, inductors, bias and the detector as its load."""
     return "\n".join([
         deck.preamble("* opal core alone", env, top=False),
+        *[f".include {deck.ROOT / 'spice' / (name + '.spice')}" for name in FIXTURES],
         f"Vdd vdd 0 dc {env['vdd']} ac 0",
         "Iref vdd iref 100u",
         "Vs src 0 dc 0 ac 1",

@@ -157,16 +157,17 @@ foreach sign {-1 1} {
     crect mcon $edge 0 $ring [expr {2 * $half1}]
 }
 
-# Gate bars over the alternating poly contacts, joined by straps on shared rings
+# Gate bars over the alternating poly contacts. One strap in metal 3 joins them at the centre,
+# because a metal 1 strap over a guard ring put about 1 fF on G for each ring.
 set gate_lo [expr {$half1 + 0.16}]
-set gate_hi [expr {$half1 + 0.56}]
+set gate_hi [expr {$half1 + 0.46}]
+set gate_y [expr {($gate_lo + $gate_hi) / 2.0}]
 set gate_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.1}]
 rect m1 [expr {-$gate_x}] $gate_lo $gate_x $gate_hi
 rect m1 [expr {-$gate_x}] [expr {-$gate_lo}] $gate_x [expr {-$gate_hi}]
-for {set i 1} {$i < $units - 1} {incr i 2} {
-    set x [expr {[lindex $unit_x $i] + $unit_pitch / 2.0}]
-    crect m1 $x 0 0.3 [expr {2 * $gate_hi}]
-}
+via 1 3 0 $gate_y 0.3 0.3
+via 1 3 0 [expr {-$gate_y}] 0.3 0.3
+rect m3 -0.2 [expr {-$gate_y}] 0.2 $gate_y
 
 # Drain and source buses over the fingers
 set bus_h 0.7
@@ -296,7 +297,8 @@ foreach sign {-1 1} {
 pin VCAS m4 [expr {$x_vcas - 0.5}] [expr {$vcas_y - 2}] [expr {$x_vcas + 0.5}] [expr {$vcas_y - 1}] 8
 
 # NOTCH BANK
-set bank_cell [device sky130_fd_pr__cap_mim_m3_1 w $bank_unit l $bank_unit]
+# Half-width top-plate contacts: Magic counts metal 4 over the plate as wiring on NT.
+set bank_cell [device sky130_fd_pr__cap_mim_m3_1 w $bank_unit l $bank_unit ccov 50]
 set unit_half_x [lindex $bank_cell 1]
 set unit_half_y [lindex $bank_cell 2]
 # Separate bottom plates stand 1.2 um apart, which keeps every capm 1.4 um from a neighbour's plate.
@@ -334,12 +336,12 @@ for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
         }
         set y_low [expr {$y_top - $unit_half_y - ($in_column - 1) * $row_pitch}]
         rect m3 [expr {$x - $unit_half_x}] [expr {$y_low - $unit_half_y}] [expr {$x + $unit_half_x}] $y_top
-        rect m4 [expr {$x + $capm_x - 0.4}] $y_low [expr {$x + $capm_x + 0.4}] [expr {$y_top + 0.8}]
+        rect m4 [expr {$x + $capm_x - 0.25}] $y_low [expr {$x + $capm_x + 0.25}] [expr {$y_top + 0.8}]
         set xs [expr {$x + $strip_x}]
         rect m4 [expr {$xs - 0.24}] [expr {$y_top - 0.06}] [expr {$xs + 0.24}] [expr {$y_sw + 0.3}]
         via 2 4 $xs [expr {$y_sw + 0.55}] 0.32 0.32
         lappend strips $xs
-        if {$nt_left eq ""} {set nt_left [expr {$x + $capm_x - 0.4}]}
+        if {$nt_left eq ""} {set nt_left [expr {$x + $capm_x - 0.25}]}
     }
 
     # switch: drains on the upper bar, sources on the lower bar
@@ -370,12 +372,12 @@ for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
 }
 
 # Fixed part, top-aligned at the end of the bank
-set fixed [device sky130_fd_pr__cap_mim_m3_1 w $cf_w l $cf_l]
+set fixed [device sky130_fd_pr__cap_mim_m3_1 w $cf_w l $cf_l ccov 50]
 set x_cf [expr {$cursor + $plate_space + [lindex $fixed 1]}]
 set y_cf [expr {$y_top - [lindex $fixed 2]}]
 place xcf $fixed $x_cf $y_cf
 set cf_capm [expr {$x_cf - [lindex $fixed 1] + 0.2 + $cf_w / 2.0}]
-rect m4 [expr {$cf_capm - 0.4}] $y_cf [expr {$cf_capm + 0.4}] [expr {$y_top + 0.8}]
+rect m4 [expr {$cf_capm - 0.25}] $y_cf [expr {$cf_capm + 0.25}] [expr {$y_top + 0.8}]
 rect m3 [expr {$x_cf - [lindex $fixed 1]}] [expr {$y_cf - [lindex $fixed 2]}] [expr {$x_cf + [lindex $fixed 1]}] $vss_lo
 for {set x [expr {$x_cf - [lindex $fixed 1] + 0.6}]} {$x < $x_cf + [lindex $fixed 1] - 0.4} {set x [expr {$x + 2}]} {
     crect via2 $x $vss_y 0.4 0.4
@@ -383,8 +385,8 @@ for {set x [expr {$x_cf - [lindex $fixed 1] + 0.6}]} {$x < $x_cf + [lindex $fixe
 set bank_right [expr {$x_cf + [lindex $fixed 1]}]
 
 # NT bus along the top plates
-rect m4 $nt_left [expr {$y_top + 0.3}] [expr {$cf_capm + 0.4}] [expr {$y_top + 1.3}]
-pin NT m4 $nt_left [expr {$y_top + 0.3}] [expr {$nt_left + 1}] [expr {$y_top + 1.3}] 7
+rect m4 $nt_left [expr {$y_top + 0.3}] [expr {$cf_capm + 0.25}] [expr {$y_top + 0.8}]
+pin NT m4 $nt_left [expr {$y_top + 0.3}] [expr {$nt_left + 1}] [expr {$y_top + 0.8}] 7
 
 # DUMMY DETECTOR LOAD
 set rdp [device [resistor $rdp_w] w $rdp_w l $rdp_l]
