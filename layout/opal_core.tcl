@@ -297,8 +297,8 @@ foreach sign {-1 1} {
 pin VCAS m4 [expr {$x_vcas - 0.5}] [expr {$vcas_y - 2}] [expr {$x_vcas + 0.5}] [expr {$vcas_y - 1}] 8
 
 # NOTCH BANK
-# Half-width top-plate contacts: Magic counts metal 4 over the plate as wiring on NT.
-set bank_cell [device sky130_fd_pr__cap_mim_m3_1 w $bank_unit l $bank_unit ccov 50]
+# Narrow top-plate contacts: Magic counts metal 4 over a MIM as wiring on NT.
+set bank_cell [device sky130_fd_pr__cap_mim_m3_1 w $bank_unit l $bank_unit ccov 25]
 set unit_half_x [lindex $bank_cell 1]
 set unit_half_y [lindex $bank_cell 2]
 # Separate bottom plates stand 1.2 um apart, which keeps every capm 1.4 um from a neighbour's plate.
@@ -372,7 +372,7 @@ for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
 }
 
 # Fixed part, top-aligned at the end of the bank
-set fixed [device sky130_fd_pr__cap_mim_m3_1 w $cf_w l $cf_l ccov 50]
+set fixed [device sky130_fd_pr__cap_mim_m3_1 w $cf_w l $cf_l ccov 25]
 set x_cf [expr {$cursor + $plate_space + [lindex $fixed 1]}]
 set y_cf [expr {$y_top - [lindex $fixed 2]}]
 place xcf $fixed $x_cf $y_cf
@@ -424,6 +424,12 @@ place xrgp $rgp $dg_x $y_rgp
 via 1 4 $dg_x [expr {$y_rgp + $pad_rgp}] 0.32 0.32
 rect m4 [expr {$dg_x - 0.24}] [expr {$y_rgp + $pad_rgp}] [expr {$dg_x + 0.24}] [expr {$da_y - [lindex $cdp 2] + 0.5}]
 rect m1 [expr {$dg_x - 0.2}] $vss_y [expr {$dg_x + 0.2}] [expr {$y_rgp - $pad_rgp}]
+crect mcon $dg_x [expr {$y_rgp - [lindex $rgp 2] + $implant + $ring / 2.0}] 0.17 0.17
+
+# XRDP's ring reaches the rail in local interconnect
+set rdp_ring [expr {$y_rdp - [lindex $rdp 2] + $implant}]
+rect li [expr {$x_rdp - 0.15}] [expr {$vss_y - 0.3}] [expr {$x_rdp + 0.15}] [expr {$rdp_ring + 0.1}]
+crect mcon $x_rdp $vss_y 0.17 0.4
 set bank_left [expr {$cgp_strip - 0.5}]
 
 # VSS rail from the dummy load to the fixed capacitor
