@@ -11,8 +11,10 @@ set m2_w 10             ;# XM2A, XM2B
 set m2_l 0.25
 set m2_nf 12
 
-set rl_w 5.73           ;# XRLA, XRLB
-set rl_l 0.7
+set rla_w 5.73          ;# XRLA
+set rla_l 0.7
+set rlb_w 5.73          ;# XRLB
+set rlb_l 0.7
 
 set cc_w 30             ;# XCCA, XCCB
 set cc_l 30
@@ -233,28 +235,37 @@ foreach net {XA XB} sign {-1 1} {
 pin XB m3 [expr {$stub_x - 0.6}] [expr {$xa_y - 0.25}] $stub_x [expr {$xa_y + 0.25}] 6
 
 # LOADS
-set load [device [resistor $rl_w] w $rl_w l $rl_l]
-set ring_rl_y [expr {[lindex $load 2] - $implant}]
-set y_rl [expr {$y2 + $ring2_y + 0.6 + $ring_rl_y}]
-set pad_rl [expr {[lindex $load 2] - 1.2}]
-place rla $load [expr {-$x2}] $y_rl
-place rlb $load $x2 $y_rl
+# Each load stands 0.6 um above its cascode's ring, and the VDD rail runs over the higher top pad.
+set load_base [expr {$y2 + $ring2_y + 0.6}]
+set vdd_y $load_base
+foreach name {rla rlb} w [list $rla_w $rlb_w] l [list $rla_l $rlb_l] sign {-1 1} {
+    set cell [device [resistor $w] w $w l $l]
+    set y [expr {$load_base + [lindex $cell 2] - $implant}]
+    set pad [expr {[lindex $cell 2] - 1.2}]
+    place $name $cell [expr {$sign * $x2}] $y
+    set load_bottom($name) [expr {$y - $pad}]
+    set load_top($name) [expr {$y + $pad}]
+    set load_pad($name) [expr {$w - 1.0}]
+    set vdd_y [expr {max($vdd_y, $y + $pad)}]
+}
 
 # Drain taps: on a drain finger next to the centre, mirrored
 set k_out [expr {($m2_nf / 2) % 2 ? $m2_nf / 2 : $m2_nf / 2 - 1}]
 set x_out [expr {$x2 + ($k_out - $m2_nf / 2.0) * $p2}]
-foreach net {OUTP OUTN} sign {-1 1} index {9 10} {
+foreach net {OUTP OUTN} name {rla rlb} sign {-1 1} index {9 10} {
     set x [expr {$sign * $x_out}]
-    set top [expr {$y_rl - $pad_rl}]
+    set top $load_bottom($name)
     pin $net m2 [expr {$x - 0.3}] [expr {$out_y - 0.5}] [expr {$x + 0.3}] [expr {$top + 0.4}] $index
     via 1 2 $x $top 0.4 0.6
 }
 
 # VDD rail over the top pads of the loads
-set vdd_y [expr {$y_rl + $pad_rl}]
-set rl_pad_w [expr {$rl_w - 1.0}]
-foreach sign {-1 1} {
-    crect via1 [expr {$sign * $x2}] $vdd_y $rl_pad_w 0.6
+foreach name {rla rlb} sign {-1 1} {
+    set x [expr {$sign * $x2}]
+    crect via1 $x $load_top($name) $load_pad($name) 0.6
+    if {$load_top($name) < $vdd_y} {
+        rect m2 [expr {$x - $load_pad($name) / 2}] $load_top($name) [expr {$x + $load_pad($name) / 2}] $vdd_y
+    }
 }
 pin VDD m2 [expr {-$x_vcas}] [expr {$vdd_y - 0.5}] $x_vcas [expr {$vdd_y + 0.5}] 1
 
@@ -263,7 +274,7 @@ foreach x [list [expr {-$x2}] 0 $x2] {
     rect li [expr {$x - 0.25}] [expr {$ring1_y - 0.1}] [expr {$x + 0.25}] [expr {$y2 - $ring2_y + 0.1}]
 }
 foreach x [list [expr {-$x2}] $x2] {
-    rect li [expr {$x - 0.25}] [expr {$y2 + $ring2_y - 0.1}] [expr {$x + 0.25}] [expr {$y_rl - $ring_rl_y + 0.1}]
+    rect li [expr {$x - 0.25}] [expr {$y2 + $ring2_y - 0.1}] [expr {$x + 0.25}] [expr {$load_base + 0.1}]
 }
 
 # VSS RAIL

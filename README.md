@@ -45,7 +45,7 @@ The calibration lands one code below the code of highest gain at every corner (6
 
 The CI run took 4 minutes on 8 cores and 25 CPU minutes. The whole-circuit calibration takes 205 s of CPU time at one corner (`cal` at tt), the four corners of `cal` 823 s, the two ripple runs 412 s, the 34 runs of `lna` 59 s and `blocker` 11 s, as each bench prints in `cpu_s`. The plain decks, the logic benches, the planted faults, the Verilator build and pytest take the remaining 4 minutes.
 
-Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row: the OUTN load drawn 7 um long in place of 0.7 um fails the 2.0 GHz rejection, the comparator sense taken for the wrong capacitor fails the logic bench, and a sequencer reset taken only at a clock edge fails the reset test.
+Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row: the OUTN load drawn 7 um long in place of 0.7 um fails the 2.0 GHz rejection, the comparator sense taken for the wrong capacitor fails the logic bench, and a sequencer reset taken only at a clock edge fails the reset test. In `signoff/opal_core.toml` the drawn core carries a fourth: the metal 3 strap under the fixed notch capacitor stops short of the VSS rail, which leaves its bottom plate floating and fails LVS.
 
 ## Commands
 
@@ -56,6 +56,8 @@ Three planted faults, each a patch under `tests/faults/` that signoff applies to
 | `make signoff` | the whole sign-off of `signoff/opal.toml` |
 | `make cal-step` | the calibration at a 4 ps step, against the 8 ps of sign-off |
 | `make cal-mismatch` | ten fixed-seed mismatch samples of the calibration at tt |
+| `make layout` | draws opal_core with Magic from `layout/opal_core.tcl` and writes `build/gds/opal_core.gds` |
+| `make layout-png` | redraws `doc/opal_core_layout.png` from that GDS |
 
 The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/opal.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, which `.ci/run` prints.
 
@@ -65,7 +67,7 @@ Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Ica
 
 | block | file | contents | ports |
 |---|---|---|---|
-| opal_core | `spice/opal_core.spice` | both cascoded paths, loads, VCAS decoupling, notch bank with its switches, XA stub, dummy detector load, wire loads | VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3 |
+| opal_core | `spice/opal_core.spice`, drawn in `layout/opal_core.tcl` | both cascoded paths, loads, VCAS decoupling, notch bank with its switches, XA stub, dummy detector load | VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3 |
 | opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias | VDD VSS IREF VG VCAS VBD |
 | opal_det | `spice/opal_det.spice` | band-pass coupled source follower on OUTN, ping-pong sample capacitors | VDD VSS IN VBD SA SB VA VB |
 | opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch | VDD VSS INP INN CLK Q |
@@ -77,4 +79,4 @@ The benches are under `benches/` (plain ngspice decks, and Python command benche
 
 ## Not built yet
 
-The Verilog-A model, the OpenROAD flow of the FSM, the drawn core and its extraction, and the planted faults on the model and the layout. Each has a row in `signoff/pending`. The model's bench must take its reference gain from the extracted opal_core netlist at each corner and fail when that netlist is absent.
+The Verilog-A model, the OpenROAD flow of the FSM and the planted fault on the model. Each has a row in `signoff/pending`. The model's bench must take its reference gain from the extracted opal_core netlist at each corner and fail when that netlist is absent.

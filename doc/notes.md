@@ -75,3 +75,22 @@ At 0.8 nH the noise figure rises by 1 dB at tt, and ss_hot, already at 8.25 dB w
 
 ## Dummy detector load did not match
 The dummy network on OUTP had a 3 um capacitor where the detector has 2 um plus its follower gate, so OUTP saw about 2.3 fF more than OUTN at 2.4 GHz. A scratch AC run of both networks at tt showed the detector's input at 0.323 mS and 8.4 fF, the 3 um dummy at 10.7 fF and a 2 um one at 6.5 fF. A 2.5 um capacitor gives 8.4 fF within 1 %, and the criterion gap at tt fell from 0.95 to 0.92 LSB.
+
+## Drawn core
+The core is drawn by `layout/opal_core.tcl` from the kit's Magic generators, with every wire painted in the script. Figures in this section are from the core bench (`signoff sim signoff/opal_core.toml core --corner tt`) or from `signoff extract` on the drawn core, at tt.
+
+The first cut that Magic wrote failed DRC on five rules. The bank's bottom plates stood 0.64 um apart side by side and 0.44 um apart in a column, against 1.2 um between separate plates (capm.2b), and several capm sat closer than 1.34 um to a neighbour's metal 3 (capm.11), among them XCGP 0.6 um from XCDP and the two VCAS capacitors 1 um apart. Via pads of 0.48 um squares broke the 0.24 um2 minimum on metal 3, and the finger vias lacked 0.085 um of metal 1 in one direction. We merged each bank column into one metal 3 plate, set separate plates 1.2 um apart, moved XCGP 1.4 um and the VCAS capacitors 1.5 um apart, padded every via by 0.1 um and carried the finger metal past each via.
+
+Two slips were caught by LVS. The metal 3 strap under XCF stopped at the top edge of the VSS rail, so no via2 landed and the fixed capacitor floated (this is now the planted layout fault). The via2 joining the gate bars was drawn 0.26 um wide, below the 0.28 um that Magic needs for a cut, so the top gate bar floated and half of the pair's fingers formed separate devices.
+
+## Wiring on G and NT
+Magic puts more on NT and G than the estimated wire loads assumed. Removing the NT and bank-node wiring from the extracted netlist moves the code of lowest OUTN from 4.5 to 7.4, and removing the wiring on G raises the 2.0 GHz rejection by 1.9 dB. Two contributions come from the kit's generators. Magic counts the metal 4 contact over each MIM unit as wiring from NT to the bottom plate (0.51 fF a unit with full contacts, 0.30 fF with `ccov 25`), and it couples the source and drain fingers of each device by sidewall (18 fF from XB to OUTN across M2B, 18 fF from XB to SB across M1B), which no schematic load carried. The finger coupling scales with the total width, not the finger split.
+
+| attempt | G (fF) | NT (fF) | lowest OUTN (code) | 2.0 GHz rejection (dB) | note |
+|---|---|---|---|---|---|
+| metal 1 gate straps on three guard rings, full MIM contacts | 23.5 | 19.8 | 4.52 | 8.61 | first clean cut |
+| one metal 3 gate strap, `ccov 50` | 19.4 | 15.4 | 4.93 | 9.21 | |
+| `ccov 25` on the bank units and XCF | 19.4 | 13.6 | 5.10 | 9.29 | kept |
+| gate bars in metal 2 | 19.8 | 13.6 | 5.10 | 9.20 | the bar beside the XA bus added 1 fF from G to XA |
+
+On the kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it.
