@@ -118,7 +118,7 @@ proc resistor {w} {
     return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
 }
 
-# Guard ring of a generated MOS or resistor: outer half sizes and ring width
+# A generated MOS or resistor reaches 0.125 um of implant past its guard ring, which is 0.17 um wide.
 set implant 0.125
 set ring 0.17
 
@@ -317,9 +317,10 @@ set plate_space 1.2
 set column_pitch [expr {2 * $unit_half_x + $plate_space}]
 set row_pitch [expr {$bank_unit + 0.84}]
 set p_sw [pitch $sw_l]
+# The generator puts the guard ring 0.87 um past the channel; a narrow switch's box reaches further.
 set ring_sw_y [expr {$sw_w / 2.0 + 0.87}]
 set y_sw [expr {-$ring1_y + $ring_sw_y}]
-set y_top [expr {$y_sw + $ring_sw_y + 0.5 + $bank_rows * $row_pitch - 0.44}]
+set y_top [expr {$y_sw + $ring_sw_y + 0.5 + ($bank_rows - 1) * $row_pitch + 2 * $unit_half_y}]
 set capm_x [expr {-$unit_half_x + 0.2 + $bank_unit / 2.0}]
 set strip_x [expr {$unit_half_x - 0.26}]
 set cursor [expr {$x_vcas + 2.0}]
