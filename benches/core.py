@@ -3,6 +3,21 @@ from opal import deck, measure, ngspice, sweep
 
 # The bench's own blocks. They stay schematics here, so the row judges the core alone.
 FIXTURES = ["opal_bias", "opal_det", "opal_ind"]
+# the input match and the notch inductor, taken from the top level so that their values live in one place
+TOP_PARTS = ("XCDC", "XLG", "XLSA", "XLSB", "XLF")
+
+
+def top_parts():
+    """The top level's match and notch inductor lines, with VSS as the bench's ground."""
+    lines = []
+    for line in (deck.ROOT / "spice" / "opal_top.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith(TOP_PARTS):
+            lines.append(" ".join("0" if word.upper() == "VSS" else word for word in words))
+    missing = [part for part in TOP_PARTS if not any(line.upper().startswith(part) for line in lines)]
+    if missing:
+        raise deck.BenchError("opal_top.spice has no " + ", ".join(missing))
+    return lines
 
 
 def circuit(env):
@@ -13,12 +28,8 @@ def circuit(env):
         f"Vdd vdd 0 dc {env['vdd']} ac 0",
         "Iref vdd iref 100u",
         "Vs src 0 dc 0 ac 1",
-        "Rs src rfin 50 temp=16.85",
-        *[f"XCDC{unit} rfin gl sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2" for unit in range(4)],
-        "XLG gl g opal_ind l=17n q=10",
-        "XLSA sa 0 opal_ind l=0.4n q=10",
-        "XLSB sb 0 opal_ind l=0.4n q=10",
-        "XLF xb nt opal_ind l=27n q=10",
+        "Rs src rfin 50",
+        *top_parts(),
         "XCORE vdd 0 g sa sb xb nt vcas outp outn c0 c1 c2 c3 opal_core",
         "XBIAS vdd 0 iref g vcas vbd opal_bias",
         # the samplers stay open, so the detector is only the load that OUTN sees in the whole circuit

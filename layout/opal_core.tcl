@@ -7,6 +7,10 @@ set m1_nf 16
 set m1_unit_nf 4        ;# fingers in one common-centroid unit, an even number of units a side
 set m1_dummy_nf 2
 
+set m3_w 10             ;# XM3A, XM3B
+set m3_l 0.15
+set m3_nf 12
+
 set m2_w 10             ;# XM2A, XM2B
 set m2_l 0.25
 set m2_nf 12
@@ -15,6 +19,11 @@ set rla_w 5.73          ;# XRLA
 set rla_l 0.7
 set rlb_w 5.73          ;# XRLB
 set rlb_l 0.7
+
+set rg2_w 0.35          ;# XRG2
+set rg2_l 10
+set cg2_w 25            ;# XCG2
+set cg2_l 25
 
 set cc_w 30             ;# XCCA, XCCB
 set cc_l 30
@@ -25,8 +34,10 @@ set sw_w 2              ;# XS0 to XS3
 set sw_l 0.15
 set sw_nf {2 4 8 16}
 set bank_rows 4         ;# units in a full bank column
-set cf_w 6              ;# XCF
-set cf_l 6
+set cf_w 5              ;# XCF
+set cf_l 5
+set cxb_w 8.8           ;# XCXB
+set cxb_l 8.8
 
 set rdp_w 0.69          ;# XRDP
 set rdp_l 1
@@ -173,70 +184,99 @@ rect m3 -0.2 [expr {-$gate_y}] 0.2 $gate_y
 
 # Drain and source buses over the fingers
 set bus_h 0.7
-array set bus_y [list XA [expr {0.75 * $half1}] XB [expr {0.25 * $half1}] \
+array set bus_y [list YA [expr {0.75 * $half1}] YB [expr {0.25 * $half1}] \
     SB [expr {-0.25 * $half1}] SA [expr {-0.75 * $half1}]]
 set bus_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.2}]
-foreach net {XA XB SB SA} {
+foreach net {YA YB SB SA} {
     rect m2 [expr {-$bus_x}] [expr {$bus_y($net) - $bus_h / 2}] $bus_x [expr {$bus_y($net) + $bus_h / 2}]
 }
 foreach x $unit_x side $unit_side {
     for {set j 0} {$j <= $m1_unit_nf} {incr j} {
-        set net [expr {$j % 2 ? "X$side" : "S$side"}]
+        set net [expr {$j % 2 ? "Y$side" : "S$side"}]
         finger_via [expr {$x + ($j - $m1_unit_nf / 2.0) * $p1}] $bus_y($net) [expr {$bus_h - 0.2}]
     }
 }
 
 # CASCODES
-set p2 [pitch $m2_l]
-set cascode [device sky130_fd_pr__nfet_01v8 w $m2_w l $m2_l nf $m2_nf]
-set ring2_x [expr {[lindex $cascode 1] - $implant}]
-set ring2_y [expr {[lindex $cascode 2] - $implant}]
-set half2 [expr {$m2_w / 2.0}]
-set x2 [expr {$ring2_x - $ring / 2.0}]
-set y2 [expr {$ring1_y + 0.6 + $ring2_y}]
-place m2a $cascode [expr {-$x2}] $y2
-place m2b $cascode $x2 $y2
-
-# Source bar low, drain bar high; the outer fingers are sources
-set xa_y [expr {$y2 - 0.75 * $half2}]
-set out_y [expr {$y2 + 0.75 * $half2}]
-set bar2_x [expr {$m2_nf / 2.0 * $p2 + 0.2}]
-foreach sign {-1 1} {
-    set xc [expr {$sign * $x2}]
-    rect m2 [expr {$xc - $bar2_x}] [expr {$xa_y - 0.5}] [expr {$xc + $bar2_x}] [expr {$xa_y + 0.5}]
-    rect m2 [expr {$xc - $bar2_x}] [expr {$out_y - 0.5}] [expr {$xc + $bar2_x}] [expr {$out_y + 0.5}]
-    for {set k 0} {$k <= $m2_nf} {incr k} {
-        set y [expr {$k % 2 ? $out_y : $xa_y}]
-        finger_via [expr {$xc + ($k - $m2_nf / 2.0) * $p2}] $y 0.8
+# M3 stands on the pair and M2 on M3, each mirrored about the centre on a shared ring.
+# Sources are on the lower bar and drains on the upper bar, so the outer fingers are sources.
+set below $ring1_y
+foreach stage {m3 m2} {
+    set w [set ${stage}_w]
+    set l [set ${stage}_l]
+    set nf [set ${stage}_nf]
+    set p [pitch $l]
+    set cell [device sky130_fd_pr__nfet_01v8 w $w l $l nf $nf]
+    set ring_y($stage) [expr {[lindex $cell 2] - $implant}]
+    set x [expr {[lindex $cell 1] - $implant - $ring / 2.0}]
+    set y [expr {$below + 0.6 + $ring_y($stage)}]
+    place ${stage}a $cell [expr {-$x}] $y
+    place ${stage}b $cell $x $y
+    set low($stage) [expr {$y - 0.375 * $w}]
+    set high($stage) [expr {$y + 0.375 * $w}]
+    set bar [expr {$nf / 2.0 * $p + 0.2}]
+    foreach sign {-1 1} {
+        set xc [expr {$sign * $x}]
+        foreach bar_y [list $low($stage) $high($stage)] {
+            rect m2 [expr {$xc - $bar}] [expr {$bar_y - 0.5}] [expr {$xc + $bar}] [expr {$bar_y + 0.5}]
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            finger_via [expr {$xc + ($k - $nf / 2.0) * $p}] [expr {$k % 2 ? $high($stage) : $low($stage)}] 0.8
+        }
     }
-}
 
-# VCAS gate bars across both cascodes, joined on the shared ring
-set vcas_lo [expr {$half2 + 0.16}]
-set vcas_hi [expr {$half2 + 0.56}]
-set vcas_x [expr {$x2 + $m2_nf / 2.0 * $p2 + 0.1}]
+    # gate bars above and below the fingers, joined across the shared ring
+    set gate_mid($stage) [expr {$w / 2.0 + 0.36}]
+    set gate_end($stage) [expr {$x + $nf / 2.0 * $p + 0.1}]
+    foreach sign {-1 1} {
+        crect m1 0 [expr {$y + $sign * $gate_mid($stage)}] [expr {2 * $gate_end($stage)}] 0.4
+    }
+    crect m1 0 $y 0.3 [expr {2 * $gate_mid($stage) + 0.4}]
+
+    # rings tied to the ring below
+    foreach tie [list [expr {-$x}] 0 $x] {
+        rect li [expr {$tie - 0.25}] [expr {$below - 0.1}] [expr {$tie + 0.25}] [expr {$y - $ring_y($stage) + 0.1}]
+    }
+    set stage_x($stage) $x
+    set stage_y($stage) $y
+    set below [expr {$y + $ring_y($stage)}]
+}
+set x2 $stage_x(m2)
+set p2 [pitch $m2_l]
+set bar2_x [expr {$m2_nf / 2.0 * $p2 + 0.2}]
+set out_y $high(m2)
+set m2_edge [expr {2 * $x2 + $ring / 2.0}]
+
+# VCAS on M3's lower gate bar, carried out to both decoupling capacitors
 set x_vcas [expr {$array_edge + 1.1}]
-rect m1 [expr {-$vcas_x}] [expr {$y2 + $vcas_lo}] $vcas_x [expr {$y2 + $vcas_hi}]
-rect m1 [expr {-$x_vcas - 0.4}] [expr {$y2 - $vcas_lo}] [expr {$x_vcas + 0.4}] [expr {$y2 - $vcas_hi}]
-crect m1 0 $y2 0.3 [expr {2 * $vcas_hi}]
-set vcas_y [expr {$y2 - ($vcas_lo + $vcas_hi) / 2.0}]
+set vcas_y [expr {$stage_y(m3) - $gate_mid(m3)}]
+crect m1 0 $vcas_y [expr {2 * $x_vcas + 0.8}] 0.4
 
-# XA and XB: identical vertical runs from the pair to the cascode sources, then equal stubs
-# out to the sides. XB ends at the notch inductor's pin, XA ends open.
-set run_lo [expr {$bus_y(XB) - $bus_h / 2}]
-set stub_x [expr {$x_vcas - 1.0}]
-foreach net {XA XB} sign {-1 1} {
-    set x [expr {$sign * $x2}]
-    rect m3 [expr {$x - 0.3}] $run_lo [expr {$x + 0.3}] [expr {$xa_y + 0.25}]
+# YA and YB: identical runs from the pair to M3's sources
+set run_lo [expr {$bus_y(YB) - $bus_h / 2}]
+foreach net {YA YB} sign {-1 1} {
+    set x [expr {$sign * $stage_x(m3)}]
+    rect m3 [expr {$x - 0.3}] $run_lo [expr {$x + 0.3}] [expr {$low(m3) + 0.25}]
     via 2 3 $x $bus_y($net) 0.4 0.4
-    via 2 3 $x $xa_y 0.4 0.6
-    rect m3 $x [expr {$xa_y - 0.25}] [expr {$sign * $stub_x}] [expr {$xa_y + 0.25}]
+    via 2 3 $x $low(m3) 0.4 0.6
 }
-pin XB m3 [expr {$stub_x - 0.6}] [expr {$xa_y - 0.25}] $stub_x [expr {$xa_y + 0.25}] 6
+
+# XA and XB: M3's drains to M2's sources, with equal stubs out to the sides between the rings.
+# XB's stub ends at the notch inductor's pin and XCXB, XA's ends open.
+set stub_y [expr {($high(m3) + $low(m2)) / 2.0}]
+set stub_x [expr {$m2_edge + 1.0}]
+foreach sign {-1 1} {
+    set x [expr {$sign * $x2}]
+    rect m3 [expr {$x - 0.3}] [expr {$high(m3) - 0.3}] [expr {$x + 0.3}] [expr {$low(m2) + 0.3}]
+    via 2 3 $x $high(m3) 0.4 0.6
+    via 2 3 $x $low(m2) 0.4 0.6
+    rect m3 $x [expr {$stub_y - 0.25}] [expr {$sign * $stub_x}] [expr {$stub_y + 0.25}]
+}
+pin XB m3 [expr {$stub_x - 0.6}] [expr {$stub_y - 0.25}] $stub_x [expr {$stub_y + 0.25}] 6
 
 # LOADS
 # Each load stands 0.6 um above its cascode's ring, and the VDD rail runs over the higher top pad.
-set load_base [expr {$y2 + $ring2_y + 0.6}]
+set load_base [expr {$below + 0.6}]
 set vdd_y $load_base
 foreach name {rla rlb} w [list $rla_w $rlb_w] l [list $rla_l $rlb_l] sign {-1 1} {
     set cell [device [resistor $w] w $w l $l]
@@ -247,6 +287,9 @@ foreach name {rla rlb} w [list $rla_w $rlb_w] l [list $rla_l $rlb_l] sign {-1 1}
     set load_top($name) [expr {$y + $pad}]
     set load_pad($name) [expr {$w - 1.0}]
     set vdd_y [expr {max($vdd_y, $y + $pad)}]
+}
+foreach x [list [expr {-$x2}] $x2] {
+    rect li [expr {$x - 0.25}] [expr {$below - 0.1}] [expr {$x + 0.25}] [expr {$load_base + 0.1}]
 }
 
 # Drain taps: on a drain finger next to the centre, mirrored
@@ -259,7 +302,21 @@ foreach net {OUTP OUTN} name {rla rlb} sign {-1 1} index {9 10} {
     via 1 2 $x $top 0.4 0.6
 }
 
-# VDD rail over the top pads of the loads
+# UPPER CASCODE GATE
+# XRG2 lies on its side right of M2B, level with M2's upper gate bar, which runs on to its near end.
+set rg2 [device [resistor $rg2_w] w $rg2_w l $rg2_l]
+set pad_rg2 [expr {[lindex $rg2 2] - 1.2}]
+set vg2_y [expr {$stage_y(m2) + $gate_mid(m2)}]
+set x_rg2 [expr {$m2_edge + 0.6 + [lindex $rg2 2] - $implant}]
+place xrg2 $rg2 $x_rg2 $vg2_y 90
+set vg2_x [expr {$x_rg2 - $pad_rg2}]
+set rg2_vdd [expr {$x_rg2 + $pad_rg2}]
+rect m1 $gate_end(m2) [expr {$vg2_y - 0.2}] $vg2_x [expr {$vg2_y + 0.2}]
+via 1 4 $vg2_x $vg2_y 0.32 0.32
+via 1 2 $rg2_vdd $vg2_y 0.32 0.32
+rect li [expr {$m2_edge - 0.15}] [expr {$vg2_y - 0.75}] [expr {$m2_edge + 0.75}] [expr {$vg2_y - 0.45}]
+
+# VDD rail over the top pads of the loads, on to XRG2's far end
 foreach name {rla rlb} sign {-1 1} {
     set x [expr {$sign * $x2}]
     crect via1 $x $load_top($name) $load_pad($name) 0.6
@@ -267,15 +324,8 @@ foreach name {rla rlb} sign {-1 1} {
         rect m2 [expr {$x - $load_pad($name) / 2}] $load_top($name) [expr {$x + $load_pad($name) / 2}] $vdd_y
     }
 }
-pin VDD m2 [expr {-$x_vcas}] [expr {$vdd_y - 0.5}] $x_vcas [expr {$vdd_y + 0.5}] 1
-
-# Guard rings tied by local interconnect to the pair's rings
-foreach x [list [expr {-$x2}] 0 $x2] {
-    rect li [expr {$x - 0.25}] [expr {$ring1_y - 0.1}] [expr {$x + 0.25}] [expr {$y2 - $ring2_y + 0.1}]
-}
-foreach x [list [expr {-$x2}] $x2] {
-    rect li [expr {$x - 0.25}] [expr {$y2 + $ring2_y - 0.1}] [expr {$x + 0.25}] [expr {$load_base + 0.1}]
-}
+rect m2 [expr {$rg2_vdd - 0.3}] $vg2_y [expr {$rg2_vdd + 0.3}] $vdd_y
+pin VDD m2 [expr {-$x_vcas}] [expr {$vdd_y - 0.5}] [expr {$rg2_vdd + 0.3}] [expr {$vdd_y + 0.5}] 1
 
 # VSS RAIL
 set vss_lo [expr {-$ring1_y - 1.33}]
@@ -399,6 +449,26 @@ set bank_right [expr {$x_cf + [lindex $fixed 1]}]
 # NT bus along the top plates
 rect m4 $nt_left [expr {$y_top + 0.3}] [expr {$cf_capm + 0.25}] [expr {$y_top + 0.8}]
 pin NT m4 $nt_left [expr {$y_top + 0.3}] [expr {$nt_left + 1}] [expr {$y_top + 0.8}] 7
+
+# XB ALIGNMENT AND VG2 DECOUPLING
+# XCXB and XCG2 stand above the bank on one bottom plate, which reaches VSS through XCF's.
+set cxb [device sky130_fd_pr__cap_mim_m3_1 w $cxb_w l $cxb_l ccov 25]
+set cg2 [device sky130_fd_pr__cap_mim_m3_1 w $cg2_w l $cg2_l]
+set plate_lo [expr {$y_top + 1.2}]
+set x_cxb [expr {$stub_x + 1.2 + [lindex $cxb 1]}]
+set x_cg2 [expr {$bank_right - [lindex $cg2 1]}]
+place xcxb $cxb $x_cxb [expr {$plate_lo + [lindex $cxb 2]}]
+place xcg2 $cg2 $x_cg2 [expr {$plate_lo + [lindex $cg2 2]}]
+rect m3 [expr {$x_cxb + [lindex $cxb 1] - 0.1}] $plate_lo [expr {$x_cg2 - [lindex $cg2 1] + 0.1}] \
+    [expr {$plate_lo + 2 * [lindex $cxb 2]}]
+rect m3 [expr {$x_cf - [lindex $fixed 1]}] [expr {$y_top - 0.1}] $bank_right [expr {$plate_lo + 0.1}]
+
+# XB's stub and VG2 reach the top plates in metal 4
+set cxb_capm [expr {$x_cxb - [lindex $cxb 1] + 0.2 + $cxb_w / 2.0}]
+set cg2_capm [expr {$x_cg2 - [lindex $cg2 1] + 0.2 + $cg2_w / 2.0}]
+via 3 4 [expr {$stub_x - 0.3}] $stub_y 0.32 0.32
+rect m4 [expr {$stub_x - 0.3}] [expr {$stub_y - 0.25}] $cxb_capm [expr {$stub_y + 0.25}]
+rect m4 $vg2_x [expr {$vg2_y - 0.25}] $cg2_capm [expr {$vg2_y + 0.25}]
 
 # DUMMY DETECTOR LOAD
 set rdp [device [resistor $rdp_w] w $rdp_w l $rdp_l]

@@ -82,22 +82,4 @@ XCDP DA DG sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCGP DG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XRGP DG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1
 
-* WIRE LOADS
-* From a 150 um by 120 um floor plan on 0.5 um metal 3, at 90 aF/um to substrate (12.37 aF/um2 of area
-* and 41 aF/um of each edge in Magic's tech file). G runs 60 um beside each of XA and XB at 1 um,
-* which couples 2 fF at 30 aF/um. These go once the drawn core is extracted.
-CWG G VSS 22f
-CWOP OUTP VSS 27f
-CWON OUTN VSS 27f
-CWXB XB VSS 14f
-CWNT NT VSS 18f
-* XA carries a stub of the same length as the XB route to the notch inductor
-CWXA XA VSS 14f
-CWSA SA VSS 9f
-CWSB SB VSS 9f
-* M3 sits on M1, so YA and YB are short straps
-CWYA YA VSS 2f
-CWYB YB VSS 2f
-CKGA G XA 2f
-CKGB G XB 2f
 .ends opal_core
