@@ -1,3 +1,5 @@
+import pathlib
+
 from opal import deck, measure, ngspice, sweep
 
 MID_CODE = 7
@@ -17,6 +19,33 @@ NOISE_SOURCES = {
     "xtop.xlsb.r1": "lsb",
     "xtop.xbias.xrg": "rbig",
 }
+
+
+def core_devices(text):
+    """Each instance of opal_core in a netlist, with the set of its first three nets."""
+    devices = {}
+    inside = False
+    for line in text.lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "opal_core"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            devices[words[0]] = frozenset(words[1:4])
+    return devices
+
+
+def schematic_names(env):
+    """The schematic's name of each device in the simulated core.
+
+    The extracted core numbers its devices, one for each finger, so they are matched to the schematic
+    by the nets they touch.
+    """
+    schematic = core_devices((deck.ROOT / "spice" / "opal_core.spice").read_text())
+    by_nets = {nets: name for name, nets in schematic.items()}
+    simulated = core_devices(pathlib.Path(env["netlist"]).read_text())
+    return {f"xtop.xcore.{name}": f"xtop.xcore.{by_nets[nets]}" for name, nets in simulated.items() if nets in by_nets}
 
 
 def main():
@@ -50,7 +79,12 @@ def main():
     ngspice.emit("trimmed_nf_db", table[trimmed]["nf"])
 
     # NOISE SHARES AT THE TRIMMED CODE
-    shares = dict(table[trimmed]["noise_shares"])
+    names = schematic_names(env)
+    shares = {}
+    for name, share in table[trimmed]["noise_shares"].items():
+        # a drawn poly resistor makes its noise one level down, in the kit's own subcircuit
+        instance = next((names[head] for head in (name, name.rpartition(".")[0]) if head in names), name)
+        shares[instance] = shares.get(instance, 0.0) + share
     for name, label in NOISE_SOURCES.items():
         ngspice.emit(f"noise_pct_{label}", 100 * shares.pop(name, 0.0))
     ngspice.emit("noise_pct_other", 100 * sum(shares.values()))

@@ -34,8 +34,8 @@ set sw_w 2              ;# XS0 to XS3
 set sw_l 0.15
 set sw_nf {2 4 8 16}
 set bank_rows 4         ;# units in a full bank column
-set cf_w 5              ;# XCF
-set cf_l 5
+set cf_w 5.1            ;# XCF
+set cf_l 5.1
 set cxb_w 8.8           ;# XCXB
 set cxb_l 8.8
 

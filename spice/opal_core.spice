@@ -63,9 +63,9 @@ XC3_6 NT N3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC3_7 NT N3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XS3 N3 B3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
-* fixed part, 54 fF, trims to code 8 at tt and 5 at the ss corners with the bench's 27 nH notch inductor
-* About 7 fF on NT moves the trim by one code, which leaves room for the extracted route.
-XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* fixed part, 56 fF. On the extracted core it trims to code 8 at tt, 4 and 5 at the ss corners and 12 at
+* ff_cold with the 27 nH notch inductor. About 7 fF on NT moves the trim by one code.
+XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
 
 * GAIN PEAK ALIGNMENT
 * XB's own capacitance tilts the phase of the notch residual, which puts the differential gain peak 0.65 to
