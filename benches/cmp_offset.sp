@@ -4,17 +4,24 @@ OPAL comparator offset by bisection of the trip point
 Vdd vdd 0 {vdd}
 
 * INPUTS
-* The comparator sees the held sample capacitors, as in the detector, so the kickback of its
-* input pair onto them counts in the offset. 0.55 V is their common mode at tt. The source
-* sits vdiff above the common mode and is released 0.5 ns before the strobe.
-Vcm cm 0 0.55
+* The comparator sees the held sample capacitors, as in the gain stage, so the kickback of its
+* input pair onto them counts in the offset. 0.35 V is their common mode near the kept code
+* with a -20 dBm tone. The source sits vdiff above the common mode and is released 0.5 ns
+* before the strobe.
+Vcm cm 0 0.35
 Vdiff source cm dc 0
 Vhold hold 0 pulse(1 0 1.5n 10p 10p 30n 60n)
 Sa source inp hold 0 track
 Sb cm inn hold 0 track
 .model track sw vt=0.5 vh=0.1 ron=100 roff=1e15
-XCA inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCB inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCA0 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCA1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCA2 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCA3 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB0 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * CLOCK
 * reset until 2 ns, then 20 ns of evaluation, within the 25 ns that the strobe gives

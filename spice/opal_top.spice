@@ -19,7 +19,8 @@ XCORE VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3 opal_core
 XBIAS VDD VSS IREF G VCAS VBD opal_bias
 
 * DETECTOR AND COMPARATOR
-XDET VDD VSS OUTN VBD SWA SWB VA VB opal_det
+XDET VDD VSS OUTN VBD DRAIN opal_det
+XGAIN VDD VSS DRAIN SWA SWB VA VB opal_gain
 XCMP VDD VSS VA VB CK Q opal_cmp
 
 * LOGIC INTERFACE

@@ -8,9 +8,9 @@ OPAL is a self-tuning, blocker-filtering 2.4 GHz low-noise amplifier on SKY130 f
                   |           | XA            | XB - Lf - NT - bank[3:0] - VSS
       IREF - opal_bias - VCAS - M2A          M2B
                               |               |
-                    OUTP -- RLA - VDD - RLB -- OUTN -- opal_det -- VA, VB -- opal_cmp -- CMP
-                     |  (300 fF mixer load per side)                                       |
-                     +- dummy detector load               code[3:0], sample, strobe -- opal_cal (FSM)
+                    OUTP -- RLA - VDD - RLB -- OUTN -- opal_det -- opal_gain -- VA, VB -- opal_cmp -- CMP
+                     |  (300 fF mixer load per side)                                                    |
+                     +- dummy detector load                            code[3:0], sample, strobe -- opal_cal (FSM)
 ```
 
 ## Results
@@ -69,7 +69,8 @@ Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Ica
 |---|---|---|---|
 | opal_core | `spice/opal_core.spice`, drawn in `layout/opal_core.tcl` | both cascoded paths, loads, VCAS decoupling, notch bank with its switches, XA stub, dummy detector load | VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3 |
 | opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias | VDD VSS IREF VG VCAS VBD |
-| opal_det | `spice/opal_det.spice` | band-pass coupled source follower on OUTN, ping-pong sample capacitors | VDD VSS IN VBD SA SB VA VB |
+| opal_det | `spice/opal_det.spice` | two-section high-pass from OUTN, weak-inversion follower whose current is the envelope, its bias and cascode | VDD VSS IN VBD DRAIN |
+| opal_gain | `spice/opal_gain.spice` | three current mirrors into a 370 ohm load, transmission-gate switches, two 7.3 pF ping-pong sample capacitors | VDD VSS DRAIN SA SB VA VB |
 | opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch | VDD VSS INP INN CLK Q |
 | opal_ind | `spice/opal_ind.spice` | lumped inductor with series loss for Q = 10 at 2.4 GHz | A B (l, q) |
 | opal_top | `spice/opal_top.spice` | all of the above with Cdc, Lg, Ls, Lf and the standard-cell buffers | VDD VSS RFIN IREF OUTP OUTN CODE0..3 SAMPA SAMPB STRB CMP |
