@@ -314,6 +314,8 @@ set rg2_vdd [expr {$x_rg2 + $pad_rg2}]
 rect m1 $gate_end(m2) [expr {$vg2_y - 0.2}] $vg2_x [expr {$vg2_y + 0.2}]
 via 1 4 $vg2_x $vg2_y 0.32 0.32
 via 1 2 $rg2_vdd $vg2_y 0.32 0.32
+
+# XRG2's ring tied to M2B's
 rect li [expr {$m2_edge - 0.15}] [expr {$vg2_y - 0.75}] [expr {$m2_edge + 0.75}] [expr {$vg2_y - 0.45}]
 
 # VDD rail over the top pads of the loads, on to XRG2's far end

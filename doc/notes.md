@@ -72,6 +72,17 @@ The kept core gives -0.03 to 0.10 LSB at the CI corners and 0.04 to 0.26 LSB at 
 ## Bank trimmed low after the wire loads
 With Magic's wire loads the trim fell to code 5 at tt, 2 at both ss corners and 9 at ff_cold. About 7 fF on NT moves the trim by one code, so an extracted route of 10 to 25 fF would have run the ss corners off the bank. We cut XCF from 6 um to 5 um (76 fF to 54 fF). The trim is now code 8 at tt, 5 at ss_hot and ss_cold, 12 at ff_cold, and 8, 12 and 5 at the three crossings (ff at 1.62 V and 105 C, ss at 1.62 V and 105 C with low res and cap, ff at 1.98 V and -40 C with high res and cap). The recentred bank costs 0.23 dB of noise figure at ss_hot, probably from the switch resistance of the higher code.
 
+On the extracted second layout cut (see "Lower cascodes" below) the 5 um XCF trimmed to code 8 at tt, 5 at both ss corners and 13 at ff_cold, the top of the budget. A smaller XCF moves the trim up, not down, because the bank must then supply more of the notch capacitance. Each attempt is `lna` at the four CI corners on the extracted core, with the code and, in parentheses, the position of lowest OUTN:
+
+| XCF (um) | tt | ss_hot | ss_cold | ff_cold | note |
+|---|---|---|---|---|---|
+| 5.0 | 8 (8.14) | 5 (4.73) | 5 (5.03) | 13 (12.59) | ff_cold on the edge |
+| 4.8 | 9 (8.68) | 5 (5.28) | 6 (5.63) | 13 (13.27) | wrong way |
+| 5.2 | 8 (7.55) | 4 (4.19) | 4 (4.46) | 12 (11.94) | |
+| 5.1 | 8 (7.88) | 4 (4.43) | 5 (4.77) | 12 (12.26) | kept |
+
+With 5.1 um the three crossings trim to 8, 12 and 5. XCXB, Lg and Lf stay as they were, because the gap stays within 0.16 LSB at every corner and crossing.
+
 ## Standard pfet pair would not turn on
 The first comparator used a standard pfet_01v8 pair. With the sample capacitors near 0.8 V the pair saw under 1 V of source-gate voltage and barely conducted, so the internal nodes never left VSS and the bisection found no trip point inside 10 mV. We moved the pair to pfet_01v8_lvt, which decides within a few nanoseconds.
 
@@ -129,12 +140,69 @@ The strobe lasted a whole clock and ended 25 ns into the next track. When the co
 ## Noise figure source at 317 K
 The bench gave the 50 ohm source `temp=16.85` to hold it at 290 K, but ngspice 45 adds that value to 300.15 K, so the source made the noise of 317 K and the figure read about 0.08 dB high. The figure is now computed from the noise contributions, F = 1 + (total - source) / (4 k T0 R |H|^2) with T0 = 290 K, so the source's own temperature drops out and the instance parameter is gone. At tt the noise figure moved from 7.60 to 7.53 dB (`lna`, schematic with the new wire loads).
 
+The core bench carried the same parameter on its source until the second layout cut. That bench runs no noise analysis, so dropping it changed no figure. It now takes the input match and the notch inductor from `spice/opal_top.spice`, so Lg and Lf are set in one place.
+
 ## Drawn core
 The core is drawn by `layout/opal_core.tcl` from the kit's Magic generators, with every wire painted in the script. Figures in this section are from the core bench (`signoff sim signoff/opal_core.toml core --corner tt`) or from `signoff extract` on the drawn core, at tt.
 
-The first cut that Magic wrote failed DRC on five rules. The bank's bottom plates stood 0.64 um apart side by side and 0.44 um apart in a column, against 1.2 um between separate plates (capm.2b), and several capm sat closer than 1.34 um to a neighbour's metal 3 (capm.11), among them XCGP 0.6 um from XCDP and the two VCAS capacitors 1 um apart. Via pads of 0.48 um squares broke the 0.24 um2 minimum on metal 3, and the finger vias lacked 0.085 um of metal 1 in one direction. We merged each bank column into one metal 3 plate, set separate plates 1.2 um apart, moved XCGP 1.4 um and the VCAS capacitors 1.5 um apart, padded every via by 0.1 um and carried the finger metal past each via.
+The first cut drew the earlier paths with one cascode. As Magic first wrote it, it failed DRC on five rules. The bank's bottom plates stood 0.64 um apart side by side and 0.44 um apart in a column, against 1.2 um between separate plates (capm.2b), and several capm sat closer than 1.34 um to a neighbour's metal 3 (capm.11), among them XCGP 0.6 um from XCDP and the two VCAS capacitors 1 um apart. Via pads of 0.48 um squares broke the 0.24 um2 minimum on metal 3, and the finger vias lacked 0.085 um of metal 1 in one direction. We merged each bank column into one metal 3 plate, set separate plates 1.2 um apart, moved XCGP 1.4 um and the VCAS capacitors 1.5 um apart, padded every via by 0.1 um and carried the finger metal past each via.
 
-Two slips were caught by LVS. The metal 3 strap under XCF stopped at the top edge of the VSS rail, so no via2 landed and the fixed capacitor floated (this is now the planted layout fault). The via2 joining the gate bars was drawn 0.26 um wide, below the 0.28 um that Magic needs for a cut, so the top gate bar floated and half of the pair's fingers formed separate devices.
+Two slips of the first cut were caught by LVS. The metal 3 strap under XCF stopped at the top edge of the VSS rail, so no via2 landed and the fixed capacitor floated (this is now the planted layout fault). The via2 joining the gate bars was drawn 0.26 um wide, below the 0.28 um that Magic needs for a cut, so the top gate bar floated and half of the pair's fingers formed separate devices.
+
+### Lower cascodes
+The second cut draws the circuit with the lower cascodes. M3 stands on the pair and M2 on M3, and each pair of devices is mirrored about the centre on a shared guard ring, so both cascode stages share the pair's axis. The rest of the first cut's floor plan is kept (`doc/opal_core_layout.png`). The core measures 90.6 um by 74.3 um.
+
+| part | drawn as | place |
+|---|---|---|
+| M1A, M1B | 8 units of 4 fingers of 6 um, ABBA, a 2-finger dummy at each end | centre, on the VSS rail |
+| M3A, M3B | 12 fingers of 10 um, l = 0.15 um, gate on VCAS | on the pair |
+| M2A, M2B | 12 fingers of 10 um, l = 0.25 um, gate on VG2 | on M3 |
+| XRLA, XRLB | 5.73 um by 0.7 um | on M2, VDD rail over their top pads |
+| XRG2 | 0.35 um by 10 um, on its side | right of M2B, level with M2's upper gate bar |
+| XCXB, XCG2 | 8.8 um and 25 um MIM on one bottom plate | above the bank, tied to VSS through XCF's plate |
+| XCCA, XCCB | 30 um MIM | below the VSS rail |
+| bank, switches, XCF (5.1 um) | as in the first cut | right of the pair, beside path B |
+| dummy detector load | as in the first cut | left of M2A, beside OUTP |
+
+YA and YB run in metal 3 from the pair's drain buses to M3's sources, and XA and XB from M3's drains to M2's sources. Each pair of runs is mirrored, and XA and XB each carry an equal metal 3 stub between the rings of M3 and M2 out past M2's ring. XB's stub ends at the XB pin, where a metal 4 tab reaches XCXB's top plate, and XA's ends open. VCAS sits on M3's lower gate bar, which runs out to both decoupling capacitors as before. VG2 sits on both of M2's gate bars, and the upper bar runs on to the near end of XRG2, from where metal 4 reaches XCG2's top plate. The dummy load's sizes are Tcl variables, and its drawing follows OUTP's height.
+
+The second cut passed Magic's full rules, the KLayout deck and LVS (37 devices and 14 ports) at its first run. The planted layout fault still cuts XCF's strap to the rail, which now leaves the plate that XCF shares with XCXB and XCG2 floating, and LVS reports three bottom plates off VSS. The long OUTN load is planted in the layout as well as the netlist again, since `lna` simulates the extracted core, and it fails the 2.0 GHz rejection at two of the four corners (2.94 dB at ff_cold).
+
+Magic extracts the following capacitance on the main nets, summed over every capacitor on the net (`signoff extract`):
+
+| net | total (fF) | largest parts (fF) |
+|---|---|---|
+| G | 19.3 | VSS 8.5, SA 2.8, YA 2.7, SB 2.4, YB 2.3 |
+| YA | 49.3 | XA 19.9, SA 16.3, VCAS 3.1, VSS 2.9 |
+| YB | 49.6 | XB 19.9, SB 17.6, VCAS 3.1, VSS 2.4 |
+| XA | 46.5 | YA 19.9, OUTP 17.8, VG2 4.1, VCAS 2.3, VSS 2.2 |
+| XB | 50.5 | YB 19.9, OUTN 17.8, VSS 6.3, VG2 4.1, VCAS 2.3 |
+| NT | 15.0 | N3 4.9, VSS 4.2, N2 2.3, VG2 1.6, N1 1.2 |
+| OUTP | 25.1 | XA 17.8, VG2 3.4, VSS 3.0 |
+| OUTN | 23.4 | XB 17.8, VG2 3.4, VSS 1.5 |
+| SA | 30.2 | YA 16.3, VSS 5.4, SB 3.9, G 2.8 |
+| SB | 29.7 | YB 17.6, VSS 4.1, SA 3.9, G 2.4 |
+| VG2 | 82.1 | VSS 64.9, XB 4.1, XA 4.1, OUTN 3.4, OUTP 3.4 |
+
+The large couplings between YA, XA and OUTP (and their B twins) are the finger sidewalls of M3 and M2. Most of VG2's capacitance is the metal 4 over XCG2, which only adds to the decoupling.
+
+Two problems were met on the way:
+- With XCXB's full top contact, XB carried 10.6 fF to VSS against XA's 2.2 fF, because Magic counts the metal 4 over a MIM as wiring. `ccov 25` cut it to 6.3 fF. A contact at the plate's near edge (`ccov +25`) gave 5.3 fF, and was not kept, so that every MIM in the bank area has the same centred contact. The remaining 4 fF of asymmetry is worth about 0.016 LSB of gap.
+- On the extracted core the `lna` bench printed a noise share of 0 for every core device, because Magic numbers the devices finger by finger. The bench now matches each extracted device to its schematic instance by the three nets it touches, and the shares agree with the schematic's (M1A 25.0 %, M1B 10.8 %, M2B 5.9 %, RLA 6.5 % at tt).
+
+Every opal_core row of `signoff/opal.toml` now runs on the extracted core, the mismatch rows included, where each finger draws its own mismatch. `lna` on the extracted core, with XCF at 5.1 um:
+
+| corner | gap (LSB) | code | gain (dB) | 2.0 GHz rej. (dB) | 2.8 GHz rej. (dB) | NF (dB) | s11 (dB) | PSRR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.05 | 8 | 13.25 | 7.36 | 12.74 | 6.22 | -26.5 | 36.5 |
+| ss_hot | 0.03 | 4 | 12.56 | 7.54 | 10.77 | 7.77 | -31.8 | 35.5 |
+| ss_cold | -0.10 | 5 | 13.07 | 6.69 | 13.79 | 5.89 | -28.0 | 36.7 |
+| ff_cold | 0.05 | 12 | 12.81 | 8.41 | 12.19 | 5.34 | -21.0 | 35.8 |
+| ff, 1.62 V, 105 C | 0.11 | 8 | 12.37 | 7.61 | 12.67 | 7.63 | -33.4 | 35.5 |
+| ss, 1.62 V, 105 C, low res and cap | 0.16 | 12 | 11.06 | 8.38 | 12.02 | 7.91 | -24.5 | 35.6 |
+| ff, 1.98 V, -40 C, high res and cap | 0.01 | 5 | 14.51 | 6.79 | 12.67 | 5.17 | -21.0 | 35.9 |
+
+The highest-gain code equals the trimmed code everywhere. Over 30 mismatch samples the gap stays within -0.13 to 0.24 LSB at tt, -0.29 to 0.25 LSB over the four CI corners and -0.17 to 0.38 LSB at the crossings. The core bench gives 13.52, 13.23, 13.62 and 13.08 dB at tt, ss_hot, ss_cold and ff_cold, trimmed to codes 8, 4, 5 and 12.
 
 ## Wiring on G and NT
 Magic puts more on NT and G than the estimated wire loads assumed. Removing the NT and bank-node wiring from the extracted netlist moves the code of lowest OUTN from 4.5 to 7.4, and removing the wiring on G raises the 2.0 GHz rejection by 1.9 dB. Two contributions come from the kit's generators. Magic counts the metal 4 contact over each MIM unit as wiring from NT to the bottom plate (0.51 fF a unit with full contacts, 0.30 fF with `ccov 25`), and it couples the source and drain fingers of each device by sidewall (18 fF from XB to OUTN across M2B, 18 fF from XB to SB across M1B), which no schematic load carried. The finger coupling scales with the total width, not the finger split.
@@ -146,4 +214,4 @@ Magic puts more on NT and G than the estimated wire loads assumed. Removing the 
 | `ccov 25` on the bank units and XCF | 19.4 | 13.6 | 5.10 | 9.29 | kept |
 | gate bars in metal 2 | 19.8 | 13.6 | 5.10 | 9.20 | the bar beside the XA bus added 1 fF from G to XA |
 
-On the kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it.
+On the first cut's kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it. The second cut keeps these choices and puts 19.3 fF on G and 15.0 fF on NT.
