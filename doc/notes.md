@@ -204,6 +204,8 @@ Every opal_core row of `signoff/opal.toml` now runs on the extracted core, the m
 
 The highest-gain code equals the trimmed code everywhere. Over 30 mismatch samples the gap stays within -0.13 to 0.24 LSB at tt, -0.29 to 0.25 LSB over the four CI corners and -0.17 to 0.38 LSB at the crossings. The core bench gives 13.52, 13.23, 13.62 and 13.08 dB at tt, ss_hot, ss_cold and ff_cold, trimmed to codes 8, 4, 5 and 12.
 
+The whole-circuit calibration on the extracted core (`cal` at tt, once) keeps code 8, the code of highest gain, in 1.75 us, with 13.10 dB of tone gain and 1.12 mV at its closest decision.
+
 ## Wiring on G and NT
 Magic puts more on NT and G than the estimated wire loads assumed. Removing the NT and bank-node wiring from the extracted netlist moves the code of lowest OUTN from 4.5 to 7.4, and removing the wiring on G raises the 2.0 GHz rejection by 1.9 dB. Two contributions come from the kit's generators. Magic counts the metal 4 contact over each MIM unit as wiring from NT to the bottom plate (0.51 fF a unit with full contacts, 0.30 fF with `ccov 25`), and it couples the source and drain fingers of each device by sidewall (18 fF from XB to OUTN across M2B, 18 fF from XB to SB across M1B), which no schematic load carried. The finger coupling scales with the total width, not the finger split.
 
