@@ -216,7 +216,6 @@ Magic puts more on NT and G than the estimated wire loads assumed. Removing the 
 | `ccov 25` on the bank units and XCF | 19.4 | 13.6 | 5.10 | 9.29 | kept |
 | gate bars in metal 2 | 19.8 | 13.6 | 5.10 | 9.20 | the bar beside the XA bus added 1 fF from G to XA |
 
-<<<<<<< HEAD
 On the kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it.
 
 ## Sensing chain passed too little contrast
@@ -227,6 +226,5 @@ The new chain reads current. A weak-inversion follower on OUTN, behind a two-sec
 The first cuts of the new chain, run on the earlier core (gap 0.77 LSB at tt), landed within one LSB at every CI corner with -20 and -30 dBm, with margins of 11.7 mV at tt, 4.1 mV at ss_hot, 4.4 mV at ss_cold and 2.9 mV at ff_cold at -20 dBm. At -10 dBm ff_cold kept code 8 against a reference of 10. Those runs are scratch runs of `cal`, `cal_weak` and `cal_strong` on that core and are not the figures of the rows. The comparator's offset seen from the 7.3 pF capacitors held at 0.35 V is 0.76 mV sigma at tt (`cmp_offset`, 30 samples).
 
 The dummy detector load on OUTP is still the network of the first detector (8.4 fF and 0.323 mS at 2.4 GHz at tt), while the new detector's input is 6.59 fF and 0.128 mS. A matching dummy (a 3.6 um and a 4.2 um MIM, two 9 um res_high_po and an off 3 um nfet for the follower gate) was designed on the schematic but is not drawn, so it stays out of the netlist until the layout has it. The criterion gap at tt moved from 0.05 to -0.06 LSB and the 2.0 GHz rejection from 7.36 to 7.05 dB with the new detector against the old dummy (`lna` at tt, extracted core).
-=======
+
 On the first cut's kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it. The second cut keeps these choices and puts 19.3 fF on G and 15.0 fF on NT.
->>>>>>> 82ab0de58989e9e987c2ca07d028dcbef5d853d5
