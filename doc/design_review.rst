@@ -85,3 +85,48 @@ Second reading
      - medium
      - The model bench takes its reference gain from the extracted opal_core netlist at each corner and fails when that netlist is absent.
      - Not built yet. The rule stands in the pending list with the model, and the locked row ``model_gain`` now names ``opal_core`` as its cell, so it is judged against the extracted core.
+
+Review of the first cut
+-----------------------
+
+Figures are from the last CI run on a clean clone (``signoff run signoff/opal.toml``), with opal_core extracted, unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the result
+   * - F1
+     - The detector passed 0.15 mV per mV of OUTN to the comparator, and a -30 dBm tone left code 0 at a CI corner.
+     - high
+     - A current-mode detector (weak-inversion peak and trough followers) into a mirror gain stage of about 250 that drives 7.3 pF ping-pong samples.
+     - ``cal`` prints ``margin_mv`` (own row ``cal_margin``, 4.05 mV), ``cal_weak`` at every corner and ``cal_strong`` at tt. Every calibration lands within one LSB at -30, -20 and -10 dBm. The margin is 10.1 to 12.7 mV except 3.81 mV at ss_hot, which stays open.
+   * - F2
+     - The strobe overlapped the next track, so code 0 was sampled without the comparator's kick.
+     - high
+     - The strobe lasts the second half of each hold, and a dummy strobe precedes code 0's track. The sample capacitors are now larger than the comparator's gate.
+     - The logic bench checks 17 strobes of half a clock and a strobe ending at every track's start. ``cal`` writes every decision with VA and VB. ``done`` comes 1.75 us after ``en``.
+   * - F3
+     - The criterion gap reached 1.33 LSB at a crossing and 1.10 LSB under mismatch.
+     - high
+     - A lower cascode in each path, the upper cascode gates on a filtered VDD, and 160 fF on XB alone.
+     - Own rows ``criterion_gap`` and ``criterion_gap_mismatch`` (0.6 LSB). On the extracted core the gap is -0.10 to 0.05 LSB at the CI corners and 0.01 to 0.16 LSB at the three crossings (``lna``, ``signoff sim``).
+   * - F4
+     - Estimated wire loads were half of Magic's.
+     - medium
+     - Magic's coefficients until the drawing, then the extracted core.
+     - Every opal_core row runs on the extracted core. ``signoff run signoff/opal_core.toml`` passes.
+   * - F5
+     - Both ss corners trimmed to code 3.
+     - medium
+     - XCF recentred to 5.1 um on the extracted core.
+     - ``lna`` prints the trimmed code, 4 to 12 over the CI corners and 5 to 12 at the crossings on the extracted core.
+   * - F6
+     - The noise figure's source ran at 317 K.
+     - low
+     - The figure is computed from the noise contributions against 290 K.
+     - The pytest case ``test_noise_figure_source_temperature_drops_out``. At tt the figure moved from 7.60 to 7.53 dB on the schematic of that time.

@@ -15,7 +15,7 @@ OPAL is a self-tuning, blocker-filtering 2.4 GHz low-noise amplifier on SKY130 f
 
 ## Results
 
-All figures are from the schematic, because no block is drawn yet, and come from one `.ci/run` on a clean clone (`signoff run signoff/opal.toml`). The worst value over the corners tt, ss_hot, ss_cold and ff_cold is given with its corner. Rows marked tt are judged at tt alone.
+The core is drawn (`layout/opal_core.tcl`) and `signoff run signoff/opal_core.toml` passes DRC, LVS and its row `core_gain`. Every opal_core row of `signoff/opal.toml` now runs on the extracted core, and the mismatch rows and the rest of the circuit on the schematic. In the last CI run on a clean clone every row of `signoff/opal.toml` was met except the own row `cal_margin` (3.81 mV at ss_hot against 4.05 mV, 10.1 to 12.7 mV elsewhere) and the rows listed in `signoff/pending`. On the extracted core at tt `lna` gives 13.06 dB of gain, 7.05 dB of rejection at 2.0 GHz, 6.37 dB of noise figure and a criterion gap of -0.06 LSB, and `cal` keeps the highest-gain code (error 0) with 10.1 mV of decision margin (`signoff sim` at tt). The table below holds the figures of the first cut, all from the schematic, and is kept for comparison until the next release table is written.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
