@@ -32,7 +32,7 @@ def circuit(env):
         *top_parts(),
         "XCORE vdd 0 g sa sb xb nt vcas outp outn c0 c1 c2 c3 opal_core",
         "XBIAS vdd 0 iref g vcas vbd opal_bias",
-        # the samplers stay open, so the detector is only the load that OUTN sees in the whole circuit
+        # DRAIN returns to VDD in place of the gain stage, so the detector is only the load that OUTN sees
         "XDET vdd 0 outn vbd vdd opal_det",
         f"Cmixp outp 0 {deck.LOAD_F}",
         f"Cmixn outn 0 {deck.LOAD_F}",

@@ -103,7 +103,7 @@ Figures are from the last CI run on a clean clone (``signoff run signoff/opal.to
    * - F1
      - The detector passed 0.15 mV per mV of OUTN to the comparator, and a -30 dBm tone left code 0 at a CI corner.
      - high
-     - A current-mode detector (weak-inversion peak and trough followers) into a mirror gain stage of about 250 that drives 7.3 pF ping-pong samples.
+     - A current-mode detector (weak-inversion peak and trough followers) into a mirror gain stage of about 125 that drives 7.3 pF ping-pong samples.
      - ``cal`` prints ``margin_mv`` (own row ``cal_margin``, 4.05 mV), ``cal_weak`` at every corner and ``cal_strong`` at tt. Every calibration lands within one LSB at -30, -20 and -10 dBm. The margin is 10.1 to 12.7 mV except 3.81 mV at ss_hot, which stays open.
    * - F2
      - The strobe overlapped the next track, so code 0 was sampled without the comparator's kick.

@@ -2,7 +2,7 @@
 .subckt opal_gain VDD VSS DRAIN SA SB VA VB
 
 * CURRENT GAIN
-* Mirrors of 5, 5 and 10 carry the follower's current to OUT at about 250 times. Their offset is
+* Three mirrors of 5 each carry the follower's current to OUT at about 125 times. Their offset is
 * common to both samples, so only the comparator's offset counts against the contrast.
 XMP1 DRAIN DRAIN VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1O N2 DRAIN VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74

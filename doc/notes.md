@@ -221,7 +221,7 @@ On the kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), th
 ## Sensing chain passed too little contrast
 The first detector was a strong-inversion source follower whose source voltage was sampled. Its shift was square-law and tiny at the calibration tone, 0.1 mV for 20 mV of OUTN and 0.63 mV for 50 mV (scratch deck at tt, OUTN driven through 112 ohm and 300 fF). In `cal` at tt the smallest difference at the comparator among the decisions within two codes of the kept code was 0.80 mV, against 0.81 mV of comparator offset sigma.
 
-The new chain reads current. A weak-inversion follower on OUTN, behind a two-section high-pass near 350 MHz, charges a hold capacitor on the tone's peaks, and a pfet trough follower adds the negative peak so that M1's second harmonic cancels. Their summed current (about 1.5 uA at rest) is mirrored about 250 times into a 370 ohm load (`opal_gain`), which drives two 7.3 pF sample capacitors through transmission gates. The mirrors' offset is common to both samples. The sample capacitors are now about twice the comparator's gate capacitance while it evaluates, where they were a tenth of it. The gain stage has no feedback loop and its own bench (`gain_step`) shows a step response with no overshoot that settles within 0.5 mV in 27 ns at tt.
+The new chain reads current. A weak-inversion follower on OUTN, behind a two-section high-pass near 350 MHz, charges a hold capacitor on the tone's peaks, and a pfet trough follower adds the negative peak so that M1's second harmonic cancels. Their summed current (about 1.5 uA at rest) is mirrored about 125 times (three mirrors of 5) into a 370 ohm load (`opal_gain`), which drives two 7.3 pF sample capacitors through transmission gates. The mirrors' offset is common to both samples. The sample capacitors are now about twice the comparator's gate capacitance while it evaluates, where they were a tenth of it. The gain stage has no feedback loop and its own bench (`gain_step`) shows a step response with no overshoot that settles within 0.5 mV in 27 ns at tt.
 
 The first cuts of the new chain, run on the earlier core (gap 0.77 LSB at tt), landed within one LSB at every CI corner with -20 and -30 dBm, with margins of 11.7 mV at tt, 4.1 mV at ss_hot, 4.4 mV at ss_cold and 2.9 mV at ff_cold at -20 dBm. At -10 dBm ff_cold kept code 8 against a reference of 10. Those runs are scratch runs of `cal`, `cal_weak` and `cal_strong` on that core and are not the figures of the rows. The comparator's offset seen from the 7.3 pF capacitors held at 0.35 V is 0.76 mV sigma at tt (`cmp_offset`, 30 samples).
 
