@@ -39,14 +39,13 @@ set cf_l 5.1
 set cxb_w 8.8           ;# XCXB
 set cxb_l 8.8
 
-set rdp_w 0.69          ;# XRDP
-set rdp_l 1
-set cdp_w 10            ;# XCDP
-set cdp_l 10
-set cgp_w 2.5           ;# XCGP
-set cgp_l 2.5
-set rgp_w 0.35          ;# XRGP
-set rgp_l 1
+set cdp_w 3.6           ;# XCDP
+set rda_w 0.35          ;# XRDA
+set rda_l 9
+set cdg_w 5.94          ;# XCDG
+set rdg_w 0.69          ;# XRDG
+set rdg_l 9
+set cgg_w 2             ;# XCGG
 
 set gds_file build/gds/opal_core.gds
 
@@ -473,48 +472,41 @@ rect m4 [expr {$stub_x - 0.3}] [expr {$stub_y - 0.25}] $cxb_capm [expr {$stub_y 
 rect m4 $vg2_x [expr {$vg2_y - 0.25}] $cg2_capm [expr {$vg2_y + 0.25}]
 
 # DUMMY DETECTOR LOAD
-set rdp [device [resistor $rdp_w] w $rdp_w l $rdp_l]
-set cdp [device sky130_fd_pr__cap_mim_m3_1 w $cdp_w l $cdp_l]
-set cgp [device sky130_fd_pr__cap_mim_m3_1 w $cgp_w l $cgp_l]
-set rgp [device [resistor $rgp_w] w $rgp_w l $rgp_l]
-set pad_rdp [expr {[lindex $rdp 2] - 1.2}]
-set pad_rgp [expr {[lindex $rgp 2] - 1.2}]
-
-# XRDP hangs from OUTP at the drain bar's height
-set x_rdp [expr {-$x_vcas - 0.5 - [lindex $rdp 1]}]
-set y_rdp [expr {$out_y - $pad_rdp}]
-place xrdp $rdp $x_rdp $y_rdp
-rect m2 [expr {-$x2 - $bar2_x}] [expr {$out_y - 0.3}] $x_rdp [expr {$out_y + 0.3}]
-via 1 2 $x_rdp $out_y 0.3 0.6
-
-# XCDP and XCGP are mirrored, so their top plates face their neighbours on the right.
-set da_y [expr {$y_rdp - $pad_rdp}]
-set x_cdp [expr {$x_rdp - [lindex $rdp 1] - 0.5 - [lindex $cdp 1]}]
-place xcdp $cdp $x_cdp $da_y h
-via 1 4 $x_rdp $da_y 0.32 0.32
-rect m4 [expr {$x_cdp + [lindex $cdp 1] - 0.6}] [expr {$da_y - 0.4}] $x_rdp [expr {$da_y + 0.4}]
-set dg_x [expr {$x_cdp - [lindex $cdp 1] + 0.26}]
-
-set x_cgp [expr {$x_cdp - [lindex $cdp 1] - 1.4 - [lindex $cgp 1]}]
-set y_cgp [expr {$da_y + 2}]
-place xcgp $cgp $x_cgp $y_cgp h
-rect m4 [expr {$x_cgp + [lindex $cgp 1] - 0.6}] [expr {$y_cgp - 0.4}] [expr {$dg_x + 0.24}] [expr {$y_cgp + 0.4}]
-set cgp_strip [expr {$x_cgp - [lindex $cgp 1] + 0.26}]
-rect m4 [expr {$cgp_strip - 0.24}] $vss_y [expr {$cgp_strip + 0.24}] $y_cgp
-via 2 4 $cgp_strip $vss_y 0.32 0.32
-
-set y_rgp [expr {$da_y - [lindex $cdp 2] - 0.4 - [lindex $rgp 2]}]
-place xrgp $rgp $dg_x $y_rgp
-via 1 4 $dg_x [expr {$y_rgp + $pad_rgp}] 0.32 0.32
-rect m4 [expr {$dg_x - 0.24}] [expr {$y_rgp + $pad_rgp}] [expr {$dg_x + 0.24}] [expr {$da_y - [lindex $cdp 2] + 0.5}]
-rect m1 [expr {$dg_x - 0.2}] $vss_y [expr {$dg_x + 0.2}] [expr {$y_rgp - $pad_rgp}]
-crect mcon $dg_x [expr {$y_rgp - [lindex $rgp 2] + $implant + $ring / 2.0}] 0.17 0.17
-
-# XRDP's ring reaches the rail in local interconnect
-set rdp_ring [expr {$y_rdp - [lindex $rdp 2] + $implant}]
-rect li [expr {$x_rdp - 0.15}] [expr {$vss_y - 0.3}] [expr {$x_rdp + 0.15}] [expr {$rdp_ring + 0.1}]
-crect mcon $x_rdp $vss_y 0.17 0.4
-set bank_left [expr {$cgp_strip - 0.5}]
+# A row of capacitors left of VCAS, at OUTP's height. Each is mirrored, so its top plate faces the
+# node on its right and its bottom plate's strip the next capacitor on its left, with that node's
+# resistor standing below the strip.
+set x_right [expr {-$x_vcas - 1.5}]
+set first 1
+foreach name {xcdp xcdg xcgg} w [list $cdp_w $cdg_w $cgg_w] res {xrda xrdg ""} rw [list $rda_w $rdg_w 0] rl [list $rda_l $rdg_l 0] {
+    set cap [device sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    set x_cap [expr {$x_right - ($first ? 1.8 : 1.4) - [lindex $cap 1]}]
+    place $name $cap $x_cap $out_y h
+    if {$first} {
+        # OUTP's drain bar runs on in metal 2 to the top plate
+        rect m2 [expr {-$x2 - $bar2_x}] [expr {$out_y - 0.3}] $x_right [expr {$out_y + 0.3}]
+        via 2 4 $x_right $out_y 0.32 0.32
+    }
+    rect m4 [expr {$x_cap + [lindex $cap 1] - 0.6}] [expr {$out_y - 0.4}] [expr {$x_right + 0.24}] [expr {$out_y + 0.4}]
+    set strip [expr {$x_cap - [lindex $cap 1] + 0.26}]
+    set cap_bottom [expr {$out_y - [lindex $cap 2]}]
+    if {$res ne ""} {
+        set r [device [resistor $rw] w $rw l $rl]
+        set pad [expr {[lindex $r 2] - 1.2}]
+        set y_r [expr {$cap_bottom - 0.4 - [lindex $r 2]}]
+        place $res $r $strip $y_r
+        via 1 4 $strip [expr {$y_r + $pad}] 0.32 0.32
+        rect m4 [expr {$strip - 0.24}] [expr {$y_r + $pad}] [expr {$strip + 0.24}] [expr {$cap_bottom + 0.5}]
+        rect m1 [expr {$strip - 0.2}] $vss_y [expr {$strip + 0.2}] [expr {$y_r - $pad}]
+        crect mcon $strip [expr {$y_r - [lindex $r 2] + $implant + $ring / 2.0}] 0.17 0.17
+    } else {
+        # the last bottom plate goes down to the VSS rail
+        rect m4 [expr {$strip - 0.24}] $vss_y [expr {$strip + 0.24}] [expr {$cap_bottom + 0.5}]
+        via 2 4 $strip $vss_y 0.32 0.32
+    }
+    set x_right $strip
+    set first 0
+}
+set bank_left [expr {$x_right - 0.5}]
 
 # VSS rail from the dummy load to the fixed capacitor
 rect m1 $bank_left $vss_lo $bank_right $vss_hi

@@ -75,11 +75,14 @@ XCXB XB VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * DUMMY DETECTOR LOAD
 * copies the detector's input network on OUTN, so both loads see the same shunt
-* The 2.5 um capacitor stands for the detector's 2 um one plus its follower gate. It matches the
-* detector's input admittance at 2.4 GHz within 1 % in susceptance and 2 % in conductance at tt.
-XRDP OUTP DA VSS sky130_fd_pr__res_high_po w=0.69 l=1
-XCDP DA DG sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCGP DG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XRGP DG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1
+* XCDP and XRDA are the detector's entry capacitor and its return. XCDG and XRDG stand for the peak
+* and trough branches side by side (twice the capacitor, half the resistor), and XCGG for both
+* followers' gates. At 2.4 GHz and tt the detector's input is 10.95 fF and 0.117 mS, this copy's
+* 11.06 fF and 0.115 mS; at ss_hot 10.53 fF and 0.121 mS against 11.05 fF and 0.110 mS.
+XCDP OUTP DA sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XRDA DA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9
+XCDG DA DG sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+XRDG DG VSS VSS sky130_fd_pr__res_high_po w=0.69 l=9
+XCGG DG VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ends opal_core

@@ -10,8 +10,8 @@ XMN2 N2 N2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMN2O P3 N2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMP3 P3 P3 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP3O OUT P3 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
-* 370 ohm drives the 7.3 pF samples with a 3 ns time constant at tt
-XRO OUT VSS VSS sky130_fd_pr__res_high_po w=2.85 l=2
+* 462 ohm drives the 7.3 pF samples with a 3.4 ns time constant at tt
+XRO OUT VSS VSS sky130_fd_pr__res_high_po w=2.85 l=2.8
 
 * SAMPLE SWITCHES
 XINA_N SAN SA VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
