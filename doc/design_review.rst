@@ -103,8 +103,8 @@ Figures are from the last CI run on a clean clone (``signoff run signoff/opal.to
    * - F1
      - The detector passed 0.15 mV per mV of OUTN to the comparator, and a -30 dBm tone left code 0 at a CI corner.
      - high
-     - A current-mode detector (weak-inversion peak and trough followers) into a mirror gain stage of about 125 that drives 7.3 pF ping-pong samples.
-     - ``cal`` prints ``margin_mv`` (own row ``cal_margin``, 4.05 mV), ``cal_weak`` at every corner and ``cal_strong`` at tt. Every calibration lands within one LSB at -30, -20 and -10 dBm. The margin is 10.1 to 12.7 mV except 3.81 mV at ss_hot, which stays open.
+     - A current-mode detector (weak-inversion peak and trough followers) into a mirror gain stage of about 125 with a 462 ohm load that drives 7.3 pF ping-pong samples.
+     - ``cal`` prints ``margin_mv`` (own row ``cal_margin``, 4.05 mV), ``cal_weak`` at every corner and ``cal_strong`` at tt. On the extracted core every calibration keeps the highest-gain code (error 0) at -30 and -20 dBm at the four CI corners and at -10 dBm at tt. The margin at -20 dBm is 4.62 mV at ss_hot and 5.56 to 15.4 mV elsewhere (``signoff sim``), after three recorded attempts.
    * - F2
      - The strobe overlapped the next track, so code 0 was sampled without the comparator's kick.
      - high
@@ -114,7 +114,7 @@ Figures are from the last CI run on a clean clone (``signoff run signoff/opal.to
      - The criterion gap reached 1.33 LSB at a crossing and 1.10 LSB under mismatch.
      - high
      - A lower cascode in each path, the upper cascode gates on a filtered VDD, and 160 fF on XB alone.
-     - Own rows ``criterion_gap`` and ``criterion_gap_mismatch`` (0.6 LSB). On the extracted core the gap is -0.10 to 0.05 LSB at the CI corners and 0.01 to 0.16 LSB at the three crossings (``lna``, ``signoff sim``).
+     - Own rows ``criterion_gap`` and ``criterion_gap_mismatch`` (0.6 LSB). On the extracted core the gap is -0.07 to 0.06 LSB at the CI corners and 0.04 to 0.18 LSB at the three crossings, and -0.13 to 0.19 LSB over 30 mismatch samples at tt (``lna``, ``signoff sim``).
    * - F4
      - Estimated wire loads were half of Magic's.
      - medium
@@ -124,7 +124,7 @@ Figures are from the last CI run on a clean clone (``signoff run signoff/opal.to
      - Both ss corners trimmed to code 3.
      - medium
      - XCF recentred to 5.1 um on the extracted core.
-     - ``lna`` prints the trimmed code, 4 to 12 over the CI corners and 5 to 12 at the crossings on the extracted core.
+     - ``lna`` prints the trimmed code, 4 to 12 over the CI corners and 5 to 12 at the crossings on the extracted core (``signoff sim``).
    * - F6
      - The noise figure's source ran at 317 K.
      - low

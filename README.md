@@ -15,35 +15,43 @@ OPAL is a self-tuning, blocker-filtering 2.4 GHz low-noise amplifier on SKY130 f
 
 ## Results
 
-The core is drawn (`layout/opal_core.tcl`) and `signoff run signoff/opal_core.toml` passes DRC, LVS and its row `core_gain`. Every opal_core row of `signoff/opal.toml` now runs on the extracted core, and the mismatch rows and the rest of the circuit on the schematic. In the last CI run on a clean clone every row of `signoff/opal.toml` was met except the own row `cal_margin` (3.81 mV at ss_hot against 4.05 mV, 10.1 to 12.7 mV elsewhere) and the rows listed in `signoff/pending`. On the extracted core at tt `lna` gives 13.06 dB of gain, 7.05 dB of rejection at 2.0 GHz, 6.37 dB of noise figure and a criterion gap of -0.06 LSB, and `cal` keeps the highest-gain code (error 0) with 10.1 mV of decision margin (`signoff sim` at tt). The table below holds the figures of the first cut, all from the schematic, and is kept for comparison until the next release table is written.
+The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.toml` passes with zero DRC errors, an LVS match and its row `core_gain`. "Extracted core" below means that opal_core is the netlist extracted from that layout, with its wiring capacitance, and that the other blocks are schematics; "schematic" marks the benches of the gain stage and the comparator, which hold no core. Each figure comes from `signoff sim signoff/opal.toml BENCH` (or `signoff/opal_core.toml` for `core`) at the four CI corners tt, ss_hot, ss_cold and ff_cold, or at the corners its row names, on the sources of this table's commit; `.ci/run` makes the same runs. The mismatch rows take 30 fixed-seed samples at tt.
 
-| row | limit | result | where | status |
-|---|---|---|---|---|
-| gain (dB) | at least 6 | 10.40 | ff_cold (11.67 at tt) | met |
-| rejection at 2.0 GHz (dB) | at least 4 | 7.20 | ss_hot | met |
-| rejection at 2.8 GHz (dB) | at least 4 | 12.20 | ss_hot | met |
-| rejection at 2.0 GHz, 30 mismatch samples (dB) | at least 4 | 6.80 | tt | met |
-| rejection at 2.8 GHz, 30 mismatch samples (dB) | at least 4 | 11.99 | tt | met |
-| noise figure (dB) | at most 9 | 8.25 | ss_hot (7.27 at tt) | met |
-| PSRR margin, 2.3 to 2.5 GHz (dB) | at least 10 | 40.4 | ss_hot | met |
-| calibrated code error (LSB) | at most 1 | 1 | every corner | met |
-| calibration time (us) | at most 2 | 1.70 | every corner | met |
-| calibrated code error with 50 and 55 MHz ripple (LSB) | at most 1 | 1 | tt | met |
-| calibration time with ripple (us) | at most 2 | 1.70 | tt | met |
-| whole-circuit tone gain after calibration (dB) | at least 6 | 10.20 | ff_cold (11.33 at tt) | met |
-| ringing after a kick (dB) | at most -40 | -91.8 | ss_cold | met |
-| power (mW) | at most 24 | 16.85 | tt | met |
-| logic bench failures | 0 | 0 (146 cases) | | met |
-| unknown outputs after reset | 0 | 0 | | met |
-| comparator offset sigma, own row (mV) | at most 0.5 | 0.81 | tt | pending |
-| input return loss, stretch (dB) | at most -8 | -16.4 | ff_cold | met |
-| gain loss under a -15 dBm blocker, stretch (dB) | at most 1 | 2.52 | tt | missed |
-| P1dB, model gain error | | | | not built |
-| flow violations, setup and hold slack | | | | not built |
+| row | limit | worst, where | tt | bench | netlist | status |
+|---|---|---|---|---|---|---|
+| gain (dB) | at least 6 | 12.89, ss_hot | 13.45 | `lna` | extracted core | met |
+| rejection at 2.0 GHz (dB) | at least 4 | 6.49, ss_hot | 7.35 | `lna` | extracted core | met |
+| rejection at 2.8 GHz (dB) | at least 4 | 12.19, ff_cold | 12.70 | `lna` | extracted core | met |
+| rejection at 2.0 GHz, mismatch (dB) | at least 4 | 6.78, sample 28 | | `lna` | extracted core | met |
+| rejection at 2.8 GHz, mismatch (dB) | at least 4 | 12.06, sample 30 | | `lna` | extracted core | met |
+| noise figure (dB) | at most 9 | 7.54, ss_hot | 6.17 | `lna` | extracted core | met |
+| PSRR margin, 2.3 to 2.5 GHz (dB) | at least 10 | 33.94, ss_hot | 35.32 | `lna` | extracted core | met |
+| criterion gap, own row (LSB) | within 0.6 | -0.07, ss_cold | 0.06 | `lna` | extracted core | met |
+| criterion gap, mismatch, own row (LSB) | within 0.6 | 0.19, sample 30 | | `lna` | extracted core | met |
+| input return loss, stretch (dB) | at most -8 | -21.03, ff_cold | -26.46 | `lna` | extracted core | met |
+| calibrated code error, -20 dBm (LSB) | at most 1 | 0, every corner | 0 | `cal` | extracted core | met |
+| calibration time (us) | at most 2 | 1.75, every corner | 1.75 | `cal` | extracted core | met |
+| whole-circuit tone gain after calibration (dB) | at least 6 | 12.53, ss_hot | 13.30 | `cal` | extracted core | met |
+| decision margin, own row (mV) | at least 4.05 | 4.62, ss_hot | 12.25 | `cal` | extracted core | met |
+| calibrated code error, -30 dBm, own row (LSB) | at most 1 | 0, every corner | 0 | `cal_weak` | extracted core | met |
+| calibrated code error, -10 dBm, own row (LSB) | at most 1 | | 0 | `cal_strong` | extracted core | met |
+| calibrated code error with 50 and 55 MHz ripple (LSB) | at most 1 | | RIPPLE_CODE | `cal_ripple` | extracted core | RIPPLE_STATUS |
+| calibration time with ripple (us) | at most 2 | | RIPPLE_TIME | `cal_ripple` | extracted core | RIPPLE_STATUS |
+| ringing after a kick (dB) | at most -40 | -94.14, ff_cold | -96.35 | `kick` | extracted core | met |
+| power (mW) | at most 24 | | 17.47 | `power` | extracted core | met |
+| gain-stage overshoot, own row (%) | at most 5 | 0.0007, ss_hot | 0.00004 | `gain_step` | schematic | met |
+| gain-stage settling, own row (ns) | at most 40 | 38.9, ss_hot | 30.7 | `gain_step` | schematic | met |
+| comparator offset sigma, own row (mV) | at most 0.5 | | 0.76 | `cmp_offset` | schematic | pending |
+| gain loss under a -15 dBm blocker, stretch (dB) | at most 1 | | 2.79 | `blocker` | extracted core | missed |
+| logic bench failures | 0 | | 0 of 146 cases | `logic` (Icarus) | RTL | met |
+| unknown outputs after reset | 0 | | 0 | `reset` (Icarus) | RTL | met |
+| core gain at the trimmed code, `opal_core.toml` (dB) | at least 6 | 13.29, ff_cold | 13.72 | `core` | extracted core | met |
+| P1dB, model gain error | | | | | | not built |
+| flow violations, setup and hold slack | | | | | | not built |
 
-The calibration lands one code below the code of highest gain at every corner (6 against 7 at tt). That is the 0.66 to 0.92 LSB gap between the loop's criterion, the lowest OUTN amplitude, and the gain peak. Ten mismatch samples of the calibration at tt (`make cal-mismatch`) kept code 6 nine times and code 7 once.
+`lna` trims to code 8 at tt, 4 at ss_hot, 5 at ss_cold and 12 at ff_cold, within the bank's 2 to 13 budget. Outside CI, the crossings, the -30 dBm tone and thirty mismatch samples of the calibration are recorded in `doc/notes.md`, with the one row missed at a crossing: the decision margin is 1.27 mV at ss at 1.62 V and 105 C with low res and cap, where the loop still keeps the highest-gain code.
 
-The CI run took 4 minutes on 8 cores and 25 CPU minutes. The whole-circuit calibration takes 205 s of CPU time at one corner (`cal` at tt), the four corners of `cal` 823 s, the two ripple runs 412 s, the 34 runs of `lna` 59 s and `blocker` 11 s, as each bench prints in `cpu_s`. The plain decks, the logic benches, the planted faults, the Verilator build and pytest take the remaining 4 minutes.
+The longest runs of CI are the whole-circuit calibrations, each one ngspice process on one core: about 510 s of CPU at a corner for `cal` and `cal_weak`, 1090 s for `cal_strong` at tt, as the benches print in `cpu_s` (`signoff sim`, this commit). `lna` takes about 7 s a run, 34 runs in all.
 
 Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row: the OUTN load drawn 7 um long in place of 0.7 um fails the 2.0 GHz rejection, the comparator sense taken for the wrong capacitor fails the logic bench, and a sequencer reset taken only at a clock edge fails the reset test. In `signoff/opal_core.toml` the drawn core carries a fourth: the metal 3 strap under the fixed notch capacitor stops short of the VSS rail, which leaves its bottom plate floating and fails LVS.
 
@@ -55,7 +63,7 @@ Three planted faults, each a patch under `tests/faults/` that signoff applies to
 | `make test` | the pytest cases of the measurement code and the logic, which `.ci/run` calls |
 | `make signoff` | the whole sign-off of `signoff/opal.toml` |
 | `make cal-step` | the calibration at a 4 ps step, against the 8 ps of sign-off |
-| `make cal-mismatch` | ten fixed-seed mismatch samples of the calibration at tt |
+| `make cal-mismatch` | thirty fixed-seed mismatch samples of the calibration at tt with the -30 dBm tone, recorded in `doc/notes.md` |
 | `make layout` | draws opal_core with Magic from `layout/opal_core.tcl` and writes `build/gds/opal_core.gds` |
 | `make layout-png` | redraws `doc/opal_core_layout.png` from that GDS |
 
@@ -70,7 +78,7 @@ Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Ica
 | opal_core | `spice/opal_core.spice`, drawn in `layout/opal_core.tcl` | both cascoded paths, loads, VCAS decoupling, notch bank with its switches, XA stub, dummy detector load | VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3 |
 | opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias | VDD VSS IREF VG VCAS VBD |
 | opal_det | `spice/opal_det.spice` | two-section high-pass from OUTN, weak-inversion follower whose current is the envelope, its bias and cascode | VDD VSS IN VBD DRAIN |
-| opal_gain | `spice/opal_gain.spice` | three current mirrors into a 370 ohm load, transmission-gate switches, two 7.3 pF ping-pong sample capacitors | VDD VSS DRAIN SA SB VA VB |
+| opal_gain | `spice/opal_gain.spice` | three current mirrors into a 462 ohm load, transmission-gate switches, two 7.3 pF ping-pong sample capacitors | VDD VSS DRAIN SA SB VA VB |
 | opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch | VDD VSS INP INN CLK Q |
 | opal_ind | `spice/opal_ind.spice` | lumped inductor with series loss for Q = 10 at 2.4 GHz | A B (l, q) |
 | opal_top | `spice/opal_top.spice` | all of the above with Cdc, Lg, Ls, Lf and the standard-cell buffers | VDD VSS RFIN IREF OUTP OUTN CODE0..3 SAMPA SAMPB STRB CMP |

@@ -162,7 +162,7 @@ The second cut draws the circuit with the lower cascodes. M3 stands on the pair 
 | XCXB, XCG2 | 8.8 um and 25 um MIM on one bottom plate | above the bank, tied to VSS through XCF's plate |
 | XCCA, XCCB | 30 um MIM | below the VSS rail |
 | bank, switches, XCF (5.1 um) | as in the first cut | right of the pair, beside path B |
-| dummy detector load | as in the first cut | left of M2A, beside OUTP |
+| dummy detector load | three MIMs in a row with their resistors below, a copy of the second detector's input | left of VCAS, at the height of OUTP |
 
 YA and YB run in metal 3 from the pair's drain buses to M3's sources, and XA and XB from M3's drains to M2's sources. Each pair of runs is mirrored, and XA and XB each carry an equal metal 3 stub between the rings of M3 and M2 out past M2's ring. XB's stub ends at the XB pin, where a metal 4 tab reaches XCXB's top plate, and XA's ends open. VCAS sits on M3's lower gate bar, which runs out to both decoupling capacitors as before. VG2 sits on both of M2's gate bars, and the upper bar runs on to the near end of XRG2, from where metal 4 reaches XCG2's top plate. The dummy load's sizes are Tcl variables, and its drawing follows OUTP's height.
 
@@ -225,6 +225,36 @@ The new chain reads current. A weak-inversion follower on OUTN, behind a two-sec
 
 The first cuts of the new chain, run on the earlier core (gap 0.77 LSB at tt), landed within one LSB at every CI corner with -20 and -30 dBm, with margins of 11.7 mV at tt, 4.1 mV at ss_hot, 4.4 mV at ss_cold and 2.9 mV at ff_cold at -20 dBm. At -10 dBm ff_cold kept code 8 against a reference of 10. Those runs are scratch runs of `cal`, `cal_weak` and `cal_strong` on that core and are not the figures of the rows. The comparator's offset seen from the 7.3 pF capacitors held at 0.35 V is 0.76 mV sigma at tt (`cmp_offset`, 30 samples).
 
-The dummy detector load on OUTP is still the network of the first detector (8.4 fF and 0.323 mS at 2.4 GHz at tt), while the new detector's input is 6.59 fF and 0.128 mS. A matching dummy (a 3.6 um and a 4.2 um MIM, two 9 um res_high_po and an off 3 um nfet for the follower gate) was designed on the schematic but is not drawn, so it stays out of the netlist until the layout has it. The criterion gap at tt moved from 0.05 to -0.06 LSB and the 2.0 GHz rejection from 7.36 to 7.05 dB with the new detector against the old dummy (`lna` at tt, extracted core).
+The dummy detector load on OUTP was still the network of the first detector (8.4 fF and 0.323 mS at 2.4 GHz at tt). The earlier figure for the new detector, 6.59 fF and 0.128 mS, was taken without the trough branch. A scratch AC run of the whole new detector, biased at the operating point of the top at tt (VBD 1.45 V, OUTN 1.33 V), gives 10.95 fF and 0.117 mS, so the dummy designed to 6.59 fF would have been 4.4 fF off, worse than the old one. The drawn dummy now copies the entry capacitor (3.6 um MIM) and its 9 um return, and stands for the peak and trough branches with one 5.94 um MIM, one 0.69 by 9 um res_high_po and a 2 um MIM for both follower gates: 11.06 fF and 0.115 mS at tt, and 11.05 fF and 0.110 mS against the detector's 10.53 fF and 0.121 mS at ss_hot (scratch AC runs, schematic). Drawn left of VCAS at OUTP's height, it passes DRC and LVS. In `lna` on the extracted core at tt the gain rose from 13.06 to 13.45 dB, the 2.0 GHz rejection from 7.05 to 7.35 dB, and the noise figure fell from 6.37 to 6.17 dB; the criterion gap is 0.06 LSB (`signoff sim`).
 
 On the first cut's kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it. The second cut keeps these choices and puts 19.3 fF on G and 15.0 fF on NT.
+
+### Decision margin at ss_hot
+The margin among the decisions near the kept code is the OUTN curvature times the distance of the OUTN minimum from the midpoint between two codes. At ss_hot on the drawn core the minimum sat at 4.77, so codes 4 and 5 differed by only 3.81 mV at the comparator against the row's 4.05 mV (`cal`, 370 ohm load, old dummy). No choice of the core puts the minimum near a whole code at every corner, so the margin has to come from the gain in front of the comparator.
+
+| attempt | gain stage | dummy | margin at ss_hot | other corners | run |
+|---|---|---|---|---|---|
+| 1 | first voltage-mode detector | first | 0.80 mV at tt | | `cal` at tt, first core |
+| 2 | current mode, mirrors into 370 ohm | first | 3.81 mV | 10.1 to 12.7 mV | `cal`, drawn core |
+| 3 | mirrors into 462 ohm (XRO 2.8 um long) | matched | 4.62 mV | 5.56 mV at ff_cold, 12.2 at tt, 15.4 at ss_cold | `cal`, drawn core |
+
+With attempt 3 the loop keeps the highest-gain code at all four CI corners (error 0). The samples' common level rises by a quarter, to about 0.35 to 0.5 V at -20 dBm, and the gain stage settles within 0.5 mV in 38.9 ns at ss_hot against the 40 ns row (`gain_step`), the thinnest margin of the chain.
+
+With the 462 ohm load the samples near the kept code sit at 0.35 V at the ss corners and 0.40 V at tt and ff_cold (`cal` waveforms). The comparator's offset at tt is 0.76 mV sigma at 0.35 V and 0.70 mV at 0.40 V (driven source 0.81 and 0.73 mV; `cmp_offset`, 30 samples, the second with the bench's common mode set to 0.40 V on a scratch edit). The bench stays at 0.35 V, the larger figure.
+
+## Crossings of the drawn core
+Each block's shortest bench was run once outside CI at the three crossings, on the extracted core, with `signoff sim` on a copy of the configuration whose corners are ff at 1.62 V and 105 C (ff_hot_lv), ss at 1.62 V and 105 C with low res and cap (ss_lowrc_hot), and ff at 1.98 V and -40 C with high res and cap (ff_highrc_cold). Slow and cold is the CI corner ss_cold.
+
+| bench | ff_hot_lv | ss_lowrc_hot | ff_highrc_cold |
+|---|---|---|---|
+| `lna`: gain, 2.0 GHz rejection, noise figure (dB) | 12.56, 7.52, 7.58 | 11.29, 8.38, 7.84 | 14.69, 6.83, 5.13 |
+| `lna`: trimmed code, criterion gap (LSB) | 8, 0.12 | 12, 0.18 | 5, 0.04 |
+| `kick`: ringing (dB) | -96.3 to -94.3 over the three | | |
+| `gain_step`: settling (ns) | 28.7 to 34.2 over the three, no overshoot | | |
+| `power` (mW) | 15.16 | 15.45 | 22.82 |
+| `cmp_offset`: sigma of 30 samples (mV) | 0.96 | 0.81 | 0.65 |
+| `cal` at -20 dBm: code error, margin (mV) | 0, 6.16 | 0, 1.27 | 0, 27.0 |
+
+Every row is met at the crossings except two:
+- `cmp_offset` misses its 0.5 mV as it does at tt, and is 0.96 mV at ff_hot_lv. It stays pending at tt.
+- `cal_margin` is 1.27 mV at ss_lowrc_hot against 4.05 mV. The loop still keeps the highest-gain code there, 12. The OUTN minimum sits on code 12 (12.00), yet codes 11 and 13 differ from it by only 1.27 and 1.44 mV, because the whole curve is shallow: the one-code contrast is 3.0 % against 4.7 % at tt, with the bank near its top, where the switch resistance lowers the notch's Q, and the 462 ohm load is 409 ohm there against 541 ohm at ss_hot (scratch operating points of the resistor). Three times the gain would be needed, so this crossing is listed here and not kept as a CI corner. A wrong decision between 12 and its neighbours lands within one LSB of the gain peak at 12.18.
