@@ -35,8 +35,8 @@ The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.t
 | decision margin, own row (mV) | at least 4.05 | 4.62, ss_hot | 12.25 | `cal` | extracted core | met |
 | calibrated code error, -30 dBm, own row (LSB) | at most 1 | 0, every corner | 0 | `cal_weak` | extracted core | met |
 | calibrated code error, -10 dBm, own row (LSB) | at most 1 | | 0 | `cal_strong` | extracted core | met |
-| calibrated code error with 50 and 55 MHz ripple (LSB) | at most 1 | | RIPPLE_CODE | `cal_ripple` | extracted core | RIPPLE_STATUS |
-| calibration time with ripple (us) | at most 2 | | RIPPLE_TIME | `cal_ripple` | extracted core | RIPPLE_STATUS |
+| calibrated code error with 50 and 55 MHz ripple (LSB) | at most 1 | | 0 | `cal_ripple` | extracted core | met |
+| calibration time with ripple (us) | at most 2 | | 1.75 | `cal_ripple` | extracted core | met |
 | ringing after a kick (dB) | at most -40 | -94.14, ff_cold | -96.35 | `kick` | extracted core | met |
 | power (mW) | at most 24 | | 17.47 | `power` | extracted core | met |
 | gain-stage overshoot, own row (%) | at most 5 | 0.0007, ss_hot | 0.00004 | `gain_step` | schematic | met |

@@ -258,3 +258,6 @@ Each block's shortest bench was run once outside CI at the three crossings, on t
 Every row is met at the crossings except two:
 - `cmp_offset` misses its 0.5 mV as it does at tt, and is 0.96 mV at ff_hot_lv. It stays pending at tt.
 - `cal_margin` is 1.27 mV at ss_lowrc_hot against 4.05 mV. The loop still keeps the highest-gain code there, 12. The OUTN minimum sits on code 12 (12.00), yet codes 11 and 13 differ from it by only 1.27 and 1.44 mV, because the whole curve is shallow: the one-code contrast is 3.0 % against 4.7 % at tt, with the bank near its top, where the switch resistance lowers the notch's Q, and the 462 ohm load is 409 ohm there against 541 ohm at ss_hot (scratch operating points of the resistor). Three times the gain would be needed, so this crossing is listed here and not kept as a CI corner. A wrong decision between 12 and its neighbours lands within one LSB of the gain peak at 12.18.
+
+### Supply ripple reaches the samples
+In `cal_ripple` at tt both runs keep the highest-gain code, 8. With 50 MHz ripple, coherent with the hold, the margin is 12.4 mV, as without ripple. With 55 MHz, where successive holds see opposite phases, each difference moves by about 12.5 mV against the run without ripple, up for one code and down for the next, so the 20 mV peak of ripple on VDD reaches the difference of A and B almost undivided, and the decision of code 8 against code 7 has only 0.64 mV (`signoff sim`, extracted core). A wrong decision there would keep code 7, one LSB from the gain peak. No row judges the margin under ripple; the path from VDD through the detector's bias and the gain stage's pfet mirrors is not mended.
