@@ -261,3 +261,8 @@ Every row is met at the crossings except two:
 
 ### Supply ripple reaches the samples
 In `cal_ripple` at tt both runs keep the highest-gain code, 8. With 50 MHz ripple, coherent with the hold, the margin is 12.4 mV, as without ripple. With 55 MHz, where successive holds see opposite phases, each difference moves by about 12.5 mV against the run without ripple, up for one code and down for the next, so the 20 mV peak of ripple on VDD reaches the difference of A and B almost undivided, and the decision of code 8 against code 7 has only 0.64 mV (`signoff sim`, extracted core). A wrong decision there would keep code 7, one LSB from the gain peak. No row judges the margin under ripple; the path from VDD through the detector's bias and the gain stage's pfet mirrors is not mended.
+
+### Decision margin with a -30 dBm tone
+The loop keeps the highest-gain code at -30 dBm at every CI corner (`cal_weak`, extracted core), but the margins are small: 1.34 mV at tt, 0.44 mV at ss_hot, 1.95 mV at ss_cold and 0.89 mV at ff_cold, against 4.62 to 15.4 mV at -20 dBm. At ss_cold one decision went against the sign of its sampled difference. At the crossing ss_lowrc_hot every difference is below 1.5 mV, six of the fifteen decisions go against their sign, and the loop still ends on code 12, the highest-gain code, which is luck more than margin (`signoff sim` of `cal_weak` on the copy with the crossings).
+
+The followers work in weak inversion, where the rise of their current is about square in the tone's amplitude while the amplitude is small against n times the thermal voltage. 10 dB less tone then gives about ten times less difference, which matches 4.62 mV against 0.44 mV at ss_hot. Holding five offset sigmas at -30 dBm needs about ten times the conversion at that level: RF gain ahead of the detector, or a detector that stays linear in the tone's amplitude. Neither is built. The own row `cal_margin` judges the -20 dBm tone of the locked rows, and own rows `cal_weak_margin` (every corner, missed and pending) and `cal_strong_margin` (tt, 24.8 mV) judge the ends of the tone range.
