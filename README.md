@@ -35,6 +35,8 @@ The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.t
 | decision margin, own row (mV) | at least 4.05 | 4.62, ss_hot | 12.25 | `cal` | extracted core | met |
 | calibrated code error, -30 dBm, own row (LSB) | at most 1 | 0, every corner | 0 | `cal_weak` | extracted core | met |
 | calibrated code error, -10 dBm, own row (LSB) | at most 1 | | 0 | `cal_strong` | extracted core | met |
+| decision margin, -30 dBm, own row (mV) | at least 4.05 | 0.44, ss_hot | 1.34 | `cal_weak` | extracted core | pending |
+| decision margin, -10 dBm, own row (mV) | at least 4.05 | | 24.82 | `cal_strong` | extracted core | met |
 | calibrated code error with 50 and 55 MHz ripple (LSB) | at most 1 | | 0 | `cal_ripple` | extracted core | met |
 | calibration time with ripple (us) | at most 2 | | 1.75 | `cal_ripple` | extracted core | met |
 | ringing after a kick (dB) | at most -40 | -94.14, ff_cold | -96.35 | `kick` | extracted core | met |
