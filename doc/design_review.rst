@@ -104,7 +104,7 @@ Figures are from the last CI run on a clean clone (``signoff run signoff/opal.to
      - The detector passed 0.15 mV per mV of OUTN to the comparator, and a -30 dBm tone left code 0 at a CI corner.
      - high
      - A current-mode detector (weak-inversion peak and trough followers) into a mirror gain stage of about 125 with a 462 ohm load that drives 7.3 pF ping-pong samples.
-     - ``cal`` prints ``margin_mv`` (own row ``cal_margin``, 4.05 mV), ``cal_weak`` at every corner and ``cal_strong`` at tt. On the extracted core every calibration keeps the highest-gain code (error 0) at -30 and -20 dBm at the four CI corners and at -10 dBm at tt. The margin at -20 dBm is 4.62 mV at ss_hot and 5.56 to 15.4 mV elsewhere (``signoff sim``), after three recorded attempts.
+     - ``cal`` prints ``margin_mv`` (own row ``cal_margin``, 4.05 mV), ``cal_weak`` at every corner and ``cal_strong`` at tt. On the extracted core every calibration keeps the highest-gain code (error 0) at -30 and -20 dBm at the four CI corners and at -10 dBm at tt. The margin at -20 dBm is 4.62 mV at ss_hot and 5.56 to 15.4 mV elsewhere, and 24.8 mV at -10 dBm (``signoff sim``), after three recorded attempts. At -30 dBm it is 0.44 to 1.95 mV, because the followers are square-law there; own row ``cal_weak_margin`` stays pending. At the crossing ss_lowrc_hot the -20 dBm margin is 1.27 mV (listed in the design notes).
    * - F2
      - The strobe overlapped the next track, so code 0 was sampled without the comparator's kick.
      - high
