@@ -266,3 +266,41 @@ In `cal_ripple` at tt both runs keep the highest-gain code, 8. With 50 MHz rippl
 The loop keeps the highest-gain code at -30 dBm at every CI corner (`cal_weak`, extracted core), but the margins are small: 1.34 mV at tt, 0.44 mV at ss_hot, 1.95 mV at ss_cold and 0.89 mV at ff_cold, against 4.62 to 15.4 mV at -20 dBm. At ss_cold one decision went against the sign of its sampled difference. At the crossing ss_lowrc_hot every difference is below 1.5 mV, six of the fifteen decisions go against their sign, and the loop still ends on code 12, the highest-gain code, which is luck more than margin (`signoff sim` of `cal_weak` on the copy with the crossings).
 
 The followers work in weak inversion, where the rise of their current is about square in the tone's amplitude while the amplitude is small against n times the thermal voltage. 10 dB less tone then gives about ten times less difference, which matches 4.62 mV against 0.44 mV at ss_hot. Holding five offset sigmas at -30 dBm needs about ten times the conversion at that level: RF gain ahead of the detector, or a detector that stays linear in the tone's amplitude. Neither is built. The own row `cal_margin` judges the -20 dBm tone of the locked rows, and own rows `cal_weak_margin` (every corner, missed and pending) and `cal_strong_margin` (tt, 24.8 mV) judge the ends of the tone range.
+
+### Thirty mismatch samples at -30 dBm
+Every sample of `make cal-mismatch` (`cal_weak` at tt with 30 fixed-seed mismatch samples, extracted core, the other blocks on their schematics). Each row gives the kept code, the highest-gain code of that sample, the code error, the smallest decision margin and the decisions that went against the sign of their sampled difference.
+
+| sample | kept | highest gain | error (LSB) | margin (mV) | wrong decisions |
+|---|---|---|---|---|---|
+| 1 | 8 | 8 | 0 | 1.12 | 0 |
+| 2 | 8 | 8 | 0 | 1.23 | 0 |
+| 3 | 8 | 8 | 0 | 1.46 | 0 |
+| 4 | 8 | 8 | 0 | 0.91 | 0 |
+| 5 | 8 | 8 | 0 | 1.34 | 0 |
+| 6 | 8 | 8 | 0 | 1.37 | 0 |
+| 7 | 8 | 8 | 0 | 1.44 | 0 |
+| 8 | 8 | 8 | 0 | 1.27 | 0 |
+| 9 | 8 | 8 | 0 | 1.28 | 0 |
+| 10 | 8 | 8 | 0 | 1.35 | 0 |
+| 11 | 8 | 8 | 0 | 1.29 | 0 |
+| 12 | 8 | 8 | 0 | 1.15 | 0 |
+| 13 | 8 | 8 | 0 | 1.18 | 0 |
+| 14 | 8 | 8 | 0 | 1.42 | 0 |
+| 15 | 8 | 8 | 0 | 1.46 | 0 |
+| 16 | 8 | 8 | 0 | 1.07 | 0 |
+| 17 | 8 | 8 | 0 | 1.32 | 0 |
+| 18 | 8 | 8 | 0 | 1.15 | 0 |
+| 19 | 8 | 8 | 0 | 1.29 | 0 |
+| 20 | 8 | 8 | 0 | 1.10 | 0 |
+| 21 | 8 | 8 | 0 | 1.34 | 0 |
+| 22 | 7 | 8 | 1 | 0.62 | 1 |
+| 23 | 7 | 8 | 1 | 0.71 | 1 |
+| 24 | 7 | 8 | 1 | 0.72 | 2 |
+| 25 | 8 | 8 | 0 | 1.13 | 0 |
+| 26 | 8 | 8 | 0 | 1.41 | 0 |
+| 27 | 8 | 8 | 0 | 1.31 | 0 |
+| 28 | 8 | 8 | 0 | 1.49 | 0 |
+| 29 | 8 | 8 | 0 | 1.31 | 0 |
+| 30 | 7 | 8 | 1 | 0.73 | 1 |
+
+Twenty-six samples keep the highest-gain code and four (22, 23, 24 and 30) keep code 7, one LSB below it, each after one or two wrong decisions. No sample is off by more than one LSB. The margins, 0.62 to 1.49 mV, are below the 4.05 mV of the rows, as at the corners (see the decision margin with a -30 dBm tone).
