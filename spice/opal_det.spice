@@ -25,7 +25,7 @@ XCGC GC VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * INPUT HIGH-PASS
 * Two sections, each near 350 MHz, take 20 mV of supply ripple on OUTN down to about 0.1 mV at
-* the gate. The 29 fF entry keeps the load on OUTN near 7 fF.
+* the gate. The 29 fF entry keeps the load on OUTN near 11 fF and 0.12 mS at 2.4 GHz and tt.
 XC1 IN N1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * XR1 returns to VSS so that the ripple current through XC1 stays out of GB
 XR1 N1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9
