@@ -31,16 +31,8 @@ def model_tones(env, osdi, values, code):
 
 def main():
     env = deck.corner()
-    fit.require_extracted_core(env)
-    osdi = fit.compile_model(env["dir"])
-
-    # TRANSISTORS
-    table, waves, conditions = fit.reference_sweep(env)
+    osdi, values, table, conditions = fit.fitted_model(env)
     trimmed = measure.lowest_code([row["outn"] for row in table])
-    blocks = fit.run_blocks(env)
-    tones = fit.circuit_tones(env, trimmed)
-    values = fit.fit(env, blocks, waves, trimmed, tones)
-    (env["dir"] / "opal_lna.model").write_text(model.card("opal_lna_fit", values) + "\n")
 
     # MODEL
     model_table, _ = model_sweep(env, osdi, values)

@@ -291,3 +291,39 @@ def model_circuit(env, osdi, values):
         model.card("opal_lna_fit", values),
         "Nlna rfin outp outn vdd 0 c0 c1 c2 c3 opal_lna_fit",
     ])
+
+
+# THE MODEL IN THE TOP LEVEL
+
+# Everything of opal_top from RFIN to OUTP and OUTN, which the model stands for.
+MODELLED = ["XCDC0", "XCDC1", "XCDC2", "XCDC3", "XLG", "XLSA", "XLSB", "XLF", "XCORE"]
+
+
+def model_top(env, osdi, values):
+    """opal_top_model: opal_top with the model in place of its match, inductors and core.
+
+    The bias, detector, gain stage, comparator and buffers stay on transistors.
+    """
+    ports, body = model.subcircuit_body((deck.ROOT / "spice" / "opal_top.spice").read_text(), "opal_top")
+    for name in MODELLED:
+        body, *_ = model.remove_instance(body, name)
+    return "\n".join([
+        model_circuit(env, osdi, values).rsplit("\n", 1)[0],
+        ".subckt opal_top_model " + " ".join(ports),
+        "Nlna RFIN OUTP OUTN VDD VSS B0 B1 B2 B3 opal_lna_fit",
+        *body,
+        ".ends opal_top_model",
+    ])
+
+
+def fitted_model(env):
+    """Compile the model and fit it at the corner, as the model bench does."""
+    require_extracted_core(env)
+    osdi = compile_model(env["dir"])
+    table, waves, conditions = reference_sweep(env)
+    trimmed = measure.lowest_code([row["outn"] for row in table])
+    blocks = run_blocks(env)
+    tones = circuit_tones(env, trimmed)
+    values = fit(env, blocks, waves, trimmed, tones)
+    (env["dir"] / "opal_lna.model").write_text(model.card("opal_lna_fit", values) + "\n")
+    return osdi, values, table, conditions

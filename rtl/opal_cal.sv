@@ -67,6 +67,9 @@ module opal_cal (
             done      <= 1'b0;
             compare_phase <= 1'b0;
         end else if (!en_sync) begin
+            // A scan cut short returns the bank to mid-range, where reset leaves it, rather than
+            // to a half-searched code. A finished scan keeps its code.
+            if (state != IDLE && state != FINISHED) code <= 4'd7;
             state  <= IDLE;
             samp_a <= 1'b0;
             samp_b <= 1'b0;

@@ -65,11 +65,20 @@ def last_count(result, name):
 
 # LOGIC BENCH
 def test_logic_bench_passes(tmp_path):
-    assert last_count(run_bench("logic", tmp_path), "failures") == 0
+    result = run_bench("logic", tmp_path)
+    assert last_count(result, "failures") == 0
+    values = figures(result.stdout)
+    for name in ("scan_drops", "done_drops", "resets", "restarts"):
+        assert values.get(name, 0) > 0, result.stdout
 
 
 def test_logic_bench_catches_swapped_sense(tmp_path):
     result = run_bench("logic", tmp_path, patched(tmp_path, "swapped_sense.patch"))
+    assert last_count(result, "failures") > 0
+
+
+def test_logic_bench_catches_a_kept_scan_code(tmp_path):
+    result = run_bench("logic", tmp_path, patched(tmp_path, "scan_code_kept.patch"))
     assert last_count(result, "failures") > 0
 
 

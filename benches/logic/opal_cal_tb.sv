@@ -102,13 +102,15 @@ module opal_cal_tb;
         sample_count = sample_count + 1;
     endtask
 
+    // A scan cut short by en or rst_n moves the code as the capacitor lets go. That sample
+    // is never compared, so the check is left to whole scans.
     always @(samp_a) begin
         if (samp_a === 1'b1) begin
             tracking_a = 1'b1;
             code_at_track = code;
         end else if (tracking_a) begin
             tracking_a = 1'b0;
-            if (rst_n === 1'b1 && code !== code_at_track[3:0]) fail("code changed while A tracked");
+            if (rst_n === 1'b1 && en === 1'b1 && code !== code_at_track[3:0]) fail("code changed while A tracked");
             va = level(code, notch, width);
             last_on_a = 1'b1;
             log_sample(code);
@@ -121,7 +123,7 @@ module opal_cal_tb;
             code_at_track = code;
         end else if (tracking_b) begin
             tracking_b = 1'b0;
-            if (rst_n === 1'b1 && code !== code_at_track[3:0]) fail("code changed while B tracked");
+            if (rst_n === 1'b1 && en === 1'b1 && code !== code_at_track[3:0]) fail("code changed while B tracked");
             vb = level(code, notch, width);
             last_on_a = 1'b0;
             log_sample(code);
@@ -158,9 +160,13 @@ module opal_cal_tb;
             fail("track started without a strobe ending at its edge");
     end
 
-    real done_rise = 0.0;
+    real    done_rise = 0.0;
+    integer done_count = 0;
 
-    always @(posedge done) done_rise = $realtime;
+    always @(posedge done) begin
+        done_rise = $realtime;
+        done_count = done_count + 1;
+    end
 
     // CHECKS
     task automatic begin_run();
@@ -259,6 +265,112 @@ module opal_cal_tb;
         cases = cases + 1;
     endtask
 
+    // MODE CHANGES
+    // Edges are counted from the clock edge before en rises. A change of en reaches the
+    // sequencer on the third edge after it, through the two-stage synchroniser, so a fall
+    // after edge DONE_EDGE - 3 meets a finished scan.
+    localparam integer DONE_EDGE = 36;
+
+    integer scan_drops = 0;
+    integer done_drops = 0;
+    integer resets = 0;
+    integer restarts = 0;
+
+    task automatic check_idle(input logic [3:0] expected, input integer clocks, input string label);
+        integer samples;
+        samples = sample_count;
+        repeat (clocks) begin
+            @(posedge clk);
+            #1;
+            if (code !== expected) fail($sformatf("%0s: code %0d while idle, %0d expected", label, code, expected));
+            if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0)
+                fail($sformatf("%0s: FSM active while idle", label));
+        end
+        if (sample_count != samples) fail($sformatf("%0s: samples taken while idle", label));
+    endtask
+
+    task automatic check_reset_values(input string label);
+        if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0)
+            fail($sformatf("%0s: outputs not at their reset values", label));
+    endtask
+
+    // Starts a scan and drops en after the given edge. Before done the bank must return to
+    // code 7, and after it the kept code must stay, in both cases with done low.
+    task automatic drop_en(input integer edges, input real phase);
+        real        since;
+        integer     rises;
+        logic       finished;
+        logic [3:0] expected;
+        string      label;
+
+        finished = (edges + 3 > DONE_EDGE);
+        expected = finished ? predicted(notch, width, offset) : 4'd7;
+        label = $sformatf("en dropped after edge %0d", edges);
+
+        start_run(phase, since);
+        rises = done_count;
+        repeat (edges) @(posedge clk);
+        #(phase);
+        en = 1'b0;
+
+        repeat (3) @(posedge clk);
+        #1;
+        if (done_count != rises + finished)
+            fail($sformatf("%0s: done rose %0d times", label, done_count - rises));
+        if (finished && sample_count != 16) fail($sformatf("%0s: %0d samples taken", label, sample_count));
+        if (code !== expected) fail($sformatf("%0s: code %0d, %0d expected", label, code, expected));
+        if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0)
+            fail($sformatf("%0s: FSM still active", label));
+        check_idle(expected, 8, label);
+
+        if (finished) done_drops = done_drops + 1;
+        else          scan_drops = scan_drops + 1;
+        cases = cases + 1;
+    endtask
+
+    // Asserts rst_n after the given edge of a scan, or of the idle time after it. With en
+    // held high the scan starts again as rst_n is released, and otherwise en is lowered
+    // during reset.
+    task automatic reset_at(input integer edges, input real phase, input logic hold_en, input real next_notch);
+        real   since;
+        string label;
+
+        label = $sformatf("rst_n after edge %0d, en %0s", edges, hold_en ? "held" : "lowered");
+        start_run(phase, since);
+        repeat (edges) @(posedge clk);
+        #(phase);
+        rst_n = 1'b0;
+        #1;
+        check_reset_values(label);
+        if (!hold_en) en = 1'b0;
+
+        notch = next_notch;
+        repeat (3) begin
+            @(posedge clk);
+            #1;
+            check_reset_values(label);
+        end
+        #(phase);
+        begin_run();
+        rst_n = 1'b1;
+        since = $realtime;
+        resets = resets + 1;
+        cases = cases + 1;
+
+        if (hold_en) check_run(since, $sformatf("%0s, restarted", label));
+        else         check_idle(4'd7, 5, label);
+    endtask
+
+    // A new rising en after any mode change must give a whole scan from code 0.
+    task automatic restart(input real n, input real phase, input string label);
+        real since;
+        notch = n;
+        start_run(phase, since);
+        check_run(since, $sformatf("restart after %0s", label));
+        restarts = restarts + 1;
+        cases = cases + 1;
+    endtask
+
     // STIMULUS
     // Halfway notches (1.5, 4.5 and so on) give two codes of equal amplitude.
     function automatic real notch_case(input integer i);
@@ -290,11 +402,45 @@ module opal_cal_tb;
         endcase
     endfunction
 
+    // The hold of code 15 ends at edge DONE_EDGE - 1, and PRIME is seen at edge 4.
+    function automatic integer scan_edge(input integer i);
+        case (i)
+            0:       return 1;
+            1:       return 2;
+            2:       return 3;
+            3:       return 8;
+            4:       return 13;
+            5:       return 20;
+            6:       return 27;
+            7:       return 32;
+            default: return DONE_EDGE - 3;
+        endcase
+    endfunction
+
+    function automatic integer done_edge(input integer i);
+        case (i)
+            0:       return DONE_EDGE - 2;
+            1:       return DONE_EDGE;
+            2:       return DONE_EDGE + 7;
+            default: return DONE_EDGE + 40;
+        endcase
+    endfunction
+
+    function automatic integer reset_edge(input integer i);
+        case (i)
+            0:       return 1;
+            1:       return 4;
+            2:       return 17;
+            3:       return 30;
+            4:       return DONE_EDGE - 1;
+            default: return DONE_EDGE + 5;
+        endcase
+    endfunction
+
     initial begin : main
         integer i;
         integer j;
         integer m;
-        real    since;
         real    phase;
 
         // Reset and idle
@@ -321,38 +467,58 @@ module opal_cal_tb;
                     if (phase > PERIOD - 2.0) phase = phase - PERIOD + 2.0;
                 end
 
-        // Restart by rst_n mid-run, en held high
-        notch = 4.2;
+        // en dropped during the scan, from PRIME to the hold of code 15
         width = 3.0;
         offset = 0.0;
-        pause_en(3);
-        start_run(9.0, since);
-        repeat (15) @(posedge clk);
-        #7 rst_n = 1'b0;
+        for (i = 0; i < 9; i = i + 1) begin
+            calibrate(notch_case(i + 4), 3.0, 0.0, phase);
+            pause_en(3);
+            drop_en(scan_edge(i), phase);
+            restart(notch_case(15 - i), phase, "a drop during the scan");
+            phase = phase + 11.3;
+            if (phase > PERIOD - 2.0) phase = phase - PERIOD + 2.0;
+        end
+
+        // en dropped once done has risen, or so late that it meets a finished scan
+        for (i = 0; i < 4; i = i + 1) begin
+            notch = notch_case(2 * i + 1);
+            pause_en(3);
+            drop_en(done_edge(i), phase);
+            restart(notch_case(14 - 2 * i), phase, "a drop after done");
+            pause_en(3);
+            phase = phase + 11.3;
+            if (phase > PERIOD - 2.0) phase = phase - PERIOD + 2.0;
+        end
+
+        // rst_n during the scan and after done
+        for (i = 0; i < 6; i = i + 1) begin
+            notch = notch_case(i + 6);
+            pause_en(3);
+            reset_at(reset_edge(i), phase, i % 2 == 0, notch_case(12 - i));
+            if (i % 2 != 0) restart(notch_case(i + 1), phase, "a reset with en low");
+            pause_en(3);
+            phase = phase + 11.3;
+            if (phase > PERIOD - 2.0) phase = phase - PERIOD + 2.0;
+        end
+
+        // rst_n while idle on a kept code
+        calibrate(12.9, 3.0, 0.0, 17.0);
+        en = 1'b0;
+        repeat (5) @(posedge clk);
+        #9 rst_n = 1'b0;
         #1;
-        if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0)
-            fail("rst_n did not reset the outputs at once");
-        notch = 11.6;
-        repeat (3) @(posedge clk);
-        #13;
-        begin_run();
-        rst_n = 1'b1;
-        since = $realtime;
-        check_run(since, "restart by rst_n");
+        check_reset_values("rst_n while idle on a kept code");
+        repeat (2) @(posedge clk);
+        #9 rst_n = 1'b1;
+        check_idle(4'd7, 5, "rst_n while idle on a kept code");
+        resets = resets + 1;
         cases = cases + 1;
+        restart(2.2, 23.0, "a reset while idle");
 
-        // Restart by a new en mid-run
-        notch = 3.3;
-        pause_en(3);
-        start_run(21.0, since);
-        repeat (12) @(posedge clk);
-        #4;
-        notch = 12.4;
-        pause_en(4);
-        start_run(33.0, since);
-        check_run(since, "restart by en");
-        cases = cases + 1;
-
+        $display("scan_drops = %0d", scan_drops);
+        $display("done_drops = %0d", done_drops);
+        $display("resets = %0d", resets);
+        $display("restarts = %0d", restarts);
         $display("cases = %0d", cases);
         $display("worst_clocks = %0.2f", worst_clocks);
         $display("failures = %0d", failures);
