@@ -5,12 +5,29 @@ COSIM_RTL := rtl/opal_cal_cosim.sv rtl/opal_cal.sv
 LAYOUT_GDS := build/gds/opal_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+PACKAGES_STAMP := build/requirements.stamp
 
-.PHONY: all cosim layout layout-png test signoff cal-tt cal-step cal-mismatch clean
+.PHONY: help all packages cosim layout layout-png test signoff cal-tt cal-step cal-mismatch \
+	plots plot-gain plot-corners plot-calibration plot-compression flow model-tones model-sweep \
+	model-spectrum clean
+.DEFAULT_GOAL := help
 
-all: cosim layout
+# Every target with a line of help carries it after a double hash.
+help: ## list the targets
+	@awk -F ':[^#]*## ' '/^[a-z][a-z-]*:[^#]*## / { printf "  %-18s %s\n", $$1, $$2 }' $(MAKEFILE_LIST)
 
-cosim: $(COSIM_SO)
+all: cosim layout ## build the co-simulation library and the core's GDS
+
+# PYTHON PACKAGES
+packages: $(PACKAGES_STAMP) ## install requirements.txt into python3, again after each change to it
+
+$(PACKAGES_STAMP): requirements.txt
+	python3 -m pip install --quiet -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
+# CO-SIMULATION
+cosim: $(COSIM_SO) ## build the FSM's co-simulation library with Verilator
 
 # vlnggen names its output after the first argument ending in .v, so the wrapper
 # is linked in under that name. Verilator reads it as SystemVerilog all the same.
@@ -22,7 +39,7 @@ $(COSIM_SO): $(COSIM_RTL)
 	test -f $@ || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
 
 # LAYOUT
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) ## draw opal_core with Magic into build/gds/opal_core.gds
 
 # Magic reads its commands from stdin once the script stops, so a script error ends at EOF
 # and leaves no GDS behind.
@@ -33,27 +50,61 @@ $(LAYOUT_GDS): layout/opal_core.tcl
 	test -f $@ || { tail -n 30 build/gds/opal_core.log; exit 1; }
 
 # The picture is committed, so it is remade by hand after a layout change.
-layout-png: $(LAYOUT_GDS)
+layout-png: $(LAYOUT_GDS) ## redraw doc/opal_core_layout.png from that GDS
 	$(PYTHON_EXE) doc/opal_core_layout.py $(LAYOUT_GDS) doc/opal_core_layout.png
 
 # TESTS AND SIGN-OFF
-test: cosim
+test: packages cosim ## run the pytest cases of the measurement code, the plots and the logic
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: cosim
+signoff: packages cosim layout ## run the whole sign-off of signoff/opal.toml
 	signoff run signoff/opal.toml
 
-cal-tt: cosim
+cal-tt: packages cosim layout ## calibrate the whole circuit at tt, the FSM co-simulated
 	signoff sim signoff/opal.toml cal --corner tt
 
 # The whole-circuit run at a 4 ps step, against the 8 ps of sign-off, for the integration warp of the notch.
-cal-step: cosim
+cal-step: packages cosim layout ## the calibration at tt at a 4 ps step
 	signoff sim signoff/opal.toml cal_step4 --corner tt
 
 # Thirty fixed-seed mismatch samples of the whole-circuit calibration at tt with the -30 dBm tone,
 # which CI has no time for.
-cal-mismatch: cosim
+cal-mismatch: packages cosim layout ## thirty mismatch samples of the calibration with the -30 dBm tone
 	signoff sim signoff/opal.toml cal_weak --corner tt --samples 30
 
-clean:
-	rm -rf $(COSIM_DIR) build/gds
+# PLOTS
+# The pictures are committed. Each generator runs its bench through signoff sim into its own folder
+# under build/plots, and the plots are made one after another to keep to two simulations at once.
+.NOTPARALLEL: plots
+
+plots: layout-png plot-gain plot-corners plot-calibration plot-compression ## every plot under doc/plots and the layout picture
+
+plot-gain: packages layout ## gain against frequency for every code at tt (lna)
+	PYTHONPATH=. python3 doc/plots/gain_by_code.py doc/plots/gain_by_code.png
+
+plot-corners: packages layout ## gain, rejection and noise figure at the trimmed code by corner (lna)
+	PYTHONPATH=. python3 doc/plots/corners.py doc/plots/corners.png
+
+plot-calibration: packages cosim layout ## code, OUTN amplitude and done during calibration at tt (cal, 9 min)
+	PYTHONPATH=. python3 doc/plots/calibration.py doc/plots/calibration.png
+
+plot-compression: packages layout ## the model's compression at 2.4 GHz by corner (model)
+	PYTHONPATH=. python3 doc/plots/compression.py doc/plots/compression.png
+
+# LOGIC FLOW
+flow: ## run opal_cal through the OpenROAD flow into build/flow, and print its violations and slack
+	python3 benches/flow.py build/flow
+
+# RECORDS ON THE MODEL
+# The model stands in for the LNA's transistors, and the detector, comparator and FSM run as in cal.
+model-tones: packages cosim layout ## calibration around the model at tt, tone from -40 to -5 dBm (about 25 min)
+	signoff sim signoff/opal.toml cal_model_tones --corner tt --samples 0
+
+model-sweep: packages layout ## the model's gain from -40 to 0 dBm at 2.4 GHz at tt
+	signoff sim signoff/opal.toml cal_model_sweep --corner tt --samples 0
+
+model-spectrum: packages layout ## 1 us of output with a -15 dBm blocker at 2.0 GHz at tt (about 4 min)
+	signoff sim signoff/opal.toml cal_model_spectrum --corner tt --samples 0
+
+clean: ## remove the co-simulation library, the GDS and the plots' runs
+	rm -rf $(COSIM_DIR) build/gds build/plots build/flow
