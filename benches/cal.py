@@ -136,7 +136,7 @@ def main():
 
     # TRANSIENTS
     ripples = [mhz * 1e6 for mhz in args.ripple_mhz] or [0.0]
-    # The ripple runs are independent, so each gets its own ngspice process and folder.
+    # one ngspice process and folder for each ripple run
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(ripples)) as pool:
         jobs = [pool.submit(run_transient, env, args.step_ps, ripple, args.tone_dbm, f"ripple_{ripple / 1e6:g}")
                 for ripple in ripples]

@@ -4,10 +4,10 @@ OPAL comparator offset by bisection of the trip point
 Vdd vdd 0 {vdd}
 
 * INPUTS
-* The comparator sees the held sample capacitors, as in the gain stage, so the kickback of its
-* input pair onto them counts in the offset. 0.35 V is their lowest common mode near the kept
-* code with a -20 dBm tone (ss corners); at the 0.40 V of tt the offset is smaller. The source sits
-* vdiff above the common mode and is released 0.5 ns before the strobe.
+* The inputs are held on copies of the gain stage's sample capacitors, so the pair's kickback onto
+* them counts in the offset. 0.35 V is their lowest common mode near the kept code with a -20 dBm
+* tone (ss corners), which gives a larger offset than the 0.40 V of tt.
+* source vdiff above the common mode, released 0.5 ns before the strobe
 Vcm cm 0 0.35
 Vdiff source cm dc 0
 Vhold hold 0 pulse(1 0 1.5n 10p 10p 30n 60n)

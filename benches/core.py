@@ -1,9 +1,9 @@
 from opal import deck, measure, ngspice, sweep
 
 
-# The bench's own blocks. They stay schematics here, so the row judges the core alone.
+# schematic fixtures, so the row judges the core alone
 FIXTURES = ["opal_bias", "opal_det", "opal_ind"]
-# the input match and the notch inductor, taken from the top level so that their values live in one place
+# input match and notch inductor, read from the top level so they are set once
 TOP_PARTS = ("XCDC", "XLG", "XLSA", "XLSB", "XLF")
 
 

@@ -3,6 +3,10 @@ import pathlib
 from opal import deck, measure, ngspice, sweep
 
 MID_CODE = 7
+WIDE_START_HZ = 1.5e9
+WIDE_STOP_HZ = 3.5e9
+WIDE_POINTS = 201  # 10 MHz grid
+WIDE_SAVED = ["v(outp)", "v(outn)", "v(rfin)", "v(src)"]
 NOISE_SOURCES = {
     "rs": "source",
     "xtop.xcore.xm1a": "m1a",
@@ -46,6 +50,31 @@ def schematic_names(env):
     by_nets = {nets: name for name, nets in schematic.items()}
     simulated = core_devices(pathlib.Path(env["netlist"]).read_text())
     return {f"xtop.xcore.{name}": f"xtop.xcore.{by_nets[nets]}" for name, nets in simulated.items() if nets in by_nets}
+
+
+def write_wide_sweep(env):
+    """Each code's response from 1.5 to 3.5 GHz, left as wide_CODE.txt in the run folder for the datasheet."""
+    vdd = env["vdd"]
+    steps = ["set wr_singlescale", "set wr_vecnames", "echo deck_temperature $temp"]
+    for code in sweep.CODES:
+        steps += [f"alter vcode{bit} = {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+        steps += [
+            f"ac lin {WIDE_POINTS} {WIDE_START_HZ} {WIDE_STOP_HZ}",
+            f"wrdata wide_{code}.txt " + " ".join(WIDE_SAVED),
+            "destroy all",
+        ]
+    text = "\n".join([
+        deck.preamble("* opal wide sweep", env),
+        deck.harness(env),
+        ".options sparse",  # the solver of the main sweep, so both agree where they overlap
+        sweep.code_sources(vdd),
+        ".control",
+        *steps,
+        ".endc",
+        ".end",
+    ])
+    output = ngspice.run(text, env["dir"], "wide")
+    deck.check_temperature(output, env)
 
 
 def main():
@@ -97,6 +126,10 @@ def main():
     ngspice.emit("untrimmed_nf_db", mid["nf"])
 
     deck.emit_run(conditions)
+
+    # WIDE SWEEP
+    # It runs after the figures, so cpu_s keeps counting the sweep of the rows alone.
+    write_wide_sweep(env)
 
 
 if __name__ == "__main__":

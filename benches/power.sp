@@ -58,8 +58,7 @@ if outp_op < 0.6 or outp_op > v(vdd) - 0.2 or outn_op < 0.6 or outn_op > v(vdd) 
 end
 
 * TRANSIENT
-* The transient must start from the operating point above. A fallback to a transient
-* operating point would start it elsewhere, so the run stops on any offset.
+* from the operating point above, as in the kick bench
 tran 20p 600n 0 100p
 if time[length(time) - 1] < 600n - 1p
   echo "error: transient stopped early"

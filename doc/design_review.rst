@@ -1,7 +1,7 @@
 Design review
 =============
 
-OPAL subtracts a notched cascode path from a plain one, so the wanted band survives in OUTP minus OUTN while blockers cancel. The calibration loop picks the bank code of lowest OUTN amplitude at start-up. The plan was reviewed before any design work, and a second reading of the plan added three cases. This table keeps every fault found, the fix that went into the plan or the circuit, and the run that now covers it, with the first-cut result.
+OPAL subtracts a notched cascode path from a plain one, so the wanted band survives in OUTP minus OUTN while blockers cancel. The calibration loop picks the bank code of lowest OUTN amplitude at start-up. The plan was reviewed before any design work, and a second reading of the plan added three cases. This table keeps every fault found, the fix that went into the plan or the circuit, and the run that now covers it, with the first-cut result. The last column names the entries of the design notes that record the fault.
 
 All figures are from the schematic (no layout exists yet). Unless a case names another run, they come from the final CI run (``signoff run signoff/opal.toml`` on a clean clone). ``make`` targets and scratch decks are named where they were used.
 
@@ -10,81 +10,94 @@ Plan review
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 26 8 26 34
+   :widths: 6 24 8 24 30 8
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by, and the first-cut result
+     - Notes
    * - DR1
      - The code of lowest OUTN (the loop's criterion) and the code of highest OUTP minus OUTN gain sit 0.5 to 1.4 LSB apart, so an ideal comparator can land two codes off.
      - high
      - LSB near 2 % in frequency, XA and XB wired alike, gm2 ro2 of at least 30, and a gap budget of 0.6 LSB.
      - ``lna`` prints both codes and the fractional gap at every corner. The gap is 0.92 LSB at tt, 0.85 at ss_hot, 0.66 at ss_cold and 0.81 at ff_cold, above the budget, so it stays open. The calibrated code still lands within one LSB of the highest-gain code at every corner (``cal``).
+     - N5
    * - DR2
      - An 18 ps transient step warps 2.4 GHz by trapezoidal integration and moves the notch by half an LSB.
      - high
      - A step of at most 8 ps in every whole-circuit transient.
-     - ``cal`` at tt runs at 8 ps, and ``make cal-step`` reruns it at 4 ps. Both keep code 6. A 5 ps step stops in ngspice at the first DAC edge (see the design notes), so 4 ps stands in for it.
+     - ``cal`` at tt runs at 8 ps, and ``make cal-step`` reruns it at 4 ps. Both keep code 6. A 5 ps step stops in ngspice at the first DAC edge, so 4 ps stands in for it.
+     - N10
    * - DR3
      - One code moves the comparator input by only 0.7 to 2 mV, against a planned 3 mV of offset at 3 sigma.
      - high
      - Comparator offset sigma of at most 0.5 mV, strobe on the falling edge half a clock after the hold, detector gain of at least 0.6, and a gain stage ahead of the sample capacitors as the fallback.
      - ``cmp_offset`` (30 samples at tt) against the one-code contrast that ``lna`` prints, the logic bench with plus and minus 3 mV of comparator offset, and ``make cal-mismatch`` (10 samples of ``cal`` at tt). The offset seen from the held sample capacitors is 0.81 mV sigma at tt, above the 0.5 mV budget, so the row stays open. Part of it comes from the common-mode kick that the pair's channel gives the held capacitors at every strobe (0.42 V with an earlier 400 um pair). In a whole-circuit run at tt (with an earlier comparator sizing), the held sample of code 7 sat only 0.46 mV above that of code 6 before the strobe, while the comparisons of codes 4, 5 and 6 saw 1.5 to 2.9 mV. The ten mismatch samples of ``cal`` kept code 6 nine times and code 7 once, each within one LSB of the highest-gain code 7.
+     - N8, N9, N21
    * - DR4
      - The noise figure budget does not close, because M1's noise is not cancelled and is divided by the small residual gain.
      - high
      - M1 at high current density, a budget of 7.7 dB at tt with M1 first, and the source held at 290 K.
      - ``lna.nf_db`` at every corner, with the noise share of each device. The noise figure is 7.27 dB at tt and 8.25 dB at ss_hot (limit 9 dB). At tt M1A carries 26 % of the output noise, the source 21 %, M1B 13 %, Lg 10 % and each load about 7 %.
+     - N2, N15
    * - DR5
      - Rejection at 2.0 GHz has under 1 dB of margin at ss_hot, because the gate voltage rises below the match.
      - medium
      - Input Q near 1.5 to 2.
      - ``lna.rej_2g0_db`` at every corner and the 30-sample mismatch row. The worst corner is ss_hot at 7.20 dB and the worst mismatch sample 6.80 dB (limit 4 dB).
+     -
    * - DR6
      - The bank runs out of range at the cap-low corner.
      - low
      - C15/C0 of at least 1.8 with off-switch capacitance, a 2 % LSB, and 2.4 GHz near code 7 at tt.
      - ``lna`` prints the trimmed code at every corner, which must stay within 1 to 14. It is 6 at tt, 3 at ss_hot and ss_cold, and 10 at ff_cold.
+     - N4, N6
    * - DR7
      - Series MIM units leave a bank node with only capacitors on it, so every operating point fails.
      - medium
      - One 2 um unit for the LSB, and a DC path at every bank node through a switch junction.
      - An operating point of opal_core alone at tt, with no rshunt option, converges at codes 0, 10 and 15. Every bench also starts from an operating point of the whole circuit.
+     -
    * - DR8
      - CI time was never budgeted.
      - medium
      - ``en`` at 0.2 us, the run ending 100 ns after ``done``, one ngspice session for each trim search, and no planted fault aimed at ``cal``.
      - The final CI run took 4 minutes on 8 cores and 25 CPU minutes. ``cal`` takes 205 s of CPU time at tt and 823 s over its four corners, ``cal_ripple`` 412 s for its two runs, the 34 runs of ``lna`` 59 s and ``blocker`` 11 s (the ``cpu_s`` figure of each). The plain decks, the logic benches, the planted faults, the build and pytest take the rest.
+     -
 
 Second reading
 --------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 26 8 26 34
+   :widths: 6 24 8 24 30 8
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by, and the first-cut result
+     - Notes
    * - S1
      - ``lna`` judged every row at the ideal code, while the loop may keep a code one LSB from the highest-gain code and still pass ``cal_code``.
      - high
      - Each ``lna`` row takes the worst value over the trimmed code and the codes within one LSB of the highest-gain code.
      - Fixed in ``lna``. At tt the set is codes 6, 7 and 8.
+     -
    * - S2
      - 50 MHz ripple is coherent with the 100 ns hold, so every sample sees the same ripple phase and the ripple run cannot show a ripple error.
      - medium
      - A second ripple run at 55 MHz, where successive holds see opposite phases, and the worse of the two goes to the row.
      - Fixed in ``cal_ripple``. At tt the 50 MHz run keeps code 6 and the 55 MHz run code 7, both within one LSB of the highest-gain code 7.
+     - N25
    * - S3
      - The model's gain could be checked against the schematic it was fitted to, which hides layout losses.
      - medium
      - The model bench takes its reference gain from the extracted opal_core netlist at each corner and fails when that netlist is absent.
      - Not built yet. The rule stands in the pending list with the model, and the locked row ``model_gain`` now names ``opal_core`` as its cell, so it is judged against the extracted core.
+     -
 
 Review of the first cut
 -----------------------
@@ -93,40 +106,47 @@ Figures are from the last CI run on a clean clone (``signoff run signoff/opal.to
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 26 8 26 34
+   :widths: 6 24 8 24 30 8
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by, and the result
+     - Notes
    * - F1
      - The detector passed 0.15 mV per mV of OUTN to the comparator, and a -30 dBm tone left code 0 at a CI corner.
      - high
      - A current-mode detector (weak-inversion peak and trough followers) into a mirror gain stage of about 125 with a 462 ohm load that drives 7.3 pF ping-pong samples.
-     - ``cal`` prints ``margin_mv`` (own row ``cal_margin``, 4.05 mV), ``cal_weak`` at every corner and ``cal_strong`` at tt. On the extracted core every calibration keeps the highest-gain code (error 0) at -30 and -20 dBm at the four CI corners and at -10 dBm at tt. The margin at -20 dBm is 4.62 mV at ss_hot and 5.56 to 15.4 mV elsewhere, and 24.8 mV at -10 dBm (``signoff sim``), after three recorded attempts. At -30 dBm it is 0.44 to 1.95 mV, because the followers are square-law there; own row ``cal_weak_margin`` stays pending. At the crossing ss_lowrc_hot the -20 dBm margin is 1.27 mV (listed in the design notes).
+     - ``cal`` prints ``margin_mv`` (own row ``cal_margin``, 4.05 mV), ``cal_weak`` at every corner and ``cal_strong`` at tt. On the extracted core every calibration keeps the highest-gain code (error 0) at -30 and -20 dBm at the four CI corners and at -10 dBm at tt. The margin at -20 dBm is 4.62 mV at ss_hot and 5.56 to 15.4 mV elsewhere, and 24.8 mV at -10 dBm (``signoff sim``), after three recorded attempts. At -30 dBm it is 0.44 to 1.95 mV, because the followers are square-law there, and own row ``cal_weak_margin`` stays pending. At the crossing ss_lowrc_hot the -20 dBm margin is 1.27 mV.
+     - N21, N23, N24, N26, N29
    * - F2
      - The strobe overlapped the next track, so code 0 was sampled without the comparator's kick.
      - high
      - The strobe lasts the second half of each hold, and a dummy strobe precedes code 0's track. The sample capacitors are now larger than the comparator's gate.
      - The logic bench checks 17 strobes of half a clock and a strobe ending at every track's start. ``cal`` writes every decision with VA and VB. ``done`` comes 1.75 us after ``en``.
+     - N14
    * - F3
      - The criterion gap reached 1.33 LSB at a crossing and 1.10 LSB under mismatch.
      - high
      - A lower cascode in each path, the upper cascode gates on a filtered VDD, and 160 fF on XB alone.
      - Own rows ``criterion_gap`` and ``criterion_gap_mismatch`` (0.6 LSB). On the extracted core the gap is -0.07 to 0.06 LSB at the CI corners and 0.04 to 0.18 LSB at the three crossings, and -0.13 to 0.19 LSB over 30 mismatch samples at tt (``lna``, ``signoff sim``).
+     - N5, N27, N28
    * - F4
      - Estimated wire loads were half of Magic's.
      - medium
      - Magic's coefficients until the drawing, then the extracted core.
      - Every opal_core row runs on the extracted core. ``signoff run signoff/opal_core.toml`` passes.
+     - N13, N20
    * - F5
      - Both ss corners trimmed to code 3.
      - medium
      - XCF recentred to 5.1 um on the extracted core.
      - ``lna`` prints the trimmed code, 4 to 12 over the CI corners and 5 to 12 at the crossings on the extracted core (``signoff sim``).
+     - N6
    * - F6
      - The noise figure's source ran at 317 K.
      - low
      - The figure is computed from the noise contributions against 290 K.
      - The pytest case ``test_noise_figure_source_temperature_drops_out``. At tt the figure moved from 7.60 to 7.53 dB on the schematic of that time.
+     - N15

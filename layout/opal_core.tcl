@@ -119,7 +119,7 @@ proc place {name cell x y {orient 0}} {
     select clear
 }
 
-# Finger pitch of the kit's MOS generator; shorter gates are spread to 0.185 um.
+# finger pitch of the kit's MOS generator, which spaces gates shorter than 0.185 um as 0.185 um ones
 proc pitch {l} {
     return [expr {2 * ceil(max($l, 0.185) * 100 - 1e-6) / 200.0 + 0.29}]
 }
@@ -145,7 +145,7 @@ if {$units_a % 2} {error "M1 needs an even number of units a side for ABBA"}
 set units [expr {2 * $units_a}]
 set half1 [expr {$m1_w / 2.0}]
 
-# Neighbouring units share their guard rings.
+# units on shared guard rings
 set pattern [string repeat ABBA [expr {$units / 4}]]
 for {set i 0} {$i < $units} {incr i} {
     set x [expr {($i - ($units - 1) / 2.0) * $unit_pitch}]
@@ -160,7 +160,7 @@ place m1_dummy_left $dummy [expr {-$x_dummy}] 0
 place m1_dummy_right $dummy $x_dummy 0
 set array_edge [expr {$x_dummy + $ring_dummy}]
 
-# Dummies: every terminal on the outer guard ring
+# dummy terminals on the outer guard ring
 foreach sign {-1 1} {
     set inner [expr {$sign * ($x_last + $ring_unit - $ring / 2.0 + 0.3)}]
     set outer [expr {$sign * ($array_edge + 0.06)}]
@@ -181,7 +181,7 @@ via 1 3 0 $gate_y 0.3 0.3
 via 1 3 0 [expr {-$gate_y}] 0.3 0.3
 rect m3 -0.2 [expr {-$gate_y}] 0.2 $gate_y
 
-# Drain and source buses over the fingers
+# drain and source buses over the fingers
 set bus_h 0.7
 array set bus_y [list YA [expr {0.75 * $half1}] YB [expr {0.25 * $half1}] \
     SB [expr {-0.25 * $half1}] SA [expr {-0.75 * $half1}]]
@@ -251,7 +251,7 @@ set x_vcas [expr {$array_edge + 1.1}]
 set vcas_y [expr {$stage_y(m3) - $gate_mid(m3)}]
 crect m1 0 $vcas_y [expr {2 * $x_vcas + 0.8}] 0.4
 
-# YA and YB: identical runs from the pair to M3's sources
+# identical YA and YB runs from the pair to M3's sources
 set run_lo [expr {$bus_y(YB) - $bus_h / 2}]
 foreach net {YA YB} sign {-1 1} {
     set x [expr {$sign * $stage_x(m3)}]
@@ -260,8 +260,8 @@ foreach net {YA YB} sign {-1 1} {
     via 2 3 $x $low(m3) 0.4 0.6
 }
 
-# XA and XB: M3's drains to M2's sources, with equal stubs out to the sides between the rings.
-# XB's stub ends at the notch inductor's pin and XCXB, XA's ends open.
+# XA and XB from M3's drains to M2's sources, with equal stubs out to the sides between the rings.
+# XB's stub ends at the notch inductor's pin and XCXB, and XA's ends open so both carry the same wire.
 set stub_y [expr {($high(m3) + $low(m2)) / 2.0}]
 set stub_x [expr {$m2_edge + 1.0}]
 foreach sign {-1 1} {
@@ -291,7 +291,7 @@ foreach x [list [expr {-$x2}] $x2] {
     rect li [expr {$x - 0.25}] [expr {$below - 0.1}] [expr {$x + 0.25}] [expr {$load_base + 0.1}]
 }
 
-# Drain taps: on a drain finger next to the centre, mirrored
+# drain taps on a drain finger next to the centre, mirrored
 set k_out [expr {($m2_nf / 2) % 2 ? $m2_nf / 2 : $m2_nf / 2 - 1}]
 set x_out [expr {$x2 + ($k_out - $m2_nf / 2.0) * $p2}]
 foreach net {OUTP OUTN} name {rla rlb} sign {-1 1} index {9 10} {
@@ -359,7 +359,7 @@ foreach sign {-1 1} {
 pin VCAS m4 [expr {$x_vcas - 0.5}] [expr {$vcas_y - 2}] [expr {$x_vcas + 0.5}] [expr {$vcas_y - 1}] 8
 
 # NOTCH BANK
-# Narrow top-plate contacts: Magic counts metal 4 over a MIM as wiring on NT.
+# Top-plate contacts cover 25 %, because Magic counts metal 4 over a MIM as wiring on NT.
 set bank_cell [device sky130_fd_pr__cap_mim_m3_1 w $bank_unit l $bank_unit ccov 25]
 set unit_half_x [lindex $bank_cell 1]
 set unit_half_y [lindex $bank_cell 2]
@@ -368,7 +368,8 @@ set plate_space 1.2
 set column_pitch [expr {2 * $unit_half_x + $plate_space}]
 set row_pitch [expr {$bank_unit + 0.84}]
 set p_sw [pitch $sw_l]
-# The generator puts the guard ring 0.87 um past the channel; a narrow switch's box reaches further.
+# The ring is placed from the channel, 0.87 um past it as the generator draws it, because a narrow
+# switch's cell box reaches further.
 set ring_sw_y [expr {$sw_w / 2.0 + 0.87}]
 set y_sw [expr {-$ring1_y + $ring_sw_y}]
 set y_top [expr {$y_sw + $ring_sw_y + 0.5 + ($bank_rows - 1) * $row_pitch + 2 * $unit_half_y}]
@@ -388,7 +389,7 @@ for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
     set cursor [expr {$cursor + $width + 0.4}]
     place xs$bit $switch $xb $y_sw
 
-    # units from the top of each column; every column joins its plates in metal 4
+    # units from the top of each column, plates joined in metal 4
     set strips {}
     for {set c 0} {$c < $columns} {incr c} {
         set x [expr {$xb + ($c - ($columns - 1) / 2.0) * $column_pitch}]
@@ -407,7 +408,7 @@ for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
         if {$nt_left eq ""} {set nt_left [expr {$x + $capm_x - 0.25}]}
     }
 
-    # switch: drains on the upper bar, sources on the lower bar
+    # switch drains on the upper bar, sources on the lower bar
     set span [expr {$nf / 2.0 * $p_sw}]
     set n_lo [expr {min($xb - $span, [lindex $strips 0] - 0.2) - 0.2}]
     set n_hi [expr {max($xb + $span, [lindex $strips end] + 0.2) + 0.2}]
@@ -434,7 +435,7 @@ for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
     }
 }
 
-# Fixed part, top-aligned at the end of the bank
+# fixed part, top-aligned at the end of the bank
 set fixed [device sky130_fd_pr__cap_mim_m3_1 w $cf_w l $cf_l ccov 25]
 set x_cf [expr {$cursor + $plate_space + [lindex $fixed 1]}]
 set y_cf [expr {$y_top - [lindex $fixed 2]}]

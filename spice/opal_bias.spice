@@ -14,7 +14,7 @@ XMN1 PD IREF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=
 XMP0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMP1 VT PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * VCAS taps the string 5.7 kohm above a cascode replica, which puts M1's drains near 0.35 V at tt and
-* 0.25 V at ss_cold. The top of the string holds the detector bias where it was before the lower cascode.
+* 0.25 V at ss_cold
 XRCT VT VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
 XRC VCAS VC VSS sky130_fd_pr__res_high_po w=0.35 l=4.8
 XMC VC VC VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18

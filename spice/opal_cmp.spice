@@ -6,9 +6,9 @@
 XM0 T CLK VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * INPUT PAIR
-* low-threshold devices, because the sample capacitors sit near 0.55 V and a standard pfet is slow there
-* 576 um2 per side. A 1200 um2 pair lowered the offset from a driven source but not the offset seen
-* from the held sample capacitors, which its channel charge kicks when the tail turns on.
+* low-threshold devices, because the sample capacitors sit near 0.35 to 0.40 V and a standard pfet is slow there
+* 576 um2 a side. A larger pair lowers the driven offset but not the held one, because its channel
+* charge kicks the held sample capacitors when the tail turns on.
 XM1 X1 INP T VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=288 nf=24 ad=41.76 as=45.24 pd=295 ps=319.5
 XM2 X2 INN T VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=288 nf=24 ad=41.76 as=45.24 pd=295 ps=319.5
 

@@ -1,17 +1,14 @@
-* OPAL core: two cascoded paths, loads and notch bank
+* OPAL core
 .subckt opal_core VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3
 
 * INPUT PAIR
-* 16 x 6 um at 4.2 mA gives gm near 30 mS and Cgg near 75 fF a side; the pair is placed in common centroid
+* 16 x 6 um at 4.2 mA gives gm near 30 mS and Cgg near 75 fF a side, placed in common centroid
 XM1A YA G SA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 XM1B YB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 
 * CASCODES
-* Each path stacks two cascodes, so the notch node XB sits on M3's drain and not on M1's. With M1's
-* drain on XB, its Cgd fed the code-dependent XB swing back to the shared gate and moved the gain peak
-* by half an LSB against the OUTN minimum.
-* 120 um holds YA and YB near 30 ohm. At 60 or 90 um their swing reached the gate through M1's Cgd and
-* detuned the match.
+* M3 keeps the notch node XB off M1's drain, whose Cgd would carry the code-dependent XB swing to the gate
+* 120 um holds YA and YB near 30 ohm, low enough that their swing does not detune the match
 XM3A XA VCAS YA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XM3B XB VCAS YB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 * l=0.25 doubles ro against minimum length, which keeps the output load from reaching XB through M2
@@ -26,9 +23,8 @@ XRLB VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 
 * UPPER CASCODE GATE
 * VDD through a 12 MHz low-pass, so M2's drain-source voltage is its own Vgs less the load drop at any supply
-* The capacitor is deliberately small. Its 52 ohm at 2.4 GHz lets both M2 gates follow part of the common
-* XA and XB swing, which deepens the notch residual and saves about 1 dB of noise figure against a solid
-* AC ground, at the cost of about 0.15 LSB of criterion gap.
+* XCG2 is small on purpose. Its 52 ohm at 2.4 GHz lets both M2 gates follow part of the common XA and XB
+* swing, which deepens the notch residual and saves about 1 dB of noise figure.
 XRG2 VDD VG2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XCG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
@@ -39,7 +35,7 @@ XCCB VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * NOTCH BANK
 * One 2 um unit is the LSB, about 2 % of the notch frequency. Each unit sits alone behind its switch, so
 * every bottom-plate node reaches VSS through the switch's drain junction.
-* Switch width is 4 um a unit: 195 ohm on and 2.8 fF off keeps C15/C0 near 1.9 and the loaded Q above 8.
+* Switches of 4 um a unit (195 ohm on, 2.8 fF off) keep C15/C0 near 1.9 and the loaded Q above 8.
 XC0_0 NT N0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XS0 N0 B0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
@@ -63,22 +59,20 @@ XC3_6 NT N3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC3_7 NT N3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XS3 N3 B3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
-* fixed part, 56 fF. On the extracted core it trims to code 8 at tt, 4 and 5 at the ss corners and 12 at
-* ff_cold with the 27 nH notch inductor. About 7 fF on NT moves the trim by one code.
+* fixed part, 56 fF, centres the trim of the extracted core with the 27 nH notch inductor
+* About 7 fF on NT moves the trim by one code.
 XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
 
 * GAIN PEAK ALIGNMENT
-* XB's own capacitance tilts the phase of the notch residual, which puts the differential gain peak 0.65 to
-* 0.75 LSB above the OUTN minimum. 160 fF on XB alone moves it back, and trades about 1 dB of 2.0 GHz
-* rejection for 1.7 dB at 2.8 GHz. Path A must not get a copy.
+* XB's own capacitance puts the gain peak 0.65 to 0.75 LSB above the OUTN minimum, and 160 fF on XB
+* alone moves it back. Path A must not get a copy.
 XCXB XB VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * DUMMY DETECTOR LOAD
 * copies the detector's input network on OUTN, so both loads see the same shunt
 * XCDP and XRDA are the detector's entry capacitor and its return. XCDG and XRDG stand for the peak
 * and trough branches side by side (twice the capacitor, half the resistor), and XCGG for both
-* followers' gates. At 2.4 GHz and tt the detector's input is 10.95 fF and 0.117 mS, this copy's
-* 11.06 fF and 0.115 mS; at ss_hot 10.53 fF and 0.121 mS against 11.05 fF and 0.110 mS.
+* followers' gates.
 XCDP OUTP DA sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 XRDA DA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9
 XCDG DA DG sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94

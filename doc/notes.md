@@ -1,20 +1,58 @@
 # Design notes
 
-Each entry is a failure met while bringing up the first cut, with its cause and the fix. Figures are from the schematic at tt unless a corner is named. They come from `signoff sim` runs of the `lna`, `cmp_offset` and `cal` benches, or from scratch decks and sweeps built from the same netlists.
+OPAL subtracts a notched cascode path from a plain one. Both paths share the input pair's gate G, and path B carries a series LC notch (Lf and the 4-bit MIM bank on NT) from its cascode node XB to VSS, so OUTP minus OUTN keeps the wanted tone while blockers cancel. At start-up the calibration loop applies a 2.4 GHz tone, steps the bank and keeps the code of lowest OUTN amplitude, which must land within one LSB of the code of highest gain. The envelope of OUTN is read by a current-mode detector (opal_det), amplified by a mirror stage into ping-pong sample capacitors (opal_gain) and compared by a StrongARM (opal_cmp), and the FSM (opal_cal) sequences all of it.
 
-## Load resistors dropped 1 V
+These notes keep every failure met while bringing the design up, with its cause and its fix or the reason it stays open, and the records of runs made outside CI. Figures are from the schematic at tt unless a corner or the extracted core is named. They come from `signoff sim` runs of the benches, or from scratch decks and sweeps built from the same netlists. The current figures of the rows are given in the Results table of the project overview and are not repeated here.
+
+An entry is fixed, open (not met, or not mended) or undone (a fix that was taken back). A record is a set of runs rather than a failure.
+
+| id | block | status | title |
+|---|---|---|---|
+| N1 | opal_core | fixed | Load resistors dropped 1 V |
+| N2 | opal_core | fixed | Residual gain too low for the noise figure |
+| N3 | opal_bias | fixed | Cascode bias left M1 in triode |
+| N4 | opal_top | fixed | Notch inductor moved the wrong way |
+| N5 | opal_core | fixed | Criterion gap above its budget |
+| N6 | opal_core | fixed | Bank trimmed low after the wire loads |
+| N7 | opal_cmp | fixed | Standard pfet pair would not turn on |
+| N8 | opal_cmp | open | Comparator offset above its budget |
+| N9 | opal_cmp | undone | Always-on tail broke the calibration |
+| N10 | benches | open | Whole-circuit transient stopped at 5 ps |
+| N11 | opal_core | open | Blocker compresses the input pair |
+| N12 | opal_core | fixed | Dummy detector load did not match |
+| N13 | opal_core | fixed | Wire loads were half of Magic's |
+| N14 | opal_cal | fixed | Code 0 was sampled without the strobe's kick |
+| N15 | benches | fixed | Noise figure source at 317 K |
+| N16 | layout | fixed | First layout cut failed DRC on five rules |
+| N17 | layout | fixed | LVS slips of the first layout cut |
+| N18 | layout | fixed | Metal 4 over XCXB counted as wiring on XB |
+| N19 | benches | fixed | Noise shares of zero on the extracted core |
+| N20 | layout | fixed | Wiring on G and NT |
+| N21 | opal_det | fixed | Sensing chain passed too little contrast |
+| N22 | opal_core | fixed | Dummy load still copied the first detector |
+| N23 | opal_gain | fixed | Decision margin at ss_hot |
+| N24 | opal_gain | open | Decision margin at the ss_lowrc_hot crossing |
+| N25 | opal_det | open | Supply ripple reaches the samples |
+| N26 | opal_det | open | Decision margin with a -30 dBm tone |
+| N27 | layout | record | Second layout cut |
+| N28 | opal_top | record | Crossings of the drawn core |
+| N29 | opal_top | record | Thirty mismatch samples at -30 dBm |
+
+## Failures
+
+### N1 Load resistors dropped 1 V
 The first loads (res_high_po, 5.73 um by 3 um) measured 244 ohm at 4.1 mA, which left OUTP near 0.8 V and M2 out of saturation. The head resistance of the kit's poly resistor is a large part of a short wide body. We cut the body to 0.7 um, which gives 112 ohm and OUTP near 1.3 V at tt and 1.1 V at ss_hot.
 
-## Residual gain too low for the noise figure
+### N2 Residual gain too low for the noise figure
 With 200 um cascodes (1/gm2 near 20 ohm) the loaded notch Q was near 6 as planned, but the residual gain was only 0.37 and the noise figure came out at 8.9 dB at the mid code, because M1's noise is multiplied by one over the residual squared. We narrowed M2 to 120 um. The residual rises near 0.5, the noise figure at the trimmed code falls to 7.2 dB, and the rejection at 2.0 GHz drops from 10 dB to 8 dB, which still leaves 4 dB of margin.
 
-## Cascode bias left M1 in triode
-VCAS came from a diode replica of M2 at equal density over 5.5 kohm, which put XA at 0.33 V. The replica sits at VSS and sees no body effect, while M2's source sits near 0.45 V. We raised the resistor to 7.9 kohm, so XA and XB sit at 0.44 V at tt and 0.35 V at ss_hot.
+### N3 Cascode bias left M1 in triode
+VCAS came from a diode replica of M2 at equal density over 5.5 kohm, which put XA at 0.33 V. The replica sits at VSS and sees no body effect, while M2's source sits near 0.45 V. We raised the resistor to 7.9 kohm, so XA and XB sit at 0.44 V at tt and 0.35 V at ss_hot. The lower cascodes of N5 later moved VCAS to a tap on the bias string.
 
-## Notch inductor moved the wrong way
+### N4 Notch inductor moved the wrong way
 Raising Lf from 29 nH to 31 nH moved the code of 2.4 GHz from 5 to 3, not up, because code 15 holds the most capacitance. Lf of 27 nH puts the highest-gain code at 7 at tt.
 
-## Criterion gap above its budget
+### N5 Criterion gap above its budget
 The code of lowest OUTN and the code of highest gain sat 0.9 LSB apart at tt in the first cut (lowest OUTN at 6.1, highest gain at 7.0), against a budget of 0.6 LSB. With separate gates the gap fell from 0.88 to 0.55 LSB in a scratch sweep. The first attempts, each a sweep of all 16 codes at tt, changed M2 alone:
 
 | attempt | gap (LSB) | noise figure (dB) | note |
@@ -28,7 +66,7 @@ The code of lowest OUTN and the code of highest gain sat 0.9 LSB apart at tt in 
 
 Once the wire loads came from Magic's coefficients the gap was 0.77 LSB at tt, 0.60 to 0.74 LSB at the other CI corners, 1.17 LSB at ss with low res and cap at 1.62 V and 105 C, and 0.49 to 0.89 LSB over the 30 mismatch samples at tt.
 
-### Where the gap came from
+#### Where the gap came from
 We split it with scratch AC runs of all 16 codes at 2.4 GHz that save G, XA, XB, OUTP and OUTN, and take both criteria referred to G as well as to RFIN. Figures are at tt on that core, with the bench's three-point parabola.
 
 | part | gap (LSB) | run |
@@ -46,7 +84,7 @@ The gate term is M1B's Cgd (about 27 fF) carrying the code-dependent XB swing to
 
 The output-side term is the phase of the notch residual. OUTN/OUTP traces a circle over the codes whose centre sits 1.7 degrees off the real axis, so the lowest |OUTN| and the highest |OUTP - OUTN| lie 8 degrees apart on it. The circle is swept at 28 degrees a code, which gives 0.30 LSB. XB's capacitance, mostly M2's Cgs, sets that phase.
 
-### Attempts on the loaded core
+#### Attempts on the loaded core
 Gap in LSB, noise figure and 2.0 GHz rejection in dB. All runs are scratch sweeps of the schematic.
 
 | attempt | gap tt | gap ss_hot | NF ss_hot | rej 2.0 GHz ss_hot | result |
@@ -65,14 +103,14 @@ Gap in LSB, noise figure and 2.0 GHz rejection in dB. All runs are scratch sweep
 | the same with M3 at l = 0.2 um | 0.13 | 0.24 | 8.15 | 7.25 | noise figure |
 | 1.27 pF on M2's gates, 160 fF MIM on XB | 0.09 | 0.10 | 7.68 | 6.94 | kept |
 
-The kept core stacks M3 under M2 in each path, so M1's drain no longer sits on the notch node, and moves M2's gates to VDD through a 12 MHz low-pass. The 1.27 pF of that low-pass is small on purpose, because its reactance deepens the notch residual (0.9 dB of noise figure at ss_hot against an ideal AC ground, for 0.13 LSB of gap). A 160 fF MIM on XB alone moves the gain peak back onto the OUTN minimum. Without it the gap is 0.76 LSB at tt and 0.87 LSB at ss_hot, and it costs about 1 dB of 2.0 GHz rejection. VCAS taps the bias string 5.7 kohm above the replica, and the detector bias stays at the top of the string within 6 mV of its old level at every corner. Lg is 15.5 nH.
+The kept core stacks M3 under M2 in each path, so M1's drain no longer sits on the notch node, and moves M2's gates to VDD through a 12 MHz low-pass. With M1's drain on XB, its Cgd fed the code-dependent XB swing back to the shared gate (the gate term above). M3 is 120 um wide, which holds YA and YB near 30 ohm. At 60 or 90 um their swing reached the gate through M1's Cgd and detuned the match. The 1.27 pF of the low-pass is small on purpose. At 2.4 GHz it is 52 ohm, so both M2 gates follow part of the common XA and XB swing, and that reactance deepens the notch residual (0.9 dB of noise figure at ss_hot against an ideal AC ground, for 0.13 LSB of gap). A 160 fF MIM on XB alone moves the gain peak back onto the OUTN minimum. Without it the gap is 0.76 LSB at tt and 0.87 LSB at ss_hot, and the MIM costs about 1 dB of 2.0 GHz rejection while adding 1.7 dB at 2.8 GHz. VCAS taps the bias string 5.7 kohm above the replica, and the detector bias stays at the top of the string within 6 mV of its old level at every corner. Lg is 15.5 nH.
 
 The kept core gives -0.03 to 0.10 LSB at the CI corners and 0.04 to 0.26 LSB at the three crossings. Over 30 mismatch samples at each of those seven corners it stays within -0.18 to 0.48 LSB, the worst being ff at 1.62 V and 105 C.
 
-## Bank trimmed low after the wire loads
+### N6 Bank trimmed low after the wire loads
 With Magic's wire loads the trim fell to code 5 at tt, 2 at both ss corners and 9 at ff_cold. About 7 fF on NT moves the trim by one code, so an extracted route of 10 to 25 fF would have run the ss corners off the bank. We cut XCF from 6 um to 5 um (76 fF to 54 fF). The trim is now code 8 at tt, 5 at ss_hot and ss_cold, 12 at ff_cold, and 8, 12 and 5 at the three crossings (ff at 1.62 V and 105 C, ss at 1.62 V and 105 C with low res and cap, ff at 1.98 V and -40 C with high res and cap). The recentred bank costs 0.23 dB of noise figure at ss_hot, probably from the switch resistance of the higher code.
 
-On the extracted second layout cut (see "Lower cascodes" below) the 5 um XCF trimmed to code 8 at tt, 5 at both ss corners and 13 at ff_cold, the top of the budget. A smaller XCF moves the trim up, not down, because the bank must then supply more of the notch capacitance. Each attempt is `lna` at the four CI corners on the extracted core, with the code and, in parentheses, the position of lowest OUTN:
+On the extracted second layout cut (N27) the 5 um XCF trimmed to code 8 at tt, 5 at both ss corners and 13 at ff_cold, the top of the budget. A smaller XCF moves the trim up, not down, because the bank must then supply more of the notch capacitance. Each attempt is `lna` at the four CI corners on the extracted core, with the code and, in parentheses, the position of lowest OUTN:
 
 | XCF (um) | tt | ss_hot | ss_cold | ff_cold | note |
 |---|---|---|---|---|---|
@@ -83,18 +121,17 @@ On the extracted second layout cut (see "Lower cascodes" below) the 5 um XCF tri
 
 With 5.1 um the three crossings trim to 8, 12 and 5. XCXB, Lg and Lf stay as they were, because the gap stays within 0.16 LSB at every corner and crossing.
 
-## Standard pfet pair would not turn on
+### N7 Standard pfet pair would not turn on
 The first comparator used a standard pfet_01v8 pair. With the sample capacitors near 0.8 V the pair saw under 1 V of source-gate voltage and barely conducted, so the internal nodes never left VSS and the bisection found no trip point inside 10 mV. We moved the pair to pfet_01v8_lvt, which decides within a few nanoseconds.
 
-## Comparator offset above its budget
+### N8 Comparator offset above its budget
 The kit's mismatch model gives the low-threshold pfet about 8.6 mV um (Vgs spread of 40 copies at 100 uA, 1.9 mV for 24 um by 1 um and 0.88 mV for 48 um by 2 um), so the pair needs over 1000 um2 a side. Sensitivity runs with a 5 mV gate shift on one device at a time, mismatch off, show that besides the pair only the latch devices reach the input: the latch pmos at 0.24 mV per mV and the latch nmos at 0.14 mV per mV, once both are low-threshold and long.
 
-Three faults held the offset up on the way, and a fourth fix was undone.
+Three faults held the offset up on the way, and one fix was undone (N9).
 - The first NOR latch loaded O1 and O2 by its previous state. Both outputs now drive equal inverters ahead of a NAND latch.
 - Standard pfet latch devices barely conducted from X nodes near 1.3 V, so larger ones failed to regenerate within 20 ns and the search found no trip point. Low-threshold latch pmos fixed it.
 - The bench first drove the inputs from ideal sources at 0.8 V. The sample capacitors sit near 0.55 V at tt, so the bench now holds its inputs on 500 fF MIM capacitors at that level, as the detector does, and prints the driven offset beside the held one.
 - In the whole-circuit run the common mode of the held capacitors jumps at every strobe (by 0.42 V with the 400 um pair), because the clocked tail forms the large pair's channel from nothing. Through mismatch this kick adds about as much offset as the pair itself.
-- An always-on tail removed most of the kick and gave 0.46 mV held at tt and 0.43 to 0.50 mV at the other corners. It broke the calibration, which then kept code 0 at tt. With the pair always conducting, its gate capacitance (several pF) ties each held capacitor (500 fF) to the shared tail node, so the held sample follows the sample being tracked on the other capacitor, and the held best lost 6 to 13 mV at each strobe. The bench holds both inputs at once and cannot show this. Ending the strobe at the rising edge, before the next sample tracks, did not help. We went back to the clocked tail.
 
 Each attempt is 30 samples of `cmp_offset` at tt. Figures before the third fix are from driven inputs.
 
@@ -112,12 +149,15 @@ Each attempt is 30 samples of `cmp_offset` at tt. Figures before the third fix a
 
 The kept comparator is the 288 um pair with a clocked tail. It gives 0.73, 0.57 and 1.05 mV held at ss_hot, ss_cold and ff_cold, with the bench's inputs at 0.55 V there too. The row stays open at 0.81 mV. The plan's fallback, a gain stage ahead of the sample capacitors, would lower the offset against the code contrast rather than the offset itself.
 
-The search is exact to its 1.2 uV step once the latch pmos are low-threshold: a mismatch-free comparator then gave the same trip point at every time step and reltol tried. With standard latch pmos it moved between -0.52 and +0.13 mV, because the slow regeneration was sensitive to the integration steps.
+The search is exact to its 1.2 uV step once the latch pmos are low-threshold. A mismatch-free comparator then gave the same trip point at every time step and reltol tried. With standard latch pmos it moved between -0.52 and +0.13 mV, because the slow regeneration was sensitive to the integration steps.
 
-## Whole-circuit transient stopped at 5 ps
-The calibration transient at a 5 ps step stopped at 0.301 us with "timestep too small" on the DAC bridge that drives code bit 0. The same deck runs at 4 ps and at 8 ps, and neither a 100 ohm series resistor after the bridge, longer bridge edges nor `minbreak` helped. We compare 8 ps with 4 ps, which checks the integration warp more strictly than 5 ps would.
+### N9 Always-on tail broke the calibration
+An always-on tail removed most of the kick of N8 and gave 0.46 mV held at tt and 0.43 to 0.50 mV at the other corners. It broke the calibration, which then kept code 0 at tt. With the pair always conducting, its gate capacitance (several pF) ties each held capacitor (500 fF) to the shared tail node, so the held sample follows the sample being tracked on the other capacitor, and the held best lost 6 to 13 mV at each strobe. The bench holds both inputs at once and cannot show this. Ending the strobe at the rising edge, before the next sample tracks, did not help. We went back to the clocked tail.
 
-## Blocker compresses the input pair
+### N10 Whole-circuit transient stopped at 5 ps
+The calibration transient at a 5 ps step stopped at 0.301 us with "timestep too small" on the DAC bridge that drives code bit 0. The same deck runs at 4 ps and at 8 ps, and neither a 100 ohm series resistor after the bridge, longer bridge edges nor `minbreak` helped. The stop stays unexplained. We compare 8 ps with 4 ps, which checks the integration warp more strictly than 5 ps would.
+
+### N11 Blocker compresses the input pair
 The stretch row asks for at most 1 dB of in-band gain loss under a -15 dBm blocker at 2.0 GHz. The first cut loses 2.52 dB at tt, referred to the source (2.10 dB referred to the pin, the input match taking the rest). The blocker reaches the shared gate unfiltered, because the notch acts only after M1, and the output common mode falls by 66 mV under it. A -20 dBm blocker costs 0.52 dB, so the 1 dB point is near -18 dBm. More source degeneration helps linearity but costs gain and noise figure. Each attempt is `blocker` and `lna` at tt. The 0.4 nH row is from the final CI run, the others from a scratch copy made before the dummy detector load was resized by 0.5 um:
 
 | Ls each side | gain loss (dB) | gain (dB) | noise figure (dB) | 2.0 GHz rejection (dB) |
@@ -126,31 +166,84 @@ The stretch row asks for at most 1 dB of in-band gain loss under a -15 dBm block
 | 0.6 nH | 1.85 | 9.97 | 7.83 | 7.35 |
 | 0.8 nH | 1.36 | 8.57 | 8.30 | 6.84 |
 
-At 0.8 nH the noise figure rises by 1 dB at tt, and ss_hot, already at 8.25 dB with 0.4 nH, would then be near or past 9 dB, so we kept 0.4 nH. Neither corner was run with the larger inductors. The stretch row stays missed.
+At 0.8 nH the noise figure rises by 1 dB at tt, and ss_hot, already at 8.25 dB with 0.4 nH, would then be near or past 9 dB, so we kept 0.4 nH. Neither corner was run with the larger inductors. The stretch row stays missed, and its current figure is given under Results.
 
-## Dummy detector load did not match
-The dummy network on OUTP had a 3 um capacitor where the detector has 2 um plus its follower gate, so OUTP saw about 2.3 fF more than OUTN at 2.4 GHz. A scratch AC run of both networks at tt showed the detector's input at 0.323 mS and 8.4 fF, the 3 um dummy at 10.7 fF and a 2 um one at 6.5 fF. A 2.5 um capacitor gives 8.4 fF within 1 %, and the criterion gap at tt fell from 0.95 to 0.92 LSB.
+### N12 Dummy detector load did not match
+The dummy network on OUTP had a 3 um capacitor where the detector has 2 um plus its follower gate, so OUTP saw about 2.3 fF more than OUTN at 2.4 GHz. A scratch AC run of both networks at tt showed the detector's input at 0.323 mS and 8.4 fF, the 3 um dummy at 10.7 fF and a 2 um one at 6.5 fF. A 2.5 um capacitor gives 8.4 fF within 1 %, and the criterion gap at tt fell from 0.95 to 0.92 LSB. The second detector needed a new dummy (N22).
 
-## Wire loads were half of Magic's
-The estimated wire loads used 0.05 fF/um, while Magic's tech file gives metal 3 12.37 aF/um2 of area and 41 aF/um of each edge, about 90 aF/um for a 0.5 um route. We rescaled every load from the 150 um by 120 um floor plan and added 2 fF from G to each of XA and XB (60 um side by side at 1 um, about 30 aF/um). In `lna` at tt the trimmed code fell from 6 to 5, the 2.0 GHz rejection from 7.24 to 6.52 dB and the input match detuned to -13.2 dB. The bank and the match are retuned with the rest of the core.
+### N13 Wire loads were half of Magic's
+The estimated wire loads used 0.05 fF/um, while Magic's tech file gives metal 3 12.37 aF/um2 of area and 41 aF/um of each edge, about 90 aF/um for a 0.5 um route. We rescaled every load from the 150 um by 120 um floor plan and added 2 fF from G to each of XA and XB (60 um side by side at 1 um, about 30 aF/um). In `lna` at tt the trimmed code fell from 6 to 5, the 2.0 GHz rejection from 7.24 to 6.52 dB and the input match detuned to -13.2 dB. The bank and the match were retuned with the rest of the core (N5, N6).
 
-## Code 0 was sampled without the strobe's kick
+### N14 Code 0 was sampled without the strobe's kick
 The strobe lasted a whole clock and ended 25 ns into the next track. When the comparator's tail turned off it pulled the tracking capacitor down, and codes 0 and 1 were tracked without that pull, so code 0's sample sat about 4 mV low. The strobe now lasts the second half of the hold and ends on the rising edge that starts the next track, and a dummy strobe in an extra clock ends as code 0 starts to track. Every sample now starts its track as a strobe ends. The extra clock moves `done` from 1.70 to 1.75 us after `en` (`cal` at tt). The logic bench checks the strobe's length, its count (17) and that every track begins at a strobe's end.
 
-## Noise figure source at 317 K
+### N15 Noise figure source at 317 K
 The bench gave the 50 ohm source `temp=16.85` to hold it at 290 K, but ngspice 45 adds that value to 300.15 K, so the source made the noise of 317 K and the figure read about 0.08 dB high. The figure is now computed from the noise contributions, F = 1 + (total - source) / (4 k T0 R |H|^2) with T0 = 290 K, so the source's own temperature drops out and the instance parameter is gone. At tt the noise figure moved from 7.60 to 7.53 dB (`lna`, schematic with the new wire loads).
 
 The core bench carried the same parameter on its source until the second layout cut. That bench runs no noise analysis, so dropping it changed no figure. It now takes the input match and the notch inductor from `spice/opal_top.spice`, so Lg and Lf are set in one place.
 
-## Drawn core
-The core is drawn by `layout/opal_core.tcl` from the kit's Magic generators, with every wire painted in the script. Figures in this section are from the core bench (`signoff sim signoff/opal_core.toml core --corner tt`) or from `signoff extract` on the drawn core, at tt.
+### N16 First layout cut failed DRC on five rules
+The core is drawn by `layout/opal_core.tcl` from the kit's Magic generators, with every wire painted in the script. The first cut drew the earlier paths with one cascode, and as Magic first wrote it, it failed DRC on five rules. The bank's bottom plates stood 0.64 um apart side by side and 0.44 um apart in a column, against 1.2 um between separate plates (capm.2b), and several capm sat closer than 1.34 um to a neighbour's metal 3 (capm.11), among them XCGP 0.6 um from XCDP and the two VCAS capacitors 1 um apart. Via pads of 0.48 um squares broke the 0.24 um2 minimum on metal 3, and the finger vias lacked 0.085 um of metal 1 in one direction. We merged each bank column into one metal 3 plate, set separate plates 1.2 um apart, moved XCGP 1.4 um and the VCAS capacitors 1.5 um apart, padded every via by 0.1 um and carried the finger metal past each via.
 
-The first cut drew the earlier paths with one cascode. As Magic first wrote it, it failed DRC on five rules. The bank's bottom plates stood 0.64 um apart side by side and 0.44 um apart in a column, against 1.2 um between separate plates (capm.2b), and several capm sat closer than 1.34 um to a neighbour's metal 3 (capm.11), among them XCGP 0.6 um from XCDP and the two VCAS capacitors 1 um apart. Via pads of 0.48 um squares broke the 0.24 um2 minimum on metal 3, and the finger vias lacked 0.085 um of metal 1 in one direction. We merged each bank column into one metal 3 plate, set separate plates 1.2 um apart, moved XCGP 1.4 um and the VCAS capacitors 1.5 um apart, padded every via by 0.1 um and carried the finger metal past each via.
-
+### N17 LVS slips of the first layout cut
 Two slips of the first cut were caught by LVS. The metal 3 strap under XCF stopped at the top edge of the VSS rail, so no via2 landed and the fixed capacitor floated (this is now the planted layout fault). The via2 joining the gate bars was drawn 0.26 um wide, below the 0.28 um that Magic needs for a cut, so the top gate bar floated and half of the pair's fingers formed separate devices.
 
-### Lower cascodes
-The second cut draws the circuit with the lower cascodes. M3 stands on the pair and M2 on M3, and each pair of devices is mirrored about the centre on a shared guard ring, so both cascode stages share the pair's axis. The rest of the first cut's floor plan is kept (`doc/opal_core_layout.png`). The core measures 90.6 um by 74.3 um.
+### N18 Metal 4 over XCXB counted as wiring on XB
+On the second layout cut (N27), with XCXB's full top contact, XB carried 10.6 fF to VSS against XA's 2.2 fF, because Magic counts the metal 4 over a MIM as wiring. `ccov 25` cut it to 6.3 fF. A contact at the plate's near edge (`ccov +25`) gave 5.3 fF, and was not kept, so that every MIM in the bank area has the same centred contact. The remaining 4 fF of asymmetry is worth about 0.016 LSB of gap.
+
+### N19 Noise shares of zero on the extracted core
+On the extracted core the `lna` bench printed a noise share of 0 for every core device, because Magic numbers the devices finger by finger. The bench now matches each extracted device to its schematic instance by the three nets it touches, and the shares agree with the schematic's (M1A 25.0 %, M1B 10.8 %, M2B 5.9 %, RLA 6.5 % at tt).
+
+### N20 Wiring on G and NT
+Magic puts more on NT and G than the estimated wire loads assumed. Removing the NT and bank-node wiring from the extracted netlist moves the code of lowest OUTN from 4.5 to 7.4, and removing the wiring on G raises the 2.0 GHz rejection by 1.9 dB. Two contributions come from the kit's generators. Magic counts the metal 4 contact over each MIM unit as wiring from NT to the bottom plate (0.51 fF a unit with full contacts, 0.30 fF with `ccov 25`), and it couples the source and drain fingers of each device by sidewall (18 fF from XB to OUTN across M2B, 18 fF from XB to SB across M1B), which no schematic load carried. The finger coupling scales with the total width, not the finger split.
+
+| attempt | G (fF) | NT (fF) | lowest OUTN (code) | 2.0 GHz rejection (dB) | note |
+|---|---|---|---|---|---|
+| metal 1 gate straps on three guard rings, full MIM contacts | 23.5 | 19.8 | 4.52 | 8.61 | first clean cut |
+| one metal 3 gate strap, `ccov 50` | 19.4 | 15.4 | 4.93 | 9.21 | |
+| `ccov 25` on the bank units and XCF | 19.4 | 13.6 | 5.10 | 9.29 | kept |
+| gate bars in metal 2 | 19.8 | 13.6 | 5.10 | 9.20 | the bar beside the XA bus added 1 fF from G to XA |
+
+On the first cut's kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it. The second cut keeps these choices and puts 19.3 fF on G and 15.0 fF on NT, and its trim was recentred by XCF (N6).
+
+### N21 Sensing chain passed too little contrast
+The first detector was a strong-inversion source follower whose source voltage was sampled. Its shift was square-law and tiny at the calibration tone, 0.1 mV for 20 mV of OUTN and 0.63 mV for 50 mV (scratch deck at tt, OUTN driven through 112 ohm and 300 fF). In `cal` at tt the smallest difference at the comparator among the decisions within two codes of the kept code was 0.80 mV, against 0.81 mV of comparator offset sigma.
+
+The new chain reads current. A weak-inversion follower on OUTN, behind a two-section high-pass near 350 MHz, charges a hold capacitor on the tone's peaks, and a pfet trough follower adds the negative peak so that M1's second harmonic cancels. Their summed current (about 1.5 uA at rest) is mirrored about 125 times (three mirrors of 5) into a 370 ohm load (`opal_gain`), which drives two 7.3 pF sample capacitors through transmission gates. The mirrors' offset is common to both samples. The sample capacitors are now about twice the comparator's gate capacitance while it evaluates, where they were a tenth of it. The gain stage has no feedback loop and its own bench (`gain_step`) shows a step response with no overshoot that settles within 0.5 mV in 27 ns at tt.
+
+The first cuts of the new chain, run on the earlier core (gap 0.77 LSB at tt), landed within one LSB at every CI corner with -20 and -30 dBm, with margins of 11.7 mV at tt, 4.1 mV at ss_hot, 4.4 mV at ss_cold and 2.9 mV at ff_cold at -20 dBm. At -10 dBm ff_cold kept code 8 against a reference of 10. Those runs are scratch runs of `cal`, `cal_weak` and `cal_strong` on that core and are not the figures of the rows. The comparator's offset seen from the 7.3 pF capacitors held at 0.35 V is the `cmp_offset` figure under Results.
+
+### N22 Dummy load still copied the first detector
+The dummy detector load on OUTP was still the network of the first detector (8.4 fF and 0.323 mS at 2.4 GHz at tt). The earlier figure for the new detector, 6.59 fF and 0.128 mS, was taken without the trough branch. A scratch AC run of the whole new detector, biased at the operating point of the top at tt (VBD 1.45 V, OUTN 1.33 V), gives 10.95 fF and 0.117 mS, so the dummy designed to 6.59 fF would have been 4.4 fF off, worse than the old one. The drawn dummy now copies the entry capacitor (3.6 um MIM) and its 9 um return, and stands for the peak and trough branches with one 5.94 um MIM, one 0.69 by 9 um res_high_po and a 2 um MIM for both follower gates. It gives 11.06 fF and 0.115 mS at tt, and 11.05 fF and 0.110 mS against the detector's 10.53 fF and 0.121 mS at ss_hot (scratch AC runs, schematic). Drawn left of VCAS at OUTP's height, it passes DRC and LVS. In `lna` on the extracted core at tt the gain rose from 13.06 dB, the 2.0 GHz rejection from 7.05 dB and the noise figure fell from 6.37 dB, to the tt figures under Results, where the criterion gap is given too (`signoff sim`).
+
+### N23 Decision margin at ss_hot
+The margin among the decisions near the kept code is the OUTN curvature times the distance of the OUTN minimum from the midpoint between two codes. At ss_hot on the drawn core the minimum sat at 4.77, so codes 4 and 5 differed by only 3.81 mV at the comparator against the row's 4.05 mV (`cal`, 370 ohm load, old dummy). No choice of the core puts the minimum near a whole code at every corner, so the margin has to come from the gain in front of the comparator.
+
+| attempt | gain stage | dummy | margin at ss_hot | other corners | run |
+|---|---|---|---|---|---|
+| 1 | first voltage-mode detector | first | 0.80 mV at tt | | `cal` at tt, first core |
+| 2 | current mode, mirrors into 370 ohm | first | 3.81 mV | 10.1 to 12.7 mV | `cal`, drawn core |
+| 3 | mirrors into 462 ohm (XRO 2.8 um long) | matched | 4.62 mV | 5.56 mV at ff_cold, 12.2 at tt, 15.4 at ss_cold | `cal`, drawn core |
+
+With attempt 3 the loop keeps the highest-gain code at all four CI corners (error 0). The samples' common level rises by a quarter, to about 0.35 to 0.5 V at -20 dBm. The gain stage's settling within 0.5 mV at ss_hot (`gain_step`, under Results) then comes closest to its 40 ns row, the thinnest margin of the chain.
+
+With the 462 ohm load the samples near the kept code sit at 0.35 V at the ss corners and 0.40 V at tt and ff_cold (`cal` waveforms). At tt the comparator's offset is 0.70 mV sigma at 0.40 V, below its figure at 0.35 V under Results, and from a driven source it is 0.81 mV at 0.35 V and 0.73 mV at 0.40 V. Each is 30 samples of `cmp_offset`, those at 0.40 V with the bench's common mode set on a scratch edit. The bench stays at 0.35 V, the larger figure.
+
+### N24 Decision margin at the ss_lowrc_hot crossing
+`cal_margin` is 1.27 mV at ss_lowrc_hot against 4.05 mV (N28). The loop still keeps the highest-gain code there, 12. The OUTN minimum sits on code 12 (12.00), yet codes 11 and 13 differ from it by only 1.27 and 1.44 mV, because the whole curve is shallow. The one-code contrast is 3.0 % against 4.7 % at tt, with the bank near its top, where the switch resistance lowers the notch's Q, and the 462 ohm load is 409 ohm there against 541 ohm at ss_hot (scratch operating points of the resistor). Three times the gain would be needed, so this crossing is listed here and not kept as a CI corner. A wrong decision between 12 and its neighbours lands within one LSB of the gain peak at 12.18.
+
+### N25 Supply ripple reaches the samples
+In `cal_ripple` at tt both runs keep the highest-gain code, 8. With 50 MHz ripple, coherent with the hold, the margin is 12.4 mV, as without ripple. With 55 MHz, where successive holds see opposite phases, each difference moves by about 12.5 mV against the run without ripple, up for one code and down for the next, so the 20 mV peak of ripple on VDD reaches the difference of A and B almost undivided, and the decision of code 8 against code 7 has only 0.64 mV (`signoff sim`, extracted core). A wrong decision there would keep code 7, one LSB from the gain peak. No row judges the margin under ripple, and the path from VDD through the detector's bias and the gain stage's pfet mirrors is not mended.
+
+### N26 Decision margin with a -30 dBm tone
+The loop keeps the highest-gain code at -30 dBm at every CI corner (`cal_weak`, extracted core), but the margins are small. They are 1.95 mV at ss_cold and 0.89 mV at ff_cold, and those at tt and ss_hot are under Results, against 4.62 to 15.4 mV at -20 dBm. At ss_cold one decision went against the sign of its sampled difference. At the crossing ss_lowrc_hot every difference is below 1.5 mV, six of the fifteen decisions go against their sign, and the loop still ends on code 12, the highest-gain code, which is luck more than margin (`signoff sim` of `cal_weak` on the copy with the crossings).
+
+The followers work in weak inversion, where the rise of their current is about square in the tone's amplitude while the amplitude is small against n times the thermal voltage. 10 dB less tone then gives about ten times less difference, which matches the margins at ss_hot with the -20 and -30 dBm tones. Holding five offset sigmas at -30 dBm needs about ten times the conversion at that level, from RF gain ahead of the detector or from a detector that stays linear in the tone's amplitude. Neither is built. Row `cal_margin` judges the -20 dBm tone of the locked rows, and rows `cal_weak_margin` (every corner, missed and pending) and `cal_strong_margin` (tt, met) judge the ends of the tone range.
+
+## Records
+
+### N27 Second layout cut
+The second cut draws the circuit with the lower cascodes. M3 stands on the pair and M2 on M3, and each pair of devices is mirrored about the centre on a shared guard ring, so both cascode stages share the pair's axis. The rest of the first cut's floor plan is kept (`doc/opal_core_layout.png`). The core measures 90.6 um by 74.3 um. Figures in this entry are from the core bench (`signoff sim signoff/opal_core.toml core --corner tt`) or from `signoff extract` on the drawn core, at tt, unless another run is named.
 
 | part | drawn as | place |
 |---|---|---|
@@ -186,9 +279,7 @@ Magic extracts the following capacitance on the main nets, summed over every cap
 
 The large couplings between YA, XA and OUTP (and their B twins) are the finger sidewalls of M3 and M2. Most of VG2's capacitance is the metal 4 over XCG2, which only adds to the decoupling.
 
-Two problems were met on the way:
-- With XCXB's full top contact, XB carried 10.6 fF to VSS against XA's 2.2 fF, because Magic counts the metal 4 over a MIM as wiring. `ccov 25` cut it to 6.3 fF. A contact at the plate's near edge (`ccov +25`) gave 5.3 fF, and was not kept, so that every MIM in the bank area has the same centred contact. The remaining 4 fF of asymmetry is worth about 0.016 LSB of gap.
-- On the extracted core the `lna` bench printed a noise share of 0 for every core device, because Magic numbers the devices finger by finger. The bench now matches each extracted device to its schematic instance by the three nets it touches, and the shares agree with the schematic's (M1A 25.0 %, M1B 10.8 %, M2B 5.9 %, RLA 6.5 % at tt).
+Two problems were met on the way, a contact that Magic counted as wiring on XB (N18) and noise shares of zero on the extracted core (N19).
 
 Every opal_core row of `signoff/opal.toml` now runs on the extracted core, the mismatch rows included, where each finger draws its own mismatch. `lna` on the extracted core, with XCF at 5.1 um:
 
@@ -206,43 +297,7 @@ The highest-gain code equals the trimmed code everywhere. Over 30 mismatch sampl
 
 The whole-circuit calibration on the extracted core (`cal` at tt, once) keeps code 8, the code of highest gain, in 1.75 us, with 13.10 dB of tone gain and 1.12 mV at its closest decision.
 
-## Wiring on G and NT
-Magic puts more on NT and G than the estimated wire loads assumed. Removing the NT and bank-node wiring from the extracted netlist moves the code of lowest OUTN from 4.5 to 7.4, and removing the wiring on G raises the 2.0 GHz rejection by 1.9 dB. Two contributions come from the kit's generators. Magic counts the metal 4 contact over each MIM unit as wiring from NT to the bottom plate (0.51 fF a unit with full contacts, 0.30 fF with `ccov 25`), and it couples the source and drain fingers of each device by sidewall (18 fF from XB to OUTN across M2B, 18 fF from XB to SB across M1B), which no schematic load carried. The finger coupling scales with the total width, not the finger split.
-
-| attempt | G (fF) | NT (fF) | lowest OUTN (code) | 2.0 GHz rejection (dB) | note |
-|---|---|---|---|---|---|
-| metal 1 gate straps on three guard rings, full MIM contacts | 23.5 | 19.8 | 4.52 | 8.61 | first clean cut |
-| one metal 3 gate strap, `ccov 50` | 19.4 | 15.4 | 4.93 | 9.21 | |
-| `ccov 25` on the bank units and XCF | 19.4 | 13.6 | 5.10 | 9.29 | kept |
-| gate bars in metal 2 | 19.8 | 13.6 | 5.10 | 9.20 | the bar beside the XA bus added 1 fF from G to XA |
-
-On the kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it.
-
-## Sensing chain passed too little contrast
-The first detector was a strong-inversion source follower whose source voltage was sampled. Its shift was square-law and tiny at the calibration tone, 0.1 mV for 20 mV of OUTN and 0.63 mV for 50 mV (scratch deck at tt, OUTN driven through 112 ohm and 300 fF). In `cal` at tt the smallest difference at the comparator among the decisions within two codes of the kept code was 0.80 mV, against 0.81 mV of comparator offset sigma.
-
-The new chain reads current. A weak-inversion follower on OUTN, behind a two-section high-pass near 350 MHz, charges a hold capacitor on the tone's peaks, and a pfet trough follower adds the negative peak so that M1's second harmonic cancels. Their summed current (about 1.5 uA at rest) is mirrored about 125 times (three mirrors of 5) into a 370 ohm load (`opal_gain`), which drives two 7.3 pF sample capacitors through transmission gates. The mirrors' offset is common to both samples. The sample capacitors are now about twice the comparator's gate capacitance while it evaluates, where they were a tenth of it. The gain stage has no feedback loop and its own bench (`gain_step`) shows a step response with no overshoot that settles within 0.5 mV in 27 ns at tt.
-
-The first cuts of the new chain, run on the earlier core (gap 0.77 LSB at tt), landed within one LSB at every CI corner with -20 and -30 dBm, with margins of 11.7 mV at tt, 4.1 mV at ss_hot, 4.4 mV at ss_cold and 2.9 mV at ff_cold at -20 dBm. At -10 dBm ff_cold kept code 8 against a reference of 10. Those runs are scratch runs of `cal`, `cal_weak` and `cal_strong` on that core and are not the figures of the rows. The comparator's offset seen from the 7.3 pF capacitors held at 0.35 V is 0.76 mV sigma at tt (`cmp_offset`, 30 samples).
-
-The dummy detector load on OUTP was still the network of the first detector (8.4 fF and 0.323 mS at 2.4 GHz at tt). The earlier figure for the new detector, 6.59 fF and 0.128 mS, was taken without the trough branch. A scratch AC run of the whole new detector, biased at the operating point of the top at tt (VBD 1.45 V, OUTN 1.33 V), gives 10.95 fF and 0.117 mS, so the dummy designed to 6.59 fF would have been 4.4 fF off, worse than the old one. The drawn dummy now copies the entry capacitor (3.6 um MIM) and its 9 um return, and stands for the peak and trough branches with one 5.94 um MIM, one 0.69 by 9 um res_high_po and a 2 um MIM for both follower gates: 11.06 fF and 0.115 mS at tt, and 11.05 fF and 0.110 mS against the detector's 10.53 fF and 0.121 mS at ss_hot (scratch AC runs, schematic). Drawn left of VCAS at OUTP's height, it passes DRC and LVS. In `lna` on the extracted core at tt the gain rose from 13.06 to 13.45 dB, the 2.0 GHz rejection from 7.05 to 7.35 dB, and the noise figure fell from 6.37 to 6.17 dB; the criterion gap is 0.06 LSB (`signoff sim`).
-
-On the first cut's kept layout the `lna` bench at tt trims to code 5 (highest gain at 6), the same codes as the schematic with its estimated wire loads, and the core bench trims to code 2 at both ss corners, the low end of the 2 to 13 budget. In a scratch run of the core bench on the extracted netlist, XCF at 5.4 um in place of 6 um (about 14 fF less) moved the code of lowest OUTN from 5.1 to 7.1 at tt. The ss corners were not run with it. The second cut keeps these choices and puts 19.3 fF on G and 15.0 fF on NT.
-
-### Decision margin at ss_hot
-The margin among the decisions near the kept code is the OUTN curvature times the distance of the OUTN minimum from the midpoint between two codes. At ss_hot on the drawn core the minimum sat at 4.77, so codes 4 and 5 differed by only 3.81 mV at the comparator against the row's 4.05 mV (`cal`, 370 ohm load, old dummy). No choice of the core puts the minimum near a whole code at every corner, so the margin has to come from the gain in front of the comparator.
-
-| attempt | gain stage | dummy | margin at ss_hot | other corners | run |
-|---|---|---|---|---|---|
-| 1 | first voltage-mode detector | first | 0.80 mV at tt | | `cal` at tt, first core |
-| 2 | current mode, mirrors into 370 ohm | first | 3.81 mV | 10.1 to 12.7 mV | `cal`, drawn core |
-| 3 | mirrors into 462 ohm (XRO 2.8 um long) | matched | 4.62 mV | 5.56 mV at ff_cold, 12.2 at tt, 15.4 at ss_cold | `cal`, drawn core |
-
-With attempt 3 the loop keeps the highest-gain code at all four CI corners (error 0). The samples' common level rises by a quarter, to about 0.35 to 0.5 V at -20 dBm, and the gain stage settles within 0.5 mV in 38.9 ns at ss_hot against the 40 ns row (`gain_step`), the thinnest margin of the chain.
-
-With the 462 ohm load the samples near the kept code sit at 0.35 V at the ss corners and 0.40 V at tt and ff_cold (`cal` waveforms). The comparator's offset at tt is 0.76 mV sigma at 0.35 V and 0.70 mV at 0.40 V (driven source 0.81 and 0.73 mV; `cmp_offset`, 30 samples, the second with the bench's common mode set to 0.40 V on a scratch edit). The bench stays at 0.35 V, the larger figure.
-
-## Crossings of the drawn core
+### N28 Crossings of the drawn core
 Each block's shortest bench was run once outside CI at the three crossings, on the extracted core, with `signoff sim` on a copy of the configuration whose corners are ff at 1.62 V and 105 C (ff_hot_lv), ss at 1.62 V and 105 C with low res and cap (ss_lowrc_hot), and ff at 1.98 V and -40 C with high res and cap (ff_highrc_cold). Slow and cold is the CI corner ss_cold.
 
 | bench | ff_hot_lv | ss_lowrc_hot | ff_highrc_cold |
@@ -256,18 +311,10 @@ Each block's shortest bench was run once outside CI at the three crossings, on t
 | `cal` at -20 dBm: code error, margin (mV) | 0, 6.16 | 0, 1.27 | 0, 27.0 |
 
 Every row is met at the crossings except two:
-- `cmp_offset` misses its 0.5 mV as it does at tt, and is 0.96 mV at ff_hot_lv. It stays pending at tt.
-- `cal_margin` is 1.27 mV at ss_lowrc_hot against 4.05 mV. The loop still keeps the highest-gain code there, 12. The OUTN minimum sits on code 12 (12.00), yet codes 11 and 13 differ from it by only 1.27 and 1.44 mV, because the whole curve is shallow: the one-code contrast is 3.0 % against 4.7 % at tt, with the bank near its top, where the switch resistance lowers the notch's Q, and the 462 ohm load is 409 ohm there against 541 ohm at ss_hot (scratch operating points of the resistor). Three times the gain would be needed, so this crossing is listed here and not kept as a CI corner. A wrong decision between 12 and its neighbours lands within one LSB of the gain peak at 12.18.
+- `cmp_offset` misses its 0.5 mV as it does at tt, and is 0.96 mV at ff_hot_lv. It stays pending at tt (N8).
+- `cal_margin` misses its 4.05 mV at ss_lowrc_hot, where the loop still keeps the highest-gain code (N24).
 
-### Supply ripple reaches the samples
-In `cal_ripple` at tt both runs keep the highest-gain code, 8. With 50 MHz ripple, coherent with the hold, the margin is 12.4 mV, as without ripple. With 55 MHz, where successive holds see opposite phases, each difference moves by about 12.5 mV against the run without ripple, up for one code and down for the next, so the 20 mV peak of ripple on VDD reaches the difference of A and B almost undivided, and the decision of code 8 against code 7 has only 0.64 mV (`signoff sim`, extracted core). A wrong decision there would keep code 7, one LSB from the gain peak. No row judges the margin under ripple; the path from VDD through the detector's bias and the gain stage's pfet mirrors is not mended.
-
-### Decision margin with a -30 dBm tone
-The loop keeps the highest-gain code at -30 dBm at every CI corner (`cal_weak`, extracted core), but the margins are small: 1.34 mV at tt, 0.44 mV at ss_hot, 1.95 mV at ss_cold and 0.89 mV at ff_cold, against 4.62 to 15.4 mV at -20 dBm. At ss_cold one decision went against the sign of its sampled difference. At the crossing ss_lowrc_hot every difference is below 1.5 mV, six of the fifteen decisions go against their sign, and the loop still ends on code 12, the highest-gain code, which is luck more than margin (`signoff sim` of `cal_weak` on the copy with the crossings).
-
-The followers work in weak inversion, where the rise of their current is about square in the tone's amplitude while the amplitude is small against n times the thermal voltage. 10 dB less tone then gives about ten times less difference, which matches 4.62 mV against 0.44 mV at ss_hot. Holding five offset sigmas at -30 dBm needs about ten times the conversion at that level: RF gain ahead of the detector, or a detector that stays linear in the tone's amplitude. Neither is built. The own row `cal_margin` judges the -20 dBm tone of the locked rows, and own rows `cal_weak_margin` (every corner, missed and pending) and `cal_strong_margin` (tt, 24.8 mV) judge the ends of the tone range.
-
-### Thirty mismatch samples at -30 dBm
+### N29 Thirty mismatch samples at -30 dBm
 Every sample of `make cal-mismatch` (`cal_weak` at tt with 30 fixed-seed mismatch samples, extracted core, the other blocks on their schematics). Each row gives the kept code, the highest-gain code of that sample, the code error, the smallest decision margin and the decisions that went against the sign of their sampled difference.
 
 | sample | kept | highest gain | error (LSB) | margin (mV) | wrong decisions |
@@ -303,4 +350,7 @@ Every sample of `make cal-mismatch` (`cal_weak` at tt with 30 fixed-seed mismatc
 | 29 | 8 | 8 | 0 | 1.31 | 0 |
 | 30 | 7 | 8 | 1 | 0.73 | 1 |
 
-Twenty-six samples keep the highest-gain code and four (22, 23, 24 and 30) keep code 7, one LSB below it, each after one or two wrong decisions. No sample is off by more than one LSB. The margins, 0.62 to 1.49 mV, are below the 4.05 mV of the rows, as at the corners (see the decision margin with a -30 dBm tone).
+Twenty-six samples keep the highest-gain code and four (22, 23, 24 and 30) keep code 7, one LSB below it, each after one or two wrong decisions. No sample is off by more than one LSB. The margins, 0.62 to 1.49 mV, are below the 4.05 mV of the rows, as at the corners (N26).
+
+## Model and flow
+Entries on the Verilog-A model, the calibration bench around the model and the OpenROAD flow are placed here, in the same form and numbered from N30.
