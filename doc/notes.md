@@ -37,6 +37,12 @@ An entry is fixed, open (not met, or not mended) or undone (a fix that was taken
 | N27 | layout | record | Second layout cut |
 | N28 | opal_top | record | Crossings of the drawn core |
 | N29 | opal_top | record | Thirty mismatch samples at -30 dBm |
+| N30 | model | fixed | One cascode admittance missed the gain by 1 dB |
+| N31 | model | fixed | Reactance fit lost its capacitance |
+| N32 | model | open | Rejection of the model away from 2.4 GHz |
+| N33 | model | record | Calibration around the model from -40 to -5 dBm |
+| N34 | model | record | Power sweep and blocker spectrum of the model |
+| N35 | opal_cal | record | OpenROAD flow of the calibration logic |
 
 ## Failures
 
@@ -353,4 +359,44 @@ Every sample of `make cal-mismatch` (`cal_weak` at tt with 30 fixed-seed mismatc
 Twenty-six samples keep the highest-gain code and four (22, 23, 24 and 30) keep code 7, one LSB below it, each after one or two wrong decisions. No sample is off by more than one LSB. The margins, 0.62 to 1.49 mV, are below the 4.05 mV of the rows, as at the corners (N26).
 
 ## Model and flow
-Entries on the Verilog-A model, the calibration bench around the model and the OpenROAD flow are placed here, in the same form and numbered from N30.
+
+### N30 One cascode admittance missed the gain by 1 dB
+
+The first model fed each path's current into its own cascode source, an admittance taken from a test current into XB with the notch opened. At tt the model's in-band gain came out 1.03 dB below the extracted core's at code 8 (12.68 against 13.71 dB, bench `model` run by hand), just outside the specification's 1 dB. Even with the measured impedances, that form put path B's residual at 0.577 of path A against the core's 0.511.
+
+The cause is the shared upper cascode gate VG2, whose small capacitor deliberately lets both M2 gates follow part of the common XA and XB swing, which deepens the notch residual. The same test current moves XA by 13 % of XB. The fix models the two cascode sources as a symmetric two-port, with self and cross admittances and self and cross output transfers, all taken from that one test current (XB, XA, OUTP and OUTN). The predicted residual became 0.522 and the gain error 0.05 dB at tt. At the four CI corners it is 0.03 to 0.13 dB (`signoff sim signoff/opal.toml model`, extracted core).
+
+### N31 Reactance fit lost its capacitance
+
+The series RLC fit solves X omega = omega^2 L - 1/C by least squares. With the columns unscaled, omega^2 is near 2e20 against 1, and numpy's solver dropped the second column below its cut-off, so the fit gave 0.53 nH and no capacitor for the input match. Scaling each column to unit norm before the solve fixed it (15.4 nH and 282 fF at tt). A known-answer case in the model tests holds it.
+
+### N32 Rejection of the model away from 2.4 GHz
+
+The model's parameters are taken at 2.4 GHz. At tt and code 8 its rejection is 10.3 dB at 2.0 GHz against the extracted core's 8.2 dB, and 11.1 dB at 2.8 GHz against 14.4 dB (bench `model`). Path B's residual against path A is also about 5 degrees off the core's at every frequency, even with the measured impedances, which points to an asymmetry between the paths that the symmetric two-port leaves out. Away from the tone, figures from the model are estimates. A fit of the pair at each frequency is the next step.
+
+### N33 Calibration around the model from -40 to -5 dBm
+
+`make model-tones` runs the whole calibration at tt with the model in place of the match, the inductors and the core, and with the bias, detector, gain stage, comparator, buffers on transistors and the FSM through d_cosim. The model is fitted first at tt, as in the `model` bench. The transistors' highest-gain code is 8. Every run took 1.751 us from `en` to `done`, and no decision went against its sign.
+
+| tone (dBm) | code | error (LSB) | margin (mV) | tone gain after done (dB) |
+|---|---|---|---|---|
+| -40 | 7 | 1 | 0.06 | 13.32 |
+| -35 | 8 | 0 | 0.10 | 13.87 |
+| -30 | 8 | 0 | 0.91 | 13.83 |
+| -25 | 8 | 0 | 2.94 | 13.70 |
+| -20 | 8 | 0 | 7.51 | 13.33 |
+| -15 | 8 | 0 | 15.10 | 12.30 |
+| -10 | 8 | 0 | 19.76 | 9.99 |
+| -5 | 8 | 0 | 16.43 | 6.18 |
+
+The code holds within one LSB over the whole range, but the margin is under the own rows' 4.05 mV below -20 dBm (N26). The margin at -20 dBm is 7.51 mV on the model against 12.25 mV on the extracted core, so the model's OUTN contrast is lower than the transistors'. The tone gain falls above -15 dBm as the input stage compresses.
+
+### N34 Power sweep and blocker spectrum of the model
+
+`make model-sweep` sweeps the model at tt and code 8 from -40 to 0 dBm at 2.4 GHz. The gain from the available input is 14.07 dB small-signal, 13.52 dB at -20 dBm, 12.49 dB at -15 dBm, 10.17 dB at -10 dBm, 6.37 dB at -5 dBm and 1.72 dB at 0 dBm, and the input 1 dB compression point is -17.24 dBm. A power sweep of the extracted core by hand put path A's compression point near -18 dBm, with OUTP clipping near 0.7 V peak.
+
+`make model-spectrum` runs 1 us of the model at tt with a -15 dBm blocker at 2.0 GHz beside a -40 dBm tone. The tone's gain falls by 2.64 dB, against 2.79 dB on the extracted core in the `blocker` bench. On OUTP minus OUTN the tone is at -38.4 dBV, the blocker at -18.7 dBV (2.65 dB of gain from the pin), the third-order products at 1.6 GHz at -65.2 dBV and at 2.8 GHz at -86.2 dBV, and the blocker's second harmonic at -89.2 dBV. The spectrum is written to the run folder.
+
+### N35 OpenROAD flow of the calibration logic
+
+`make flow` takes opal_cal through the stock flow on sky130hd with the slow and fast Liberty and a 5 % derate. It routes with no violation and leaves 3.00 ns of setup slack (slow, cmp to code[0]) and 0.11 ns of hold slack (fast, en_meta to en_sync), in 85 to 97 s on two cores. The flow buffers every port with a delay cell, which is harmless at 20 MHz.
