@@ -13,6 +13,8 @@ OPAL is a self-tuning, blocker-filtering 2.4 GHz low-noise amplifier on SKY130 f
                      +- dummy detector load                            code[3:0], sample, strobe -- opal_cal (FSM)
 ```
 
+The [datasheet](doc/datasheet.md) describes OPAL as an integrator reads it: pins, operating conditions, the calibration sequence and the electrical characteristics over the corners. The [design notes](doc/notes.md) keep every failure met on the way, with its cause and fix, and the records of runs too long for CI. The [design review](doc/design_review.rst) lists the faults found in the plan and in the first cut, with the runs that cover them.
+
 ## Results
 
 The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.toml` passes with zero DRC errors, an LVS match and its row `core_gain`. "Extracted core" below means that opal_core is the netlist extracted from that layout, with its wiring capacitance, and that the other blocks are schematics; "schematic" marks the benches of the gain stage and the comparator, which hold no core. Each figure comes from `signoff sim signoff/opal.toml BENCH` (or `signoff/opal_core.toml` for `core`) at the four CI corners tt, ss_hot, ss_cold and ff_cold, or at the corners its row names, on the sources of this table's commit; `.ci/run` makes the same runs. The mismatch rows take 30 fixed-seed samples at tt.
@@ -45,49 +47,66 @@ The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.t
 | gain-stage settling, own row (ns) | at most 40 | 38.9, ss_hot | 30.7 | `gain_step` | schematic | met |
 | comparator offset sigma, own row (mV) | at most 0.5 | | 0.76 | `cmp_offset` | schematic | pending |
 | gain loss under a -15 dBm blocker, stretch (dB) | at most 1 | | 2.79 | `blocker` | extracted core | missed |
-| logic bench failures | 0 | | 0 of 146 cases | `logic` (Icarus) | RTL | met |
+| logic bench failures | 0 | | 0 of 191 cases | `logic` (Icarus) | RTL | met |
 | unknown outputs after reset | 0 | | 0 | `reset` (Icarus) | RTL | met |
 | core gain at the trimmed code, `opal_core.toml` (dB) | at least 6 | 13.29, ff_cold | 13.72 | `core` | extracted core | met |
-| P1dB, model gain error | | | | | | not built |
-| flow violations, setup and hold slack | | | | | | not built |
+| input P1dB at 2.4 GHz (dBm) | at least -20 | -19.21, ss_hot | -17.31 | `model` | model | met |
+| model in-band gain against the extracted core (dB) | within 1 | 0.13, ff_cold | 0.05 | `model` | model and extracted core | met |
+| routed violations of the logic's flow | 0 | | 0 | `flow` (OpenROAD) | RTL | met |
+| setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | | 3.00 | `flow` (OpenROAD) | RTL | met |
+| hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | | 0.11 | `flow` (OpenROAD) | RTL | met |
 
-`lna` trims to code 8 at tt, 4 at ss_hot, 5 at ss_cold and 12 at ff_cold, within the bank's 2 to 13 budget. Outside CI, the crossings, the -30 dBm tone and thirty mismatch samples of the calibration are recorded in `doc/notes.md`, with the one row missed at a crossing: the decision margin is 1.27 mV at ss at 1.62 V and 105 C with low res and cap, where the loop still keeps the highest-gain code.
+`lna` trims to code 8 at tt, 4 at ss_hot, 5 at ss_cold and 12 at ff_cold, within the bank's 2 to 13 budget. Outside CI, the crossings, the -30 dBm tone, thirty mismatch samples of the calibration and the records on the model are kept in the design notes, with the one row missed at a crossing.
 
-The longest runs of CI are the whole-circuit calibrations, each one ngspice process on one core: about 510 s of CPU at a corner for `cal` and `cal_weak`, 1090 s for `cal_strong` at tt, as the benches print in `cpu_s` (`signoff sim`, this commit). `lna` takes about 7 s a run, 34 runs in all.
+The longest runs of CI are the whole-circuit calibrations, each one ngspice process on one core: about 510 s of CPU at a corner for `cal` and `cal_weak`, 1090 s for `cal_strong` at tt, as the benches print in `cpu_s` (`signoff sim`, this commit). `lna` takes about 7 s a run, 34 runs in all, and writes a wide sweep for the gain plot in about 3 s more. `model` takes about 45 s at a corner and `flow` about 95 s on two cores.
 
-Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row: the OUTN load drawn 7 um long in place of 0.7 um fails the 2.0 GHz rejection, the comparator sense taken for the wrong capacitor fails the logic bench, and a sequencer reset taken only at a clock edge fails the reset test. In `signoff/opal_core.toml` the drawn core carries a fourth: the metal 3 strap under the fixed notch capacitor stops short of the VSS rail, which leaves its bottom plate floating and fails LVS.
+Five planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row of `signoff/opal.toml`:
+
+| fault | slip | row it fails |
+|---|---|---|
+| long_load | the OUTN load drawn 7 um long in place of 0.7 um, in the netlist and the layout | rejection at 2.0 GHz |
+| half_bias | the bias replica drawn as two 2 um fingers, which halves the path current | P1dB of the model |
+| swapped_sense | the comparator sense taken for the wrong capacitor | logic bench |
+| sync_reset | a sequencer reset taken only at a clock edge | reset test |
+| scan_code_kept | a scan cut short leaves the bank on its half-searched code | logic bench |
+
+In `signoff/opal_core.toml` the drawn core carries a sixth: the metal 3 strap under the fixed notch capacitor stops short of the VSS rail, which leaves its bottom plate floating and fails LVS.
 
 ## Commands
 
+`make` alone lists the targets. The first two below install the Python packages of `requirements.txt` themselves.
+
 | command | what it does |
 |---|---|
-| `make cal-tt` | the whole circuit on transistors calibrating itself at tt, with the FSM co-simulated (about 3.5 CPU minutes) |
-| `make test` | the pytest cases of the measurement code and the logic, which `.ci/run` calls |
+| `make cal-tt` | the whole circuit on transistors calibrating itself at tt, with the FSM co-simulated (about 9 CPU minutes) |
+| `make test` | the pytest cases of the measurement code, the model's fits, the plots, the flow's reports and the logic, which `.ci/run` calls |
 | `make signoff` | the whole sign-off of `signoff/opal.toml` |
 | `make cal-step` | the calibration at a 4 ps step, against the 8 ps of sign-off |
-| `make cal-mismatch` | thirty fixed-seed mismatch samples of the calibration at tt with the -30 dBm tone, recorded in `doc/notes.md` |
+| `make cal-mismatch` | thirty fixed-seed mismatch samples of the calibration at tt with the -30 dBm tone |
+| `make model-tones`, `model-sweep`, `model-spectrum` | the records on the model at tt: calibration from -40 to -5 dBm, a power sweep, and 1 us with a blocker |
+| `make flow` | opal_cal through the OpenROAD flow into `build/flow` |
+| `make plots` | the datasheet's plots and the layout picture |
 | `make layout` | draws opal_core with Magic from `layout/opal_core.tcl` and writes `build/gds/opal_core.gds` |
-| `make layout-png` | redraws `doc/opal_core_layout.png` from that GDS |
 
 The project needs the `signoff` command, which judges every figure against the locked limits in `signoff/opal.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet, which `.ci/run` prints.
 
-Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Icarus Verilog, GNU make and Python 3 with numpy, scipy and pytest. The SKY130 PDK is read from `$PDK_ROOT`.
+Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Icarus Verilog, Magic, OpenVAF, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make, and Python 3 with the packages of `requirements.txt`. The SKY130 PDK is read from `$PDK_ROOT`.
 
 ## Blocks
 
-| block | file | contents | ports |
-|---|---|---|---|
-| opal_core | `spice/opal_core.spice`, drawn in `layout/opal_core.tcl` | both cascoded paths, loads, VCAS decoupling, notch bank with its switches, XA stub, dummy detector load | VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3 |
-| opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias | VDD VSS IREF VG VCAS VBD |
-| opal_det | `spice/opal_det.spice` | two-section high-pass from OUTN, weak-inversion follower whose current is the envelope, its bias and cascode | VDD VSS IN VBD DRAIN |
-| opal_gain | `spice/opal_gain.spice` | three current mirrors into a 462 ohm load, transmission-gate switches, two 7.3 pF ping-pong sample capacitors | VDD VSS DRAIN SA SB VA VB |
-| opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch | VDD VSS INP INN CLK Q |
-| opal_ind | `spice/opal_ind.spice` | lumped inductor with series loss for Q = 10 at 2.4 GHz | A B (l, q) |
-| opal_top | `spice/opal_top.spice` | all of the above with Cdc, Lg, Ls, Lf and the standard-cell buffers | VDD VSS RFIN IREF OUTP OUTN CODE0..3 SAMPA SAMPB STRB CMP |
-| opal_cal | `rtl/opal_cal.sv` | calibration FSM, 20 MHz | clk rst_n en cmp code[3:0] samp_a samp_b strobe done |
+| block | file | contents |
+|---|---|---|
+| opal_core | `spice/opal_core.spice`, drawn in `layout/opal_core.tcl` | both cascoded paths, loads, VCAS decoupling, notch bank with its switches, XA stub, dummy detector load |
+| opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias |
+| opal_det | `spice/opal_det.spice` | two-section high-pass from OUTN, weak-inversion follower whose current is the envelope, its bias and cascode |
+| opal_gain | `spice/opal_gain.spice` | three current mirrors into a 462 ohm load, transmission-gate switches, two 7.3 pF ping-pong sample capacitors |
+| opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch |
+| opal_ind | `spice/opal_ind.spice` | lumped inductor with series loss for Q = 10 at 2.4 GHz |
+| opal_top | `spice/opal_top.spice` | all of the above with Cdc, Lg, Ls, Lf and the standard-cell buffers |
+| opal_cal | `rtl/opal_cal.sv` | calibration FSM, 20 MHz |
 
-The benches are under `benches/` (plain ngspice decks, and Python command benches that write their decks), the measurement code under `opal/`, and its tests under `tests/`. The design notes and the design review, both under `doc/`, keep every failure met on the way and every fault found in the plan, with the run that covers it.
+The benches are under `benches/` (plain ngspice decks, and Python command benches that write their decks), the measurement code under `opal/`, and its tests under `tests/`. The pins of opal_top and the ports of opal_cal are tabled in the datasheet. The Verilog-A model is `model/opal_lna.va`, fitted by `opal/fit.py`, and the logic's flow is under `flow/`.
 
-## Not built yet
+## Open items
 
-The Verilog-A model, the OpenROAD flow of the FSM and the planted fault on the model. Each has a row in `signoff/pending`. The model's bench must take its reference gain from the extracted opal_core netlist at each corner and fail when that netlist is absent.
+`signoff/pending` lists what is not met, two own rows marked pending in the Results table: the comparator offset and the decision margin with a -30 dBm tone. The calibrated code stays within one LSB in both cases. The blocker stretch row is missed and gates nothing.
