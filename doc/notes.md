@@ -244,7 +244,20 @@ In `cal_ripple` at tt both runs keep the highest-gain code, 8. With 50 MHz rippl
 ### N26 Decision margin with a -30 dBm tone
 The loop keeps the highest-gain code at -30 dBm at every CI corner (`cal_weak`, extracted core), but the margins are small. They are 1.95 mV at ss_cold and 0.89 mV at ff_cold, and those at tt and ss_hot are under Results, against 4.62 to 15.4 mV at -20 dBm. At ss_cold one decision went against the sign of its sampled difference. At the crossing ss_lowrc_hot every difference is below 1.5 mV, six of the fifteen decisions go against their sign, and the loop still ends on code 12, the highest-gain code, which is luck more than margin (`signoff sim` of `cal_weak` on the copy with the crossings).
 
-The followers work in weak inversion, where the rise of their current is about square in the tone's amplitude while the amplitude is small against n times the thermal voltage. 10 dB less tone then gives about ten times less difference, which matches the margins at ss_hot with the -20 and -30 dBm tones. Holding five offset sigmas at -30 dBm needs about ten times the conversion at that level, from RF gain ahead of the detector or from a detector that stays linear in the tone's amplitude. Neither is built. Row `cal_margin` judges the -20 dBm tone of the locked rows, and rows `cal_weak_margin` (every corner, missed and pending) and `cal_strong_margin` (tt, met) judge the ends of the tone range.
+The followers work in weak inversion, where the rise of their current is about square in the tone's amplitude while the amplitude is small against n times the thermal voltage. 10 dB less tone then gives about ten times less difference, which matches the margins at ss_hot with the -20 and -30 dBm tones. Holding five offset sigmas at -30 dBm needs about ten times the conversion at that level, from RF gain ahead of the detector or from a detector that stays linear in the tone's amplitude. Neither is built.
+
+Three attempts on the sensing chain were run at ss_hot with the -30 dBm tone (`signoff sim signoff/opal.toml cal_weak --corner ss_hot` on copies with the change, extracted core). None reached the row, and none landed.
+
+| attempt | change | margin at ss_hot (mV) | cost |
+|---|---|---|---|
+| as built | | 0.44 | |
+| 1 | gain-stage load doubled (XRO l = 5.6, 924 ohm) | 0.73 | `gain_settle` 54.8 ns at ss_hot against its 40 ns |
+| 2 | peak follower's rest current doubled (XMPB w = 2) | 0.48 | the follower leaves weak inversion and gains little |
+| 3 | both | 0.78 | as attempt 1 |
+
+Doubling the load gains 1.65 times and doubling the follower's current 1.1 times, against the 9.2 times that ss_hot needs, and the load is bound by the gain stage's settling. The row is out of reach of the sensing chain as drawn, and needs RF gain ahead of the detector.
+
+Row `cal_margin` judges the -20 dBm tone of the locked rows, and rows `cal_weak_margin` (every corner, missed and pending) and `cal_strong_margin` (tt, met) judge the ends of the tone range.
 
 ## Records
 
