@@ -74,7 +74,9 @@ The bank holds the trimmed code for as long as `en` stays high. At a mode change
 | `rst_n` low | code 7, `done` low, sample switches open |
 | `en` rises again | a new scan from code 0 |
 
-Because `en` passes the synchroniser, a fall less than three clocks before `done` lets the scan finish and keeps its code. The plot below shows a calibration of the whole circuit at tt (`make plot-calibration`, from `signoff sim signoff/opal.toml cal --corner tt` on the extracted core, -20 dBm tone).
+Because `en` passes the synchroniser, a fall less than three clocks before `done` lets the scan finish and keeps its code.
+
+With the tone from -30 to -10 dBm the kept code is the highest-gain code at every corner (benches `cal_weak`, `cal` and `cal_strong`, extracted core). Below -20 dBm the smallest difference that the comparator decides falls under five times its offset sigma (0.44 mV at ss_hot with -30 dBm), so with an unlucky comparator the code can land one LSB low. Thirty mismatch samples at tt with -30 dBm kept the highest-gain code in 26 and one code below it in 4 (design notes, N29). The plot below shows a calibration of the whole circuit at tt (`make plot-calibration`, from `signoff sim signoff/opal.toml cal --corner tt` on the extracted core, -20 dBm tone).
 
 ![calibration trace](plots/calibration.png)
 
@@ -124,6 +126,8 @@ Compression of the model at 2.4 GHz at each corner (`make plot-compression`, fro
 ## Model
 
 `model/opal_lna.va` is a Verilog-A model of the LNA from RFIN to OUTP and OUTN, with the four code inputs. It is compiled with OpenVAF and runs in ngspice. Its parameters are fitted at each corner from block runs on the extracted core: the input match as a series RLC, the loads as parallel RC, the cascode pair as a symmetric two-port from a test current into XB with the notch opened, the notch as a series RLC whose capacitance and loss are linear in the four code bits, and a tanh compression of the input stage. Its in-band gain at the code of its own lowest OUTN agrees with the extracted core at that code within 0.13 dB at every corner, against the specification's 1 dB (bench `model`).
+
+With the model in place of the LNA and the rest of the circuit on transistors, the calibration at tt keeps the highest-gain code from -35 to -5 dBm and one code below it at -40 dBm (`make model-tones`, design notes, N33).
 
 The model is fitted at 2.4 GHz only. Away from the tone its rejection differs from that of the extracted core (10.3 dB against 8.2 dB at 2.0 GHz and 11.1 dB against 14.4 dB at 2.8 GHz at tt, bench `model`), so its records at other frequencies are estimates.
 
