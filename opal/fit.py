@@ -41,9 +41,9 @@ def open_notch_deck(env):
     simulated by itself with the parameters that the top level gives it.
     """
     _, body = model.subcircuit_body((deck.ROOT / "spice" / "opal_top.spice").read_text(), "opal_top")
-    body, nets, words, parameters = model.remove_instance(body, NOTCH_INDUCTOR)
-    inductor = f"XLFALONE lf 0 {words[-1 - len(parameters)]} " + " ".join(
-        word for word in words if "=" in word)
+    body, words = model.remove_instance(body, NOTCH_INDUCTOR)
+    # a two-terminal instance, so its subcircuit and parameters follow two nets
+    inductor = "XLFALONE lf 0 " + " ".join(words[3:])
     lines = [
         deck.preamble("* opal blocks of the model, notch opened", env, top=False),
         *body,
@@ -91,12 +91,12 @@ def open_notch_deck(env):
             f"alter iprobe{net} acmag=0",
             "destroy all",
         ]
-    return "\n".join(lines + [".control", *steps, ".endc", ".end"]), nets
+    return "\n".join(lines + [".control", *steps, ".endc", ".end"])
 
 
 def run_blocks(env):
     """Impedances of the bank for each code, the cascode source, the loads and the notch inductor."""
-    text, nets = open_notch_deck(env)
+    text = open_notch_deck(env)
     work = env["dir"] / "blocks"
     output = ngspice.run(text, work, "blocks")
     deck.check_temperature(output, env)
@@ -117,7 +117,6 @@ def run_blocks(env):
         "outn": probes["outn"]["v(outn)"],
         "inductor": probes["lf"]["v(lf)"],
         "dc": dc,
-        "notch_nets": nets,
     }
 
 
@@ -240,10 +239,7 @@ def fit(env, blocks, waves, code, tones):
     # PATH TRANSCONDUCTANCE
     # Path A's output current over the pin voltage, referred back to the voltage on cin through
     # the model's own network at the trimmed code.
-    notch = 1 / (values["rnotch"] + sum(values[f"rbit{bit}"] for bit in range(4) if (code >> bit) & 1)
-                 + 1j * omega * values["lnotch"]
-                 + 1 / (1j * omega * (values["cnotch"] + sum(values[f"cbit{bit}"] for bit in range(4) if (code >> bit) & 1))))
-    path_a, _ = model.path_transfers(y_self, y_cross, t_self, t_cross, notch)
+    path_a, _ = model.path_transfers(y_self, y_cross, t_self, t_cross, notch_admittance(values, code, omega))
     y_out = 1 / measure.value_at(freq, blocks["outp"], f0)
     current_gain = abs(measure.value_at(freq, data["v(outp)"] / data["v(rfin)"], f0) * y_out)
     z_model = values["rin"] + 1j * (omega * values["lin"] - 1 / (omega * values["cin"]))
@@ -263,6 +259,14 @@ def fit(env, blocks, waves, code, tones):
         raise model.FitError(f"fewer than two levels compress less than {FIT_COMPRESSION_DB} dB")
     values["isat"] = model.fit_isat(drive, measured)
     return values
+
+
+def notch_admittance(values, code, omega):
+    """The model's notch at one code, as its equations give it."""
+    bits = [bit for bit in range(4) if (code >> bit) & 1]
+    resistance = values["rnotch"] + sum(values[f"rbit{bit}"] for bit in bits)
+    capacitance = values["cnotch"] + sum(values[f"cbit{bit}"] for bit in bits)
+    return 1 / (resistance + 1j * omega * values["lnotch"] + 1 / (1j * omega * capacitance))
 
 
 def compile_model(work):

@@ -35,14 +35,11 @@ def subcircuit_body(text, name):
 
 
 def remove_instance(body, name):
-    """Body without the instance called name, and that instance's parameters."""
+    """Body without the instance called name, and that instance's words."""
     found = [line for line in body if line.split()[:1] and line.split()[0].lower() == name.lower()]
     if len(found) != 1:
         raise FitError(f"expected one instance {name}, found {len(found)}")
-    words = found[0].split()
-    parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
-    nets = [word for word in words[1:] if "=" not in word][:-1]
-    return [line for line in body if line is not found[0]], nets, words, parameters
+    return [line for line in body if line is not found[0]], found[0].split()
 
 
 def is_extracted(netlist_text, cell):

@@ -23,10 +23,9 @@ XC1 N B cap
 def test_subcircuit_body_and_removed_instance():
     ports, body = model.subcircuit_body(TOP, "top")
     assert ports == ["A", "B"]
-    rest, nets, words, parameters = model.remove_instance(body, "xl1")
+    rest, words = model.remove_instance(body, "xl1")
     assert rest == ["XC1 N B cap"]
-    assert nets == ["A", "N"]
-    assert parameters == {"l": "27n", "q": "10"}
+    assert words == ["XL1", "A", "N", "opal_ind", "l=27n", "q=10"]
 
 
 def test_missing_subcircuit_or_instance_fails():
@@ -174,3 +173,14 @@ def test_card_needs_every_parameter():
     del values["isat"]
     with pytest.raises(model.FitError):
         model.card("fit", values)
+
+
+def test_notch_admittance_follows_the_code_bits():
+    from opal import fit
+    values = {"rnotch": 40.0, "lnotch": 27e-9, "cnotch": 100e-15, "cbit0": 5e-15, "cbit1": 10e-15,
+              "cbit2": 20e-15, "cbit3": 40e-15, "rbit0": 0.0, "rbit1": 1.0, "rbit2": 0.0, "rbit3": 2.0}
+    # code 10 sets bits 1 and 3: 150 fF and 43 ohm, resonant with 27 nH at 2.5 GHz
+    omega = 1 / math.sqrt(27e-9 * 150e-15)
+    assert fit.notch_admittance(values, 10, omega) == pytest.approx(1 / 43.0)
+    # code 5 sets bits 0 and 2, which is another capacitance and off resonance there
+    assert abs(fit.notch_admittance(values, 5, omega)) < 1 / 43.0
