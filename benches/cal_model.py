@@ -52,14 +52,8 @@ def tone_levels(env, osdi, values, reference, workers):
 
 def power_sweep(env, osdi, values, code):
     """Gain from the available input to OUTP minus OUTN at 2.4 GHz, 1 dB a step."""
-    circuit = "\n".join([fit.model_circuit(env, osdi, values), f"Vdd vdd 0 {env['vdd']}"])
-    work = env["dir"] / "sweep"
-    text = fit.tone_deck(env, code, SWEEP_LEVELS_DBM, "* opal model power sweep", circuit)
-    output = ngspice.run(text, work, "sweep")
-    deck.check_temperature(output, env)
-    rows = fit.read_tones(work, len(SWEEP_LEVELS_DBM))
-    gains = [measure.db(row["diff"] / row["source"] * 2) for row in rows]
-    (work / "sweep.txt").write_text("available_dbm gain_db output_dbv\n" + "".join(
+    gains, rows = fit.model_tones(env, osdi, values, code, SWEEP_LEVELS_DBM, "sweep")
+    (env["dir"] / "sweep" / "sweep.txt").write_text("available_dbm gain_db output_dbv\n" + "".join(
         f"{level} {gain:.4f} {measure.db(row['diff']):.4f}\n" for level, gain, row in zip(SWEEP_LEVELS_DBM, gains, rows)))
     ngspice.emit("small_signal_gain_db", gains[0])
     ngspice.emit("p1db_dbm", model.p1db(SWEEP_LEVELS_DBM, gains))

@@ -18,17 +18,6 @@ def model_sweep(env, osdi, values):
     return sweep.run(dict(env, dir=env["dir"] / "model_ac"), noise=False, circuit=circuit)
 
 
-def model_tones(env, osdi, values, code):
-    """The model's power sweep at 2.4 GHz, with its differential gain at each level."""
-    circuit = "\n".join([fit.model_circuit(env, osdi, values), f"Vdd vdd 0 {env['vdd']}"])
-    work = env["dir"] / "model_tones"
-    text = fit.tone_deck(env, code, MODEL_LEVELS_DBM, "* opal model power sweep", circuit)
-    output = ngspice.run(text, work, "tones")
-    deck.check_temperature(output, env)
-    rows = fit.read_tones(work, len(MODEL_LEVELS_DBM))
-    return [measure.db(row["diff"] / row["source"]) for row in rows]
-
-
 def main():
     env = deck.corner()
     osdi, values, table, conditions = fit.fitted_model(env)
@@ -37,7 +26,7 @@ def main():
     # MODEL
     model_table, _ = model_sweep(env, osdi, values)
     model_code = measure.lowest_code([row["outn"] for row in model_table])
-    gains = model_tones(env, osdi, values, model_code)
+    gains, _ = fit.model_tones(env, osdi, values, model_code, MODEL_LEVELS_DBM, "model_tones")
     (env["dir"] / "compression.txt").write_text(
         "available_dbm gain_db\n" + "".join(f"{level} {gain:.4f}\n" for level, gain in zip(MODEL_LEVELS_DBM, gains)))
 

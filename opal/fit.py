@@ -105,6 +105,8 @@ def run_blocks(env):
         dc = {"vdd": found["v(vdd)"], "outp": found["v(outp)"], "outn": found["v(outn)"]}
     except KeyError as error:
         raise deck.BenchError(f"the blocks' operating point lacks {error}") from None
+    if abs(dc["vdd"] - env["vdd"]) > 1e-6:
+        raise deck.BenchError(f"the blocks ran at {dc['vdd']} V, corner is {env['vdd']} V")
     banks = [ngspice.read_wrdata(work / f"bank_{code}.txt", ["v(nt)"], True) for code in range(16)]
     probes = {net: ngspice.read_wrdata(work / f"probe_{net}.txt", [f"v({net})"], True)
               for net in ["outp", "outn", "lf"]}
@@ -259,6 +261,17 @@ def fit(env, blocks, waves, code, tones):
         raise model.FitError(f"fewer than two levels compress less than {FIT_COMPRESSION_DB} dB")
     values["isat"] = model.fit_isat(drive, measured)
     return values
+
+
+def model_tones(env, osdi, values, code, levels_dbm, name):
+    """The model's power sweep at 2.4 GHz, with the gain from the available input to OUTP minus OUTN."""
+    circuit = "\n".join([model_circuit(env, osdi, values), f"Vdd vdd 0 {env['vdd']}"])
+    work = env["dir"] / name
+    output = ngspice.run(tone_deck(env, code, levels_dbm, "* opal model power sweep", circuit), work, "tones")
+    deck.check_temperature(output, env)
+    rows = read_tones(work, len(levels_dbm))
+    # a matched pin carries half the source's open-circuit voltage
+    return [measure.db(2 * row["diff"] / row["source"]) for row in rows], rows
 
 
 def notch_admittance(values, code, omega):
