@@ -5,10 +5,11 @@ import math
 from opal import deck, measure, ngspice, sweep
 
 CLOCK_HZ = 20e6
-EN_S = 0.2e-6
+# en rises between a rising and a falling clock edge, so the synchroniser's first sample is no race
+EN_S = 0.2125e-6
 RESET_RELEASE_S = 0.12e-6
-STOP_S = 2.3e-6  # the latest legal done (2 us after en) plus the 100 ns gain window
 WINDOW_S = (20e-9, 100e-9)  # after done
+DONE_LIMIT_S = 2e-6  # the latest legal done after en
 TONE_DBM = -20.0  # available at RFIN in the locked rows
 COSIM = deck.ROOT / "build" / "cosim" / "opal_cal_cosim.so"
 
@@ -23,9 +24,10 @@ def tone_peak_v(dbm):
     return math.sqrt(8 * 50 * watts)
 
 
-def transient_deck(env, step_ps, ripple_hz, tone_dbm):
+def transient_deck(env, step_ps, ripple_hz, tone_dbm, en_s=EN_S):
     vdd = env["vdd"]
     period = 1 / CLOCK_HZ
+    stop_s = en_s + DONE_LIMIT_S + WINDOW_S[1]
     ripple = f"Vripple vdd_ramp vdd_src sin(0 20m {ripple_hz})" if ripple_hz else "Vripple vdd_ramp vdd_src 0"
     return "\n".join([
         deck.preamble("* opal whole-circuit calibration", env),
@@ -50,7 +52,7 @@ def transient_deck(env, step_ps, ripple_hz, tone_dbm):
         f"Vrst rst_src 0 pwl(0 0 {RESET_RELEASE_S} 0 {RESET_RELEASE_S + 0.2e-9} {vdd})",
         "Rrst rst_src rst_a 100",
         "Crst rst_a 0 5f",
-        f"Ven en_src 0 pwl(0 0 {EN_S} 0 {EN_S + 0.2e-9} {vdd})",
+        f"Ven en_src 0 pwl(0 0 {en_s} 0 {en_s + 0.2e-9} {vdd})",
         "Ren en_src en_a 100",
         "Cen en_a 0 5f",
 
@@ -71,17 +73,17 @@ def transient_deck(env, step_ps, ripple_hz, tone_dbm):
         "set wr_singlescale",
         "set wr_vecnames",
         "echo deck_temperature $temp",
-        f"tran {step_ps}p {STOP_S} 0 {step_ps}p",
+        f"tran {step_ps}p {stop_s} 0 {step_ps}p",
         "wrdata calibration.txt " + " ".join(SAVED),
         ".endc",
         ".end",
     ])
 
 
-def run_transient(env, step_ps, ripple_hz, tone_dbm, name):
+def run_transient(env, step_ps, ripple_hz, tone_dbm, name, en_s=EN_S):
     work = env["dir"] / name
     work.mkdir(parents=True, exist_ok=True)
-    output = ngspice.run(transient_deck(env, step_ps, ripple_hz, tone_dbm), work, "calibration")
+    output = ngspice.run(transient_deck(env, step_ps, ripple_hz, tone_dbm, en_s), work, "calibration")
     waves = ngspice.read_wrdata(work / "calibration.txt", SAVED, False)
     return output, waves, work
 
@@ -125,6 +127,7 @@ def main():
     parser.add_argument("--ripple-mhz", type=float, action="append", default=[])
     parser.add_argument("--step-ps", type=float, default=8.0)
     parser.add_argument("--tone-dbm", type=float, default=TONE_DBM)
+    parser.add_argument("--en-ns", type=float, default=EN_S * 1e9)
     args = parser.parse_args()
     env = deck.corner()
     if not COSIM.is_file():
@@ -138,7 +141,8 @@ def main():
     ripples = [mhz * 1e6 for mhz in args.ripple_mhz] or [0.0]
     # one ngspice process and folder for each ripple run
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(ripples)) as pool:
-        jobs = [pool.submit(run_transient, env, args.step_ps, ripple, args.tone_dbm, f"ripple_{ripple / 1e6:g}")
+        jobs = [pool.submit(run_transient, env, args.step_ps, ripple, args.tone_dbm, f"ripple_{ripple / 1e6:g}",
+                            args.en_ns * 1e-9)
                 for ripple in ripples]
         results = [job.result() for job in jobs]
 
@@ -162,6 +166,7 @@ def main():
     ngspice.emit("gain_db", min(verdict["gain_db"] for verdict in verdicts))
     ngspice.emit("margin_mv", min(verdict["margin_mv"] for verdict in verdicts))
     ngspice.emit("tone_dbm", args.tone_dbm)
+    ngspice.emit("en_ns", args.en_ns)
     ngspice.emit("reference_code", reference)
     ngspice.emit("reference_gain_db", table[reference]["gain"])
     deck.emit_run(conditions)

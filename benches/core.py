@@ -3,12 +3,12 @@ from opal import deck, measure, ngspice, sweep
 
 # schematic fixtures, so the row judges the core alone
 FIXTURES = ["opal_bias", "opal_det", "opal_ind"]
-# input match and notch inductor, read from the top level so they are set once
-TOP_PARTS = ("XCDC", "XLG", "XLSA", "XLSB", "XLF")
+# input match, notch inductor and parasitic estimates, read from the top level so they are set once
+TOP_PARTS = ("XCDC", "XLG", "XLSA", "XLSB", "XLF", "RPAR", "CPAR")
 
 
 def top_parts():
-    """The top level's match and notch inductor lines, with VSS as the bench's ground."""
+    """The top level's match, notch inductor and estimate lines, with VSS as the bench's ground."""
     lines = []
     for line in (deck.ROOT / "spice" / "opal_top.spice").read_text().splitlines():
         words = line.split()
@@ -30,10 +30,10 @@ def circuit(env):
         "Vs src 0 dc 0 ac 1",
         "Rs src rfin 50",
         *top_parts(),
-        "XCORE vdd 0 g sa sb xb nt vcas outp outn c0 c1 c2 c3 opal_core",
+        "XCORE vdd 0 g sa sb xb nt vcas g3 vg2 g2 outp outn c0 c1 c2 c3 opal_core",
         "XBIAS vdd 0 iref g vcas vbd opal_bias",
         # DRAIN returns to VDD in place of the gain stage, so the detector is only the load that OUTN sees
-        "XDET vdd 0 outn vbd vdd opal_det",
+        "XDET vdd 0 outnd vbd vdd opal_det",
         f"Cmixp outp 0 {deck.LOAD_F}",
         f"Cmixn outn 0 {deck.LOAD_F}",
     ])

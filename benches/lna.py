@@ -89,6 +89,8 @@ def main():
     ngspice.emit("gain_db", min(row["gain"] for row in rows))
     ngspice.emit("rej_2g0_db", min(row["rej_2g0"] for row in rows))
     ngspice.emit("rej_2g8_db", min(row["rej_2g8"] for row in rows))
+    ngspice.emit("rej_src_2g0_db", min(row["rej_src_2g0"] for row in rows))
+    ngspice.emit("rej_src_2g8_db", min(row["rej_src_2g8"] for row in rows))
     ngspice.emit("psrr_db", min(row["psrr"] for row in rows))
     ngspice.emit("nf_db", max(row["nf"] for row in rows))
     ngspice.emit("s11_db", max(row["s11"] for row in rows))
@@ -123,6 +125,8 @@ def main():
     ngspice.emit("untrimmed_gain_db", mid["gain"])
     ngspice.emit("untrimmed_rej_2g0_db", mid["rej_2g0"])
     ngspice.emit("untrimmed_rej_2g8_db", mid["rej_2g8"])
+    ngspice.emit("untrimmed_rej_src_2g0_db", mid["rej_src_2g0"])
+    ngspice.emit("untrimmed_rej_src_2g8_db", mid["rej_src_2g8"])
     ngspice.emit("untrimmed_nf_db", mid["nf"])
 
     deck.emit_run(conditions)

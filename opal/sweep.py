@@ -95,6 +95,7 @@ def read_code(work, code, noise):
     freq = data["scale"]
     diff = data["v(outp)"] - data["v(outn)"]
     h_in = diff / data["v(rfin)"]
+    h_source = diff / data["v(src)"]
     h_vdd = supply["v(outp)"] - supply["v(outn)"]
     row = {
         "freq": freq,
@@ -104,10 +105,16 @@ def read_code(work, code, noise):
         "outn": abs(measure.value_at(freq, data["v(outn)"], deck.TONE_HZ)),
         "psrr": measure.psrr_margin_db(freq, h_in, h_vdd, 2.3e9, 2.5e9),
         "s11": measure.db(2 * measure.value_at(freq, data["v(rfin)"] / data["v(src)"], deck.TONE_HZ) - 1),
-        "h_source": measure.value_at(freq, diff / data["v(src)"], deck.TONE_HZ),
+        "h_source": measure.value_at(freq, h_source, deck.TONE_HZ),
     }
     row["rej_2g0"] = row["gain"] - row["gain_2g0"]
     row["rej_2g8"] = row["gain"] - row["gain_2g8"]
+
+    # a blocker arrives from the antenna, so rejection is also taken from the source, where the match's
+    # tilt over frequency counts
+    source_db = {f: measure.db(measure.value_at(freq, h_source, f)) for f in (2.0e9, deck.TONE_HZ, 2.8e9)}
+    row["rej_src_2g0"] = source_db[deck.TONE_HZ] - source_db[2.0e9]
+    row["rej_src_2g8"] = source_db[deck.TONE_HZ] - source_db[2.8e9]
     if noise:
         contributions = noise_contributions((work / f"noise_{code}.txt").read_text())
         total = contributions.pop("total")

@@ -1,20 +1,23 @@
 * OPAL core
-.subckt opal_core VDD VSS G SA SB XB NT VCAS OUTP OUTN B0 B1 B2 B3
+.subckt opal_core VDD VSS G SA SB XB NT VCAS G3 VG2 G2 OUTP OUTN B0 B1 B2 B3
 
 * INPUT PAIR
-* 16 x 6 um at 4.2 mA gives gm near 30 mS and Cgg near 75 fF a side, placed in common centroid
-XM1A YA G SA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-XM1B YB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+* 96 um at 4.2 mA gives gm near 30 mS and Cgg near 75 fF a side, placed in common centroid
+* 64 fingers of 1.5 um, each contacted at one end, hold the gate to 4.9 ohm a side
+XM1A YA G SA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=64 ad=13.92 as=14.355 pd=114.56 ps=118.14
+XM1B YB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=64 ad=13.92 as=14.355 pd=114.56 ps=118.14
 
 * CASCODES
 * M3 keeps the notch node XB off M1's drain, whose Cgd would carry the code-dependent XB swing to the gate
 * 120 um holds YA and YB near 30 ohm, low enough that their swing does not detune the match
-XM3A XA VCAS YA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XM3B XB VCAS YB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* 40 fingers of 3 um hold each gate near 12 ohm
+XM3A XA G3 YA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
+XM3B XB G3 YB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
 * l=0.25 doubles ro against minimum length, which keeps the output load from reaching XB through M2
 * 120 um sets 1/gm2 near 30 ohm, which trades a loaded notch Q near 5 for a residual gain near 0.5 and lower noise
-XM2A OUTP VG2 XA VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XM2B OUTN VG2 XB VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* 40 fingers of 3 um hold each gate near 9 ohm
+XM2A OUTP G2 XA VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
+XM2B OUTN G2 XB VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
 
 * LOADS
 * 112 ohm drops 0.5 V at tt and leaves OUTP above 0.65 V at ss_cold with 0.25 V of swing
