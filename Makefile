@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 PACKAGES_STAMP := build/requirements.stamp
 
-.PHONY: help all packages cosim layout layout-png test signoff cal-tt cal-step cal-mismatch \
+.PHONY: help all packages cosim layout pex layout-png test signoff cal-tt cal-step cal-phase cal-mismatch \
 	plots plot-gain plot-corners plot-calibration plot-compression flow model-tones model-sweep \
 	model-spectrum clean
 .DEFAULT_GOAL := help
@@ -16,7 +16,7 @@ PACKAGES_STAMP := build/requirements.stamp
 help: ## list the targets
 	@awk -F ':[^#]*## ' '/^[a-z][a-z-]*:[^#]*## / { printf "  %-18s %s\n", $$1, $$2 }' $(MAKEFILE_LIST)
 
-all: cosim layout ## build the co-simulation library and the core's GDS
+all: cosim layout pex ## build the co-simulation library, the core's GDS and its merged extraction
 
 # PYTHON PACKAGES
 packages: $(PACKAGES_STAMP) ## install requirements.txt into python3, again after each change to it
@@ -53,23 +53,38 @@ $(LAYOUT_GDS): layout/opal_core.tcl
 layout-png: $(LAYOUT_GDS) ## redraw doc/opal_core_layout.png from that GDS
 	$(PYTHON_EXE) doc/opal_core_layout.py $(LAYOUT_GDS) doc/opal_core_layout.png
 
+# EXTRACTION FOR SIMULATION
+# Magic extracts one device a finger. The whole-circuit runs simulate the same netlist with each
+# device's parallel fingers merged, which signoff matches against the schematic before any run.
+PEX_NETLIST := build/pex/opal_core.spice
+
+pex: $(PEX_NETLIST) ## extract the drawn core and merge its parallel fingers into build/pex/opal_core.spice
+
+$(PEX_NETLIST): $(LAYOUT_GDS) spice/opal_core.spice opal/extraction.py
+	signoff extract signoff/opal_core.toml opal_core
+	python3 -m opal.extraction build/extracted/opal_core.spice $@
+
 # TESTS AND SIGN-OFF
 test: packages cosim ## run the pytest cases of the measurement code, the plots and the logic
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: packages cosim layout ## run the whole sign-off of signoff/opal.toml
+signoff: packages cosim pex ## run the whole sign-off of signoff/opal.toml
 	signoff run signoff/opal.toml
 
-cal-tt: packages cosim layout ## calibrate the whole circuit at tt, the FSM co-simulated
+cal-tt: packages cosim pex ## calibrate the whole circuit at tt, the FSM co-simulated
 	signoff sim signoff/opal.toml cal --corner tt
 
 # The whole-circuit run at a 4 ps step, against the 8 ps of sign-off, for the integration warp of the notch.
-cal-step: packages cosim layout ## the calibration at tt at a 4 ps step
+cal-step: packages cosim pex ## the calibration at tt at a 4 ps step
 	signoff sim signoff/opal.toml cal_step4 --corner tt
+
+# The calibration with en a quarter clock later, between a falling and a rising edge.
+cal-phase: packages cosim pex ## the calibration at tt with en at another phase of the clock
+	signoff sim signoff/opal.toml cal_phase --corner tt
 
 # Thirty fixed-seed mismatch samples of the whole-circuit calibration at tt with the -30 dBm tone,
 # which CI has no time for.
-cal-mismatch: packages cosim layout ## thirty mismatch samples of the calibration with the -30 dBm tone
+cal-mismatch: packages cosim pex ## thirty mismatch samples of the calibration with the -30 dBm tone
 	signoff sim signoff/opal.toml cal_weak --corner tt --samples 30
 
 # PLOTS
@@ -79,16 +94,16 @@ cal-mismatch: packages cosim layout ## thirty mismatch samples of the calibratio
 
 plots: layout-png plot-gain plot-corners plot-calibration plot-compression ## every plot under doc/plots and the layout picture
 
-plot-gain: packages layout ## gain against frequency for every code at tt (lna)
+plot-gain: packages pex ## gain against frequency for every code at tt (lna)
 	PYTHONPATH=. python3 doc/plots/gain_by_code.py doc/plots/gain_by_code.png
 
-plot-corners: packages layout ## gain, rejection and noise figure at the trimmed code by corner (lna)
+plot-corners: packages pex ## gain, rejection and noise figure at the trimmed code by corner (lna)
 	PYTHONPATH=. python3 doc/plots/corners.py doc/plots/corners.png
 
-plot-calibration: packages cosim layout ## code, OUTN amplitude and done during calibration at tt (cal, 9 min)
+plot-calibration: packages cosim pex ## code, OUTN amplitude and done during calibration at tt (cal, 9 min)
 	PYTHONPATH=. python3 doc/plots/calibration.py doc/plots/calibration.png
 
-plot-compression: packages layout ## the model's compression at 2.4 GHz by corner (model)
+plot-compression: packages pex ## the model's compression at 2.4 GHz by corner (model)
 	PYTHONPATH=. python3 doc/plots/compression.py doc/plots/compression.png
 
 # LOGIC FLOW
@@ -97,13 +112,13 @@ flow: ## run opal_cal through the OpenROAD flow into build/flow, and print its v
 
 # RECORDS ON THE MODEL
 # The model stands in for the LNA's transistors, and the detector, comparator and FSM run as in cal.
-model-tones: packages cosim layout ## calibration around the model at tt, tone from -40 to -5 dBm (about 25 min)
+model-tones: packages cosim pex ## calibration around the model at tt, tone from -40 to -5 dBm (about 25 min)
 	signoff sim signoff/opal.toml cal_model_tones --corner tt --samples 0
 
-model-sweep: packages layout ## the model's gain from -40 to 0 dBm at 2.4 GHz at tt
+model-sweep: packages pex ## the model's gain from -40 to 0 dBm at 2.4 GHz at tt
 	signoff sim signoff/opal.toml cal_model_sweep --corner tt --samples 0
 
-model-spectrum: packages layout ## 1 us of output with a -15 dBm blocker at 2.0 GHz at tt (about 4 min)
+model-spectrum: packages pex ## 1 us of output with a -15 dBm blocker at 2.0 GHz at tt (about 4 min)
 	signoff sim signoff/opal.toml cal_model_spectrum --corner tt --samples 0
 
 clean: ## remove the co-simulation library, the GDS and the plots' runs

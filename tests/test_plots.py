@@ -70,13 +70,18 @@ def test_figures_garbled(tmp_path):
 CELLS = "* opal_bias\n.subckt opal_bias VDD VSS\n.ends\n{comment}\n.subckt opal_core VDD VSS G\nX0 a b c d n\n.ends\n"
 
 
-def test_check_extracted(tmp_path):
-    (tmp_path / "cells.spice").write_text(CELLS.format(comment="* opal_core, extracted by Magic"))
+@pytest.mark.parametrize("comment", [
+    "* opal_core, extracted by Magic",
+    "* opal_core, extracted by the project\n* opal_core",
+])
+def test_check_extracted(tmp_path, comment):
+    (tmp_path / "cells.spice").write_text(CELLS.format(comment=comment))
     runs.check_extracted(tmp_path)
 
 
 @pytest.mark.parametrize("text, message", [
     (CELLS.format(comment="* opal_core"), "schematic"),
+    (CELLS.replace("* opal_bias", "* opal_bias, extracted by Magic").format(comment="* opal_core"), "schematic"),
     ("* opal_bias, extracted by Magic\n.subckt opal_bias VDD VSS\n.ends\n", "no opal_core"),
 ])
 def test_check_schematic(tmp_path, text, message):

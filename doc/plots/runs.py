@@ -1,5 +1,6 @@
 import argparse
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -48,9 +49,15 @@ def check_extracted(folder):
         lines = cells.read_text().lower().splitlines()
     except OSError as error:
         raise RunError(f"cannot read {cells}: {error}") from error
-    for before, line in zip([""] + lines, lines):
+    for index, line in enumerate(lines):
         if line.split()[:2] == [".subckt", "opal_core"]:
-            if "extracted" not in before:
+            # signoff heads the cell with a comment block, which names an extraction by Magic or the project
+            comments = []
+            for before in reversed(lines[:index]):
+                if not before.startswith("*"):
+                    break
+                comments.append(before)
+            if not any(re.match(r"\*\s*opal_core, extracted by", comment) for comment in comments):
                 raise RunError(f"{cells} holds the schematic of opal_core")
             return
     raise RunError(f"{cells} holds no opal_core")
