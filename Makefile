@@ -3,6 +3,7 @@ COSIM_SO  := $(COSIM_DIR)/opal_cal_cosim.so
 COSIM_RTL := rtl/opal_cal_cosim.sv rtl/opal_cal.sv
 
 LAYOUT_GDS := build/gds/opal_core.gds
+LAYOUT_LEF := build/gds/opal_core.lef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 PACKAGES_STAMP := build/requirements.stamp
@@ -39,15 +40,15 @@ $(COSIM_SO): $(COSIM_RTL)
 	test -f $@ || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
 
 # LAYOUT
-layout: $(LAYOUT_GDS) ## draw opal_core with Magic into build/gds/opal_core.gds
+layout: $(LAYOUT_GDS) $(LAYOUT_LEF) ## draw opal_core with Magic into build/gds/opal_core.gds and its LEF
 
 # Magic reads its commands from stdin once the script stops, so a script error ends at EOF
-# and leaves no GDS behind.
-$(LAYOUT_GDS): layout/opal_core.tcl
-	mkdir -p $(dir $@)
-	rm -f $@
+# and leaves no GDS or LEF behind. The one run writes both.
+$(LAYOUT_GDS) $(LAYOUT_LEF) &: layout/opal_core.tcl
+	mkdir -p $(dir $(LAYOUT_GDS))
+	rm -f $(LAYOUT_GDS) $(LAYOUT_LEF)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/opal_core.tcl < /dev/null > build/gds/opal_core.log 2>&1
-	test -f $@ || { tail -n 30 build/gds/opal_core.log; exit 1; }
+	test -f $(LAYOUT_GDS) && test -f $(LAYOUT_LEF) || { tail -n 30 build/gds/opal_core.log; exit 1; }
 
 # The picture is committed, so it is remade by hand after a layout change.
 layout-png: $(LAYOUT_GDS) ## redraw doc/opal_core_layout.png from that GDS

@@ -1,19 +1,20 @@
 # DEVICE SIZES
 # Each group follows spice/opal_core.spice. Transistor widths are per finger here,
 # where the netlist gives the total.
-set m1_w 6              ;# XM1A, XM1B
+set m1_w 1.5            ;# XM1A, XM1B
 set m1_l 0.15
-set m1_nf 16
-set m1_unit_nf 4        ;# fingers in one common-centroid unit, an even number of units a side
+set m1_nf 64
+set m1_unit_nf 16       ;# fingers in one common-centroid unit
+set m1_rows 2
 set m1_dummy_nf 2
 
-set m3_w 10             ;# XM3A, XM3B
+set m3_w 3              ;# XM3A, XM3B
 set m3_l 0.15
-set m3_nf 12
+set m3_nf 40
 
-set m2_w 10             ;# XM2A, XM2B
+set m2_w 3              ;# XM2A, XM2B
 set m2_l 0.25
-set m2_nf 12
+set m2_nf 40
 
 set rla_w 5.73          ;# XRLA
 set rla_l 0.7
@@ -47,7 +48,16 @@ set rdg_w 0.69          ;# XRDG
 set rdg_l 9
 set cgg_w 2             ;# XCGG
 
+# WIRING
+set s_h 3.0               ;# SA and SB buses
+set s_gap 1.4
+set t_h 1.2             ;# YA and YB tracks
+set c_h 2.4             ;# plates between the cascodes
+set rail_h 4.0            ;# VSS rail
+set nt_w 4.0              ;# NT bus
+
 set gds_file build/gds/opal_core.gds
+set lef_file build/gds/opal_core.lef
 
 # HELPERS
 drc off
@@ -133,6 +143,8 @@ set implant 0.125
 set ring 0.17
 
 # INPUT PAIR
+# Two rows of ABBA columns, each column one side in both rows. The rows face each other across the
+# source channel, sources running in to it and drains out to a channel above and below.
 set p1 [pitch $m1_l]
 set unit [device sky130_fd_pr__nfet_01v8 w $m1_w l $m1_l nf $m1_unit_nf]
 set dummy [device sky130_fd_pr__nfet_01v8 w $m1_w l $m1_l nf $m1_dummy_nf]
@@ -140,142 +152,238 @@ set ring_unit [expr {[lindex $unit 1] - $implant}]
 set ring_dummy [expr {[lindex $dummy 1] - $implant}]
 set ring1_y [expr {[lindex $unit 2] - $implant}]
 set unit_pitch [expr {2 * $ring_unit - $ring}]
-set units_a [expr {$m1_nf / $m1_unit_nf}]
-if {$units_a % 2} {error "M1 needs an even number of units a side for ABBA"}
-set units [expr {2 * $units_a}]
+set columns [expr {2 * $m1_nf / $m1_unit_nf / $m1_rows}]
+if {$columns % 4} {error "M1 needs columns in fours for ABBA"}
+set pattern [string repeat ABBA [expr {$columns / 4}]]
 set half1 [expr {$m1_w / 2.0}]
+set via1_h [expr {$m1_w - 0.3}]
 
-# units on shared guard rings
-set pattern [string repeat ABBA [expr {$units / 4}]]
-for {set i 0} {$i < $units} {incr i} {
-    set x [expr {($i - ($units - 1) / 2.0) * $unit_pitch}]
+# source channel: SA above SB, with G's pad between them
+set s_y(SA) [expr {($s_gap + $s_h) / 2.0}]
+set s_y(SB) [expr {-$s_y(SA)}]
+set row_y [expr {$s_gap / 2.0 + $s_h + 0.4 + $ring1_y}]
+# drain channels: YB nearer the top row and YA nearer the bottom row
+set t_pitch [expr {$t_h + 0.6}]
+set d_y(top,YB) [expr {$row_y + $ring1_y + 0.4 + $t_h / 2.0}]
+set d_y(top,YA) [expr {$d_y(top,YB) + $t_pitch}]
+set d_y(bottom,YA) [expr {-$d_y(top,YB)}]
+set d_y(bottom,YB) [expr {-$d_y(top,YA)}]
+
+for {set i 0} {$i < $columns} {incr i} {
+    set x [expr {($i - ($columns - 1) / 2.0) * $unit_pitch}]
     set side [string index $pattern $i]
-    place m1[string tolower $side]_$i $unit $x 0
+    foreach row {bottom top} sign {-1 1} {
+        place m1[string tolower $side]_${row}_$i $unit $x [expr {$sign * $row_y}]
+    }
     lappend unit_x $x
     lappend unit_side $side
 }
 set x_last [lindex $unit_x end]
 set x_dummy [expr {$x_last + $ring_unit + $ring_dummy - $ring}]
-place m1_dummy_left $dummy [expr {-$x_dummy}] 0
-place m1_dummy_right $dummy $x_dummy 0
 set array_edge [expr {$x_dummy + $ring_dummy}]
+foreach row {bottom top} sign {-1 1} {
+    set y [expr {$sign * $row_y}]
+    place m1_dummy_left_$row $dummy [expr {-$x_dummy}] $y
+    place m1_dummy_right_$row $dummy $x_dummy $y
 
-# dummy terminals on the outer guard ring
-foreach sign {-1 1} {
-    set inner [expr {$sign * ($x_last + $ring_unit - $ring / 2.0 + 0.3)}]
-    set outer [expr {$sign * ($array_edge + 0.06)}]
-    rect m1 $inner [expr {-$ring1_y}] $outer $ring1_y
-    set edge [expr {$sign * ($array_edge - $ring / 2.0)}]
-    crect mcon $edge 0 $ring [expr {2 * $half1}]
-}
-
-# Gate bars over the alternating poly contacts. One strap in metal 3 joins them at the centre,
-# because a metal 1 strap over a guard ring put about 1 fF on G for each ring.
-set gate_lo [expr {$half1 + 0.16}]
-set gate_hi [expr {$half1 + 0.46}]
-set gate_y [expr {($gate_lo + $gate_hi) / 2.0}]
-set gate_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.1}]
-rect m1 [expr {-$gate_x}] $gate_lo $gate_x $gate_hi
-rect m1 [expr {-$gate_x}] [expr {-$gate_lo}] $gate_x [expr {-$gate_hi}]
-via 1 3 0 $gate_y 0.3 0.3
-via 1 3 0 [expr {-$gate_y}] 0.3 0.3
-rect m3 -0.2 [expr {-$gate_y}] 0.2 $gate_y
-
-# drain and source buses over the fingers
-set bus_h 0.7
-array set bus_y [list YA [expr {0.75 * $half1}] YB [expr {0.25 * $half1}] \
-    SB [expr {-0.25 * $half1}] SA [expr {-0.75 * $half1}]]
-set bus_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.2}]
-foreach net {YA YB SB SA} {
-    rect m2 [expr {-$bus_x}] [expr {$bus_y($net) - $bus_h / 2}] $bus_x [expr {$bus_y($net) + $bus_h / 2}]
-}
-foreach x $unit_x side $unit_side {
-    for {set j 0} {$j <= $m1_unit_nf} {incr j} {
-        set net [expr {$j % 2 ? "Y$side" : "S$side"}]
-        finger_via [expr {$x + ($j - $m1_unit_nf / 2.0) * $p1}] $bus_y($net) [expr {$bus_h - 0.2}]
+    # dummy terminals on the outer guard ring
+    foreach side {-1 1} {
+        set inner [expr {$side * ($x_last + $ring_unit - $ring / 2.0 + 0.3)}]
+        set outer [expr {$side * ($array_edge + 0.06)}]
+        rect m1 $inner [expr {$y - $ring1_y}] $outer [expr {$y + $ring1_y}]
+        crect mcon [expr {$side * ($array_edge - $ring / 2.0)}] $y $ring [expr {2 * $half1}]
     }
 }
 
+# source and drain strips in metal 2, each source strip running from one row to the other
+foreach x $unit_x side $unit_side {
+    for {set j 0} {$j <= $m1_unit_nf} {incr j} {
+        set xf [expr {$x + ($j - $m1_unit_nf / 2.0) * $p1}]
+        foreach row {bottom top} sign {-1 1} {
+            finger_via $xf [expr {$sign * $row_y}] $via1_h
+        }
+        if {$j % 2 == 0} {
+            rect m2 [expr {$xf - 0.15}] [expr {-$row_y - $via1_h / 2}] [expr {$xf + 0.15}] [expr {$row_y + $via1_h / 2}]
+        } else {
+            foreach row {bottom top} sign {-1 1} {
+                set far [expr {$d_y($row,Y$side) + $sign * $t_h / 2.0}]
+                rect m2 [expr {$xf - 0.15}] [expr {$sign * ($row_y - $via1_h / 2)}] [expr {$xf + 0.15}] $far
+            }
+        }
+    }
+    # a metal 2 plate under the column's own buses, with via2 on every strip
+    set span [expr {$m1_unit_nf / 2.0 * $p1}]
+    rect m2 [expr {$x - $span - 0.2}] [expr {$s_y(S$side) - $s_h / 2}] [expr {$x + $span + 0.2}] [expr {$s_y(S$side) + $s_h / 2}]
+    for {set j 0} {$j <= $m1_unit_nf} {incr j 2} {
+        crect via2 [expr {$x + ($j - $m1_unit_nf / 2.0) * $p1}] $s_y(S$side) 0.4 [expr {$s_h - 0.4}]
+    }
+    set span [expr {($m1_unit_nf / 2.0 - 1) * $p1}]
+    foreach row {bottom top} {
+        set y $d_y($row,Y$side)
+        rect m2 [expr {$x - $span - 0.2}] [expr {$y - $t_h / 2}] [expr {$x + $span + 0.2}] [expr {$y + $t_h / 2}]
+        for {set j 1} {$j < $m1_unit_nf} {incr j 2} {
+            crect via2 [expr {$x + ($j - $m1_unit_nf / 2.0) * $p1}] $y 0.4 [expr {$t_h - 0.4}]
+        }
+    }
+}
+
+# Source buses in metal 3 and 4, wide and short for the degeneration. SA and SB have their pins at
+# the centre.
+set s_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.4}]
+foreach net {SA SB} {
+    foreach layer {m3 m4} {
+        rect $layer [expr {-$s_x}] [expr {$s_y($net) - $s_h / 2}] $s_x [expr {$s_y($net) + $s_h / 2}]
+    }
+    for {set x [expr {-$s_x + 0.5}]} {$x < $s_x - 0.4} {set x [expr {$x + 0.8}]} {
+        crect via3 $x $s_y($net) 0.4 [expr {$s_h - 0.4}]
+    }
+}
+
+# Drain tracks in metal 3 and 4. YA's reach a strap left of the array and YB's one to the right,
+# which also meet the cascode's sources.
+set strap_x [expr {$array_edge + 1.1}]
+foreach net {YA YB} sign {-1 1} {
+    foreach row {bottom top} {
+        set y $d_y($row,$net)
+        foreach layer {m3 m4} {
+            rect $layer [expr {$sign * $strap_x}] [expr {$y - $t_h / 2}] [expr {-$sign * $s_x}] [expr {$y + $t_h / 2}]
+        }
+        for {set x [expr {-$s_x + 0.5}]} {$x < $s_x - 0.4} {set x [expr {$x + 0.8}]} {
+            crect via3 $x $y 0.4 [expr {$t_h - 0.4}]
+        }
+    }
+}
+
+# Gate bars over the alternating poly contacts, joined by a metal 2 strap through the centre ring,
+# which carries G's pad between the source buses
+set gate_lo [expr {$half1 + 0.14}]
+set gate_hi [expr {$half1 + 0.62}]
+set gate_y [expr {($gate_lo + $gate_hi) / 2.0}]
+set gate_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.1}]
+foreach y [list [expr {-$row_y - $gate_y}] [expr {-$row_y + $gate_y}] [expr {$row_y - $gate_y}] [expr {$row_y + $gate_y}]] {
+    crect m1 0 $y [expr {2 * $gate_x}] [expr {$gate_hi - $gate_lo}]
+    via 1 2 0 $y 0.26 0.26
+}
+rect m2 -0.15 [expr {-$row_y - $gate_y}] 0.15 [expr {$row_y + $gate_y}]
+via 2 4 0 0 0.4 0.4
+
+# rings tied across the source channel
+foreach x $unit_x {
+    set edge [expr {$x - $unit_pitch / 2.0}]
+    rect li [expr {$edge - 0.165}] [expr {-$row_y + $ring1_y - 0.1}] [expr {$edge + 0.165}] [expr {$row_y - $ring1_y + 0.1}]
+}
+set base [expr {$d_y(bottom,YB) - $t_h / 2.0 - 0.4}]
+set pair_top [expr {$d_y(top,YA) + $t_h / 2.0}]
+
 # CASCODES
-# M3 stands on the pair and M2 on M3, each mirrored about the centre on a shared ring.
-# Sources are on the lower bar and drains on the upper bar, so the outer fingers are sources.
-set below $ring1_y
+# M3 stands on the pair and M2 on M3, each mirrored about the centre on a shared ring. Sources run
+# down and drains up in metal 2, M3's sources to a plate that meets the YA and YB straps, M3's drains
+# and M2's sources to the XA and XB plates between the two, and M2's drains to the OUTP and OUTN
+# plates below the loads.
+set below [expr {$pair_top + 0.6 + $c_h + 0.4}]
+set m3_plate [expr {$pair_top + 0.6 + $c_h / 2.0}]
 foreach stage {m3 m2} {
     set w [set ${stage}_w]
     set l [set ${stage}_l]
     set nf [set ${stage}_nf]
     set p [pitch $l]
+    set h [expr {$w - 0.3}]
     set cell [device sky130_fd_pr__nfet_01v8 w $w l $l nf $nf]
     set ring_y($stage) [expr {[lindex $cell 2] - $implant}]
     set x [expr {[lindex $cell 1] - $implant - $ring / 2.0}]
-    set y [expr {$below + 0.6 + $ring_y($stage)}]
+    set y [expr {$below + $ring_y($stage)}]
     place ${stage}a $cell [expr {-$x}] $y
     place ${stage}b $cell $x $y
-    set low($stage) [expr {$y - 0.375 * $w}]
-    set high($stage) [expr {$y + 0.375 * $w}]
-    set bar [expr {$nf / 2.0 * $p + 0.2}]
+    set src_end($stage) [expr {$y - $ring_y($stage) - 0.4 - $c_h}]
+    set drn_end($stage) [expr {$y + $ring_y($stage) + 0.4 + $c_h}]
     foreach sign {-1 1} {
         set xc [expr {$sign * $x}]
-        foreach bar_y [list $low($stage) $high($stage)] {
-            rect m2 [expr {$xc - $bar}] [expr {$bar_y - 0.5}] [expr {$xc + $bar}] [expr {$bar_y + 0.5}]
-        }
         for {set k 0} {$k <= $nf} {incr k} {
-            finger_via [expr {$xc + ($k - $nf / 2.0) * $p}] [expr {$k % 2 ? $high($stage) : $low($stage)}] 0.8
+            set xf [expr {$xc + ($k - $nf / 2.0) * $p}]
+            finger_via $xf $y $h
+            if {$k % 2} {
+                rect m2 [expr {$xf - 0.15}] [expr {$y - $h / 2}] [expr {$xf + 0.15}] $drn_end($stage)
+            } else {
+                rect m2 [expr {$xf - 0.15}] $src_end($stage) [expr {$xf + 0.15}] [expr {$y + $h / 2}]
+            }
         }
     }
 
     # gate bars above and below the fingers, joined across the shared ring
-    set gate_mid($stage) [expr {$w / 2.0 + 0.36}]
+    set gate_mid($stage) [expr {$w / 2.0 + 0.38}]
     set gate_end($stage) [expr {$x + $nf / 2.0 * $p + 0.1}]
     foreach sign {-1 1} {
-        crect m1 0 [expr {$y + $sign * $gate_mid($stage)}] [expr {2 * $gate_end($stage)}] 0.4
+        crect m1 0 [expr {$y + $sign * $gate_mid($stage)}] [expr {2 * $gate_end($stage)}] 0.48
     }
-    crect m1 0 $y 0.3 [expr {2 * $gate_mid($stage) + 0.4}]
+    crect m1 0 $y 0.3 [expr {2 * $gate_mid($stage) + 0.48}]
 
     # rings tied to the ring below
+    set low [expr {$stage eq "m3" ? $row_y + $ring1_y : $stage_y(m3) + $ring_y(m3)}]
     foreach tie [list [expr {-$x}] 0 $x] {
-        rect li [expr {$tie - 0.25}] [expr {$below - 0.1}] [expr {$tie + 0.25}] [expr {$y - $ring_y($stage) + 0.1}]
+        rect li [expr {$tie - 0.25}] [expr {$low - 0.1}] [expr {$tie + 0.25}] [expr {$y - $ring_y($stage) + 0.1}]
     }
     set stage_x($stage) $x
     set stage_y($stage) $y
-    set below [expr {$y + $ring_y($stage)}]
+    set stage_p($stage) $p
+    set below [expr {$y + $ring_y($stage) + 0.4 + $c_h + 0.4}]
 }
 set x2 $stage_x(m2)
-set p2 [pitch $m2_l]
-set bar2_x [expr {$m2_nf / 2.0 * $p2 + 0.2}]
-set out_y $high(m2)
+set x3 $stage_x(m3)
 set m2_edge [expr {2 * $x2 + $ring / 2.0}]
+set bar2_x [expr {$m2_nf / 2.0 * $stage_p(m2) + 0.2}]
+set bar3_x [expr {$m3_nf / 2.0 * $stage_p(m3) + 0.2}]
 
-# VCAS on M3's lower gate bar, carried out to both decoupling capacitors
-set x_vcas [expr {$array_edge + 1.1}]
-set vcas_y [expr {$stage_y(m3) - $gate_mid(m3)}]
-crect m1 0 $vcas_y [expr {2 * $x_vcas + 0.8}] 0.4
-
-# identical YA and YB runs from the pair to M3's sources
-set run_lo [expr {$bus_y(YB) - $bus_h / 2}]
-foreach net {YA YB} sign {-1 1} {
-    set x [expr {$sign * $stage_x(m3)}]
-    rect m3 [expr {$x - 0.3}] $run_lo [expr {$x + 0.3}] [expr {$low(m3) + 0.25}]
-    via 2 3 $x $bus_y($net) 0.4 0.4
-    via 2 3 $x $low(m3) 0.4 0.6
+# M3's source plates in metal 2 and 3, out to the YA and YB straps
+foreach sign {-1 1} {
+    set x [expr {$sign * $x3}]
+    set in [expr {$sign * ($x3 - $bar3_x)}]
+    rect m2 $in [expr {$m3_plate - $c_h / 2}] [expr {$sign * $strap_x}] [expr {$m3_plate + $c_h / 2}]
+    rect m3 $in [expr {$m3_plate - $c_h / 2}] [expr {$sign * ($strap_x + 0.5)}] [expr {$m3_plate + $c_h / 2}]
+    for {set k 0} {$k <= $m3_nf} {incr k 2} {
+        crect via2 [expr {$x + ($k - $m3_nf / 2.0) * $stage_p(m3)}] $m3_plate 0.4 [expr {$c_h - 0.4}]
+    }
+}
+foreach sign {-1 1} {
+    set x [expr {$sign * $strap_x}]
+    foreach layer {m3 m4} {
+        rect $layer [expr {$x - 0.5}] [expr {$d_y(bottom,YB) - $t_h / 2}] [expr {$x + 0.5}] [expr {$m3_plate + $c_h / 2}]
+    }
+    for {set y [expr {$d_y(bottom,YB) - $t_h / 2 + 0.4}]} {$y < $m3_plate + $c_h / 2 - 0.3} {set y [expr {$y + 0.8}]} {
+        crect via3 $x $y 0.6 0.4
+    }
 }
 
-# XA and XB from M3's drains to M2's sources, with equal stubs out to the sides between the rings.
+# XA and XB plates in metals 2 to 4 between M3 and M2, carried out as equal stubs past M2's ring.
 # XB's stub ends at the notch inductor's pin and XCXB, and XA's ends open so both carry the same wire.
-set stub_y [expr {($high(m3) + $low(m2)) / 2.0}]
-set stub_x [expr {$m2_edge + 1.0}]
+set stub_y [expr {$stage_y(m3) + $ring_y(m3) + 0.4 + $c_h / 2.0}]
+set stub_x [expr {$m2_edge + 1.5}]
+set inner [expr {min($x3 - $bar3_x, $x2 - $bar2_x) + 0.2}]
+foreach sign {-1 1} {
+    foreach layer {m2 m3 m4} {
+        rect $layer [expr {$sign * $inner}] [expr {$stub_y - $c_h / 2}] [expr {$sign * $stub_x}] [expr {$stub_y + $c_h / 2}]
+    }
+    for {set x [expr {$inner + 0.3}]} {$x < $stub_x - 0.3} {set x [expr {$x + 0.8}]} {
+        crect via2 [expr {$sign * $x}] [expr {$stub_y - $c_h / 4}] 0.4 [expr {$c_h / 2 - 0.3}]
+        crect via3 [expr {$sign * $x}] [expr {$stub_y + $c_h / 4}] 0.4 [expr {$c_h / 2 - 0.3}]
+    }
+}
+pin XB m4 [expr {$stub_x - 1.0}] [expr {$stub_y - $c_h / 2}] $stub_x [expr {$stub_y + $c_h / 2}] 6
+
+# M2's drain plates, the OUTP and OUTN buses
+set out_y [expr {$stage_y(m2) + $ring_y(m2) + 0.4 + $c_h / 2.0}]
 foreach sign {-1 1} {
     set x [expr {$sign * $x2}]
-    rect m3 [expr {$x - 0.3}] [expr {$high(m3) - 0.3}] [expr {$x + 0.3}] [expr {$low(m2) + 0.3}]
-    via 2 3 $x $high(m3) 0.4 0.6
-    via 2 3 $x $low(m2) 0.4 0.6
-    rect m3 $x [expr {$stub_y - 0.25}] [expr {$sign * $stub_x}] [expr {$stub_y + 0.25}]
+    rect m2 [expr {$x - $bar2_x}] [expr {$out_y - $c_h / 2}] [expr {$x + $bar2_x}] [expr {$out_y + $c_h / 2}]
 }
-pin XB m3 [expr {$stub_x - 0.6}] [expr {$stub_y - 0.25}] $stub_x [expr {$stub_y + 0.25}] 6
+
+# G3 on M3's lower gate bar and VCAS beside it, out to both sides
+set x_vcas [expr {max($strap_x + 1.6, $stub_x + 0.5)}]
+set g3_y [expr {$stage_y(m3) - $gate_mid(m3)}]
+crect m1 0 $g3_y [expr {2 * ($x_vcas - 0.8)}] 0.48
 
 # LOADS
-# Each load stands 0.6 um above its cascode's ring, and the VDD rail runs over the higher top pad.
-set load_base [expr {$below + 0.6}]
+# Each load stands 0.6 um above M2's drain plate, and the VDD rail runs over the higher top pad.
+set load_base [expr {$out_y + $c_h / 2.0 + 0.6}]
 set vdd_y $load_base
 foreach name {rla rlb} w [list $rla_w $rlb_w] l [list $rla_l $rlb_l] sign {-1 1} {
     set cell [device [resistor $w] w $w l $l]
@@ -288,21 +396,20 @@ foreach name {rla rlb} w [list $rla_w $rlb_w] l [list $rla_l $rlb_l] sign {-1 1}
     set vdd_y [expr {max($vdd_y, $y + $pad)}]
 }
 foreach x [list [expr {-$x2}] $x2] {
-    rect li [expr {$x - 0.25}] [expr {$below - 0.1}] [expr {$x + 0.25}] [expr {$load_base + 0.1}]
+    rect li [expr {$x - 0.25}] [expr {$stage_y(m2) + $ring_y(m2) - 0.1}] [expr {$x + 0.25}] [expr {$load_base + 0.1}]
 }
 
-# drain taps on a drain finger next to the centre, mirrored
-set k_out [expr {($m2_nf / 2) % 2 ? $m2_nf / 2 : $m2_nf / 2 - 1}]
-set x_out [expr {$x2 + ($k_out - $m2_nf / 2.0) * $p2}]
-foreach net {OUTP OUTN} name {rla rlb} sign {-1 1} index {9 10} {
-    set x [expr {$sign * $x_out}]
-    set top $load_bottom($name)
-    pin $net m2 [expr {$x - 0.3}] [expr {$out_y - 0.5}] [expr {$x + 0.3}] [expr {$top + 0.4}] $index
-    via 1 2 $x $top 0.4 0.6
+# each drain plate reaches its load's lower pad across the pad's width
+foreach net {OUTP OUTN} name {rla rlb} sign {-1 1} index {12 13} {
+    set x [expr {$sign * $x2}]
+    set half [expr {$load_pad($name) / 2}]
+    crect via1 $x $load_bottom($name) $load_pad($name) 0.6
+    pin $net m2 [expr {$x - $half}] $out_y [expr {$x + $half}] [expr {$load_bottom($name) + 0.3}] $index
 }
 
 # UPPER CASCODE GATE
-# XRG2 lies on its side right of M2B, level with M2's upper gate bar, which runs on to its near end.
+# XRG2 lies on its side right of M2B, level with M2's upper gate bar, which carries G2's pin just short
+# of XRG2's near end, where VG2's pin stands.
 set rg2 [device [resistor $rg2_w] w $rg2_w l $rg2_l]
 set pad_rg2 [expr {[lindex $rg2 2] - 1.2}]
 set vg2_y [expr {$stage_y(m2) + $gate_mid(m2)}]
@@ -310,7 +417,8 @@ set x_rg2 [expr {$m2_edge + 0.6 + [lindex $rg2 2] - $implant}]
 place xrg2 $rg2 $x_rg2 $vg2_y 90
 set vg2_x [expr {$x_rg2 - $pad_rg2}]
 set rg2_vdd [expr {$x_rg2 + $pad_rg2}]
-rect m1 $gate_end(m2) [expr {$vg2_y - 0.2}] $vg2_x [expr {$vg2_y + 0.2}]
+rect m1 $gate_end(m2) [expr {$vg2_y - 0.24}] [expr {$m2_edge + 0.6}] [expr {$vg2_y + 0.24}]
+pin G2 m1 [expr {$m2_edge - 0.4}] [expr {$vg2_y - 0.24}] [expr {$m2_edge + 0.6}] [expr {$vg2_y + 0.24}] 11
 via 1 4 $vg2_x $vg2_y 0.32 0.32
 via 1 2 $rg2_vdd $vg2_y 0.32 0.32
 
@@ -329,12 +437,12 @@ rect m2 [expr {$rg2_vdd - 0.3}] $vg2_y [expr {$rg2_vdd + 0.3}] $vdd_y
 pin VDD m2 [expr {-$x_vcas}] [expr {$vdd_y - 0.5}] [expr {$rg2_vdd + 0.3}] [expr {$vdd_y + 0.5}] 1
 
 # VSS RAIL
-set vss_lo [expr {-$ring1_y - 1.33}]
-set vss_hi [expr {-$ring1_y - 0.53}]
+set vss_hi [expr {$base - 0.5}]
+set vss_lo [expr {$vss_hi - $rail_h}]
 set vss_y [expr {($vss_lo + $vss_hi) / 2.0}]
 foreach x $unit_x {
     foreach edge [list [expr {$x - $unit_pitch / 2.0}] [expr {$x + $unit_pitch / 2.0}]] {
-        rect li [expr {$edge - 0.165}] [expr {$vss_y - 0.3}] [expr {$edge + 0.165}] [expr {-$ring1_y + 0.1}]
+        rect li [expr {$edge - 0.165}] [expr {$vss_y - 0.3}] [expr {$edge + 0.165}] [expr {-$row_y - $ring1_y + 0.1}]
         crect mcon $edge $vss_y 0.17 0.4
     }
 }
@@ -349,14 +457,16 @@ set decap_top [expr {$y_decap + [lindex $decap 2]}]
 foreach sign {-1 1} {
     set xc [expr {$sign * $x_decap}]
     rect m3 [expr {$xc - [lindex $decap 1]}] $decap_top [expr {$xc + [lindex $decap 1]}] $vss_hi
-    for {set x [expr {$xc - [lindex $decap 1] + 1}]} {$x < $xc + [lindex $decap 1] - 1} {set x [expr {$x + 3}]} {
-        crect via2 $x $vss_y 0.4 0.4
-    }
     set x [expr {$sign * $x_vcas}]
-    rect m4 [expr {$x - 0.5}] [expr {$decap_top - 2}] [expr {$x + 0.5}] [expr {$vcas_y + 0.3}]
-    via 1 4 $x $vcas_y 0.4 0.4
+    rect m4 [expr {$x - 0.5}] [expr {$decap_top - 2}] [expr {$x + 0.5}] [expr {$g3_y - 0.6}]
 }
-pin VCAS m4 [expr {$x_vcas - 0.5}] [expr {$vcas_y - 2}] [expr {$x_vcas + 0.5}] [expr {$vcas_y - 1}] 8
+# the top plates meet in metal 5, clear of each plate's metal 4 strip to its bottom plate
+foreach sign {-1 1} {
+    crect via4 [expr {$sign * $x_decap}] $y_decap 1.2 1.2
+}
+crect m5 0 $y_decap [expr {2 * $x_decap + 2}] 2.0
+pin VCAS m4 [expr {$x_vcas - 0.5}] [expr {$g3_y - 2}] [expr {$x_vcas + 0.5}] [expr {$g3_y - 0.6}] 8
+pin G3 m1 [expr {$x_vcas - 1.8}] [expr {$g3_y - 0.24}] [expr {$x_vcas - 0.8}] [expr {$g3_y + 0.24}] 9
 
 # NOTCH BANK
 # Top-plate contacts cover 25 %, because Magic counts metal 4 over a MIM as wiring on NT.
@@ -371,7 +481,7 @@ set p_sw [pitch $sw_l]
 # The ring is placed from the channel, 0.87 um past it as the generator draws it, because a narrow
 # switch's cell box reaches further.
 set ring_sw_y [expr {$sw_w / 2.0 + 0.87}]
-set y_sw [expr {-$ring1_y + $ring_sw_y}]
+set y_sw [expr {$base + $ring_sw_y}]
 set y_top [expr {$y_sw + $ring_sw_y + 0.5 + ($bank_rows - 1) * $row_pitch + 2 * $unit_half_y}]
 set capm_x [expr {-$unit_half_x + 0.2 + $bank_unit / 2.0}]
 set strip_x [expr {$unit_half_x - 0.26}]
@@ -426,7 +536,7 @@ for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
     set strap [expr {$xb + $ring_sw - $ring / 2.0}]
     rect m1 [expr {$xb - $span - 0.1}] [expr {$y_sw + $g_lo}] [expr {$strap + 0.15}] [expr {$y_sw + $g_hi}]
     rect m1 [expr {$xb - $span - 0.1}] [expr {$y_sw - $g_lo}] [expr {$strap + 0.15}] [expr {$y_sw - $g_hi}]
-    pin B$bit m1 [expr {$strap - 0.15}] [expr {$y_sw - $g_hi}] [expr {$strap + 0.15}] [expr {$y_sw + $g_hi}] [expr {11 + $bit}]
+    pin B$bit m1 [expr {$strap - 0.15}] [expr {$y_sw - $g_hi}] [expr {$strap + 0.15}] [expr {$y_sw + $g_hi}] [expr {14 + $bit}]
 
     # ring to the VSS rail
     foreach x [list [expr {$xb - $ring_sw + $ring / 2.0}] $strap] {
@@ -449,28 +559,30 @@ for {set x [expr {$x_cf - [lindex $fixed 1] + 0.6}]} {$x < $x_cf + [lindex $fixe
 set bank_right [expr {$x_cf + [lindex $fixed 1]}]
 
 # NT bus along the top plates
-rect m4 $nt_left [expr {$y_top + 0.3}] [expr {$cf_capm + 0.25}] [expr {$y_top + 0.8}]
-pin NT m4 $nt_left [expr {$y_top + 0.3}] [expr {$nt_left + 1}] [expr {$y_top + 0.8}] 7
+rect m4 $nt_left [expr {$y_top + 0.4}] [expr {$cf_capm + 0.25}] [expr {$y_top + 0.4 + $nt_w}]
+pin NT m4 $nt_left [expr {$y_top + 0.4}] [expr {$nt_left + 1}] [expr {$y_top + 0.4 + $nt_w}] 7
 
 # XB ALIGNMENT AND VG2 DECOUPLING
 # XCXB and XCG2 stand above the bank on one bottom plate, which reaches VSS through XCF's.
 set cxb [device sky130_fd_pr__cap_mim_m3_1 w $cxb_w l $cxb_l ccov 25]
 set cg2 [device sky130_fd_pr__cap_mim_m3_1 w $cg2_w l $cg2_l]
-set plate_lo [expr {$y_top + 1.2}]
+# XCXB is centred on XB's stub, and XCG2 stands clear of it on the right
+set plate_lo [expr {max($y_top + 1.0 + $nt_w, $stub_y - [lindex $cxb 2])}]
 set x_cxb [expr {$stub_x + 1.2 + [lindex $cxb 1]}]
-set x_cg2 [expr {$bank_right - [lindex $cg2 1]}]
+set x_cg2 [expr {max($bank_right - [lindex $cg2 1], $x_cxb + [lindex $cxb 1] + 1.0 + [lindex $cg2 1])}]
 place xcxb $cxb $x_cxb [expr {$plate_lo + [lindex $cxb 2]}]
 place xcg2 $cg2 $x_cg2 [expr {$plate_lo + [lindex $cg2 2]}]
 rect m3 [expr {$x_cxb + [lindex $cxb 1] - 0.1}] $plate_lo [expr {$x_cg2 - [lindex $cg2 1] + 0.1}] \
     [expr {$plate_lo + 2 * [lindex $cxb 2]}]
-rect m3 [expr {$x_cf - [lindex $fixed 1]}] [expr {$y_top - 0.1}] $bank_right [expr {$plate_lo + 0.1}]
+rect m3 [expr {$cf_capm + 0.6}] [expr {$y_top - 0.1}] $bank_right [expr {$plate_lo + 0.1}]
 
 # XB's stub and VG2 reach the top plates in metal 4
 set cxb_capm [expr {$x_cxb - [lindex $cxb 1] + 0.2 + $cxb_w / 2.0}]
 set cg2_capm [expr {$x_cg2 - [lindex $cg2 1] + 0.2 + $cg2_w / 2.0}]
-via 3 4 [expr {$stub_x - 0.3}] $stub_y 0.32 0.32
+set y_cxb [expr {$plate_lo + [lindex $cxb 2]}]
 rect m4 [expr {$stub_x - 0.3}] [expr {$stub_y - 0.25}] $cxb_capm [expr {$stub_y + 0.25}]
 rect m4 $vg2_x [expr {$vg2_y - 0.25}] $cg2_capm [expr {$vg2_y + 0.25}]
+pin VG2 m4 [expr {$vg2_x - 0.3}] [expr {$vg2_y - 0.25}] [expr {$vg2_x + 0.7}] [expr {$vg2_y + 0.25}] 10
 
 # DUMMY DETECTOR LOAD
 # A row of capacitors left of VCAS, at OUTP's height. Each is mirrored, so its top plate faces the
@@ -511,18 +623,33 @@ set bank_left [expr {$x_right - 0.5}]
 
 # VSS rail from the dummy load to the fixed capacitor
 rect m1 $bank_left $vss_lo $bank_right $vss_hi
+# In metals 1 to 4 but for metal 3 under XCF's strap, which lands by its own via2, and metal 4
+# where the VCAS straps cross.
+set rail_m3 [expr {$x_cf - [lindex $fixed 1] - 0.4}]
 pin VSS m2 $bank_left $vss_lo $bank_right $vss_hi 2
-for {set x [expr {$bank_left + 0.5}]} {$x < $bank_right - 0.5} {set x [expr {$x + 4}]} {
-    crect via1 $x $vss_y 0.4 0.4
+rect m3 $bank_left $vss_lo $rail_m3 $vss_hi
+rect m4 $bank_left $vss_lo [expr {-$x_vcas - 0.9}] $vss_hi
+rect m4 [expr {-$x_vcas + 0.9}] $vss_lo [expr {$x_vcas - 0.9}] $vss_hi
+rect m4 [expr {$x_vcas + 0.9}] $vss_lo $bank_right $vss_hi
+for {set x [expr {$bank_left + 0.5}]} {$x < $bank_right - 0.5} {set x [expr {$x + 0.8}]} {
+    crect via1 $x [expr {$vss_lo + 0.5}] 0.4 0.4
+    if {$x < $rail_m3 - 0.4} {
+        crect via2 $x [expr {$vss_lo + 1.2}] 0.4 0.4
+        if {abs(abs($x) - $x_vcas) > 1.3} {
+            crect via3 $x [expr {$vss_hi - 0.5}] 0.4 0.4
+        }
+    }
 }
 
 # INPUT PINS
-pin G m1 -0.5 [expr {-$gate_hi}] 0.5 [expr {-$gate_lo}] 3
-pin SA m2 [expr {-$bus_x}] [expr {$bus_y(SA) - $bus_h / 2}] [expr {-$bus_x + 0.6}] [expr {$bus_y(SA) + $bus_h / 2}] 4
-pin SB m2 [expr {$bus_x - 0.6}] [expr {$bus_y(SB) - $bus_h / 2}] $bus_x [expr {$bus_y(SB) + $bus_h / 2}] 5
+pin G m4 -0.3 -0.3 0.3 0.3 3
+pin SA m4 -0.5 [expr {$s_y(SA) - $s_h / 2}] 0.5 [expr {$s_y(SA) + $s_h / 2}] 4
+pin SB m4 -0.5 [expr {$s_y(SB) - $s_h / 2}] 0.5 [expr {$s_y(SB) + $s_h / 2}] 5
 
 # OUTPUT
 select top cell
 file mkdir [file dirname $gds_file]
 gds write $gds_file
+property LEFclass BLOCK
+lef write $lef_file
 quit -noprompt
