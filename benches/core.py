@@ -31,7 +31,7 @@ def circuit(env):
         "Rs src rfin 50",
         *top_parts(),
         "XCORE vdd 0 g sa sb xb nt vcas g3 vg2 g2 outp outn c0 c1 c2 c3 opal_core",
-        "XBIAS vdd 0 iref g vcas vbd opal_bias",
+        "XBIAS vdd 0 iref g vcas vbd vdrv opal_bias",
         # DRAIN returns to VDD in place of the gain stage, so the detector is only the load that OUTN sees
         "XDET vdd 0 outnd vbd vdd opal_det",
         f"Cmixp outp 0 {deck.LOAD_F}",

@@ -1,5 +1,5 @@
 * OPAL bias
-.subckt opal_bias VDD VSS IREF VG VCAS VBD
+.subckt opal_bias VDD VSS IREF VG VCAS VBD VDRV
 
 * INPUT PAIR REPLICA
 * one 2 um finger against the 96 um pair at the same density, so 100 uA sets about 4.5 mA a path
@@ -24,4 +24,12 @@ XCC VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * the top of the cascode string through an 18 MHz low-pass
 XRD VT VBD VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XCD VBD VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* BANK DRIVER RAIL
+* The bank switches' gate buffers run 3 % below VDD, so that an on switch keeps its gate within 1.98 V of
+* a drain that the notch current pulls below VSS at the fast corner's 1.98 V. 4 pF carries the gate
+* charge of a code change, and 2.9 kohm refills it within 10 ns.
+XRDH VDD VDRV VSS sky130_fd_pr__res_high_po w=0.35 l=3.3
+XRDL VDRV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=106
+XCDR VDRV VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends opal_bias

@@ -54,7 +54,7 @@ CPAROUTN OUTND VSS 2.65f
 
 * CORE AND BIAS
 XCORE VDD VSS G SA SB XB NT VCAS G3 VG2 G2 OUTP OUTN B0 B1 B2 B3 opal_core
-XBIAS VDD VSS IREF G VCAS VBD opal_bias
+XBIAS VDD VSS IREF G VCAS VBD VDRV opal_bias
 
 * DETECTOR AND COMPARATOR
 XDET VDD VSS OUTND VBD DRAIN opal_det
@@ -62,10 +62,11 @@ XGAIN VDD VSS DRAIN SWA SWB VA VB opal_gain
 XCMP VDD VSS VA VB CK Q opal_cmp
 
 * LOGIC INTERFACE
-XBUF0 CODE0 VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_4
-XBUF1 CODE1 VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_4
-XBUF2 CODE2 VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_4
-XBUF3 CODE3 VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_4
+* the code buffers run from the bank driver rail
+XBUF0 CODE0 VSS VSS VDRV VDRV B0 sky130_fd_sc_hd__buf_4
+XBUF1 CODE1 VSS VSS VDRV VDRV B1 sky130_fd_sc_hd__buf_4
+XBUF2 CODE2 VSS VSS VDRV VDRV B2 sky130_fd_sc_hd__buf_4
+XBUF3 CODE3 VSS VSS VDRV VDRV B3 sky130_fd_sc_hd__buf_4
 XBUFA SAMPA VSS VSS VDD VDD SWA sky130_fd_sc_hd__buf_4
 XBUFB SAMPB VSS VSS VDD VDD SWB sky130_fd_sc_hd__buf_4
 * the StrongARM evaluates while its clock is low, so the strobe is inverted
