@@ -46,7 +46,7 @@ def main():
     ngspice.emit("core_rej_2g0_db", table[model_code]["rej_2g0"])
     ngspice.emit("model_rej_2g8_db", model_table[model_code]["rej_2g8"])
     ngspice.emit("core_rej_2g8_db", table[model_code]["rej_2g8"])
-    for key in model.PARAMETERS + ["cnotch_residual", "rnotch_residual"]:
+    for key in model.PARAMETERS + ["gm_b", "cnotch_residual", "rnotch_residual"]:
         ngspice.emit(f"fit_{key}", values[key])
     deck.emit_run(conditions)
 

@@ -27,6 +27,8 @@ module opal_lna(rfin, outp, outn, vdd, vss, code0, code1, code2, code3);
     parameter real ctrans = 0;
     parameter real gtcross = 0;                     // S, output current from the other source's voltage
     parameter real ctcross = 0;
+    parameter real osat = 10m from (0:inf);         // A, added output current at which the cascodes leave saturation
+    parameter real osharp = 4 from [1:inf);         // sharpness of that limit, 1 soft and large hard
 
     // LOADS
     parameter real rloadp = 100 from (0:inf);
@@ -48,7 +50,7 @@ module opal_lna(rfin, outp, outn, vdd, vss, code0, code1, code2, code3);
     parameter real rbit3 = 0;
     parameter real vswing = 50m from (0:inf);       // V, width of a code input's threshold
 
-    real vthreshold, bit0, bit1, bit2, bit3, cbank, rbank, ipath_a, ipath_b;
+    real vthreshold, bit0, bit1, bit2, bit3, cbank, rbank, ipath_a, ipath_b, xout_p, xout_n, iout_p, iout_n;
 
     analog begin
         // CODE
@@ -81,11 +83,16 @@ module opal_lna(rfin, outp, outn, vdd, vss, code0, code1, code2, code3);
         I(notch, vss) <+ ddt(cbank * V(notch, vss));
 
         // OUTPUTS
+        // The limit acts on added current only, where OUTP falls and M2 and M3 leave saturation. Less
+        // current ends at cutoff, which the pair's own limit already holds. Only the resistive transfers
+        // pass the limit, because a ddt inside it would be no charge.
+        xout_p = (gtrans * V(xa, vss) + gtcross * V(xb, vss)) / osat;
+        xout_n = (gtrans * V(xb, vss) + gtcross * V(xa, vss)) / osat;
+        iout_p = osat * xout_p / pow(1 + pow(max(xout_p, 0), osharp), 1 / osharp);
+        iout_n = osat * xout_n / pow(1 + pow(max(xout_n, 0), osharp), 1 / osharp);
         I(vdd, outp) <+ V(vdd, outp) / rloadp + ddt(cloadp * V(vdd, outp));
         I(vdd, outn) <+ V(vdd, outn) / rloadn + ddt(cloadn * V(vdd, outn));
-        I(outp, vss) <+ ibias + gtrans * V(xa, vss) + ctrans * ddt(V(xa, vss))
-                       + gtcross * V(xb, vss) + ctcross * ddt(V(xb, vss));
-        I(outn, vss) <+ ibias + gtrans * V(xb, vss) + ctrans * ddt(V(xb, vss))
-                       + gtcross * V(xa, vss) + ctcross * ddt(V(xa, vss));
+        I(outp, vss) <+ ibias + iout_p + ctrans * ddt(V(xa, vss)) + ctcross * ddt(V(xb, vss));
+        I(outn, vss) <+ ibias + iout_n + ctrans * ddt(V(xb, vss)) + ctcross * ddt(V(xa, vss));
     end
 endmodule

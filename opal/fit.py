@@ -7,13 +7,17 @@ import numpy as np
 from opal import deck, measure, model, ngspice, sweep
 
 MODEL_VA = deck.ROOT / "model" / "opal_lna.va"
-NOTCH_INDUCTOR = "XLF"
+CORE = "XCORE"
+PAIR_CELL = "opal_core_pair"
 MIXER_F = 300e-15
 SOURCE_OHMS = 50.0
+HOLD_F = "1u"  # holds XA and XB still at 2.4 GHz and leaves their operating point to the core
 
-# Levels of the transistor power sweep, available at RFIN. The first is the small-signal reference.
-CIRCUIT_LEVELS_DBM = [-30, -24, -20, -17, -14, -11, -8]
-# Compression beyond this is left out of the fit, where the output stage clips rather than compresses.
+# Levels of the pair's power sweep, available at RFIN. The first is the small-signal reference.
+PAIR_LEVELS_DBM = [-30, -24, -20, -17, -14, -11]
+# Test current into XA at 2.4 GHz, in amplitude, for the output stage's compression. The first is the reference.
+OUTPUT_LEVELS_A = [0.5e-3, 3e-3, 4e-3, 5e-3, 6e-3, 7e-3, 8e-3]
+# Compression beyond this is left out of both fits, where the limits no longer follow the transistors.
 FIT_COMPRESSION_DB = 3.0
 TONE_STEP_PS = 2
 TONE_STOP_NS = 6.0
@@ -34,31 +38,42 @@ def require_extracted_core(env):
 
 # BLOCK BENCHES
 
-def open_notch_deck(env):
-    """The top level flattened, with the notch inductor out, and a test current into each probed net.
-
-    The bank is then seen alone from NT, the cascode source alone from XB, and the inductor is
-    simulated by itself with the parameters that the top level gives it.
-    """
+def top_body(env):
+    """opal_top's body, and the ports of the core that the corner's netlist holds."""
     _, body = model.subcircuit_body((deck.ROOT / "spice" / "opal_top.spice").read_text(), "opal_top")
-    body, words = model.remove_instance(body, NOTCH_INDUCTOR)
-    # a two-terminal instance, so its subcircuit and parameters follow two nets
-    inductor = "XLFALONE lf 0 " + " ".join(words[3:])
-    lines = [
-        deck.preamble("* opal blocks of the model, notch opened", env, top=False),
-        *body,
-        inductor,
+    core_ports, _ = model.subcircuit_body(pathlib.Path(env["netlist"]).read_text(), "opal_core")
+    return body, core_ports
+
+
+def block_sources(env):
+    """Supply, reference, mixer loads and the top level's digital inputs, all static."""
+    return [
         "Vvss VSS 0 0",
         f"Vdd VDD 0 dc {env['vdd']}",
         "Iref VDD IREF 100u",
-        "Rs RFIN 0 50",
         f"Cmixp OUTP 0 {MIXER_F}",
         f"Cmixn OUTN 0 {MIXER_F}",
         *(f"Vcode{bit} CODE{bit} 0 0" for bit in range(4)),
         *(f"V{name} {name} 0 0" for name in ["SAMPA", "SAMPB", "STRB"]),
-        # the inductor was NT's only DC path
+    ]
+
+
+def open_notch_deck(env):
+    """The top level flattened, with the core's XB parted from the notch, and a test current into each probed net.
+
+    The whole notch branch, with its inductor and routes, is then seen from XB for each code, and
+    the cascode source alone from XBCORE.
+    """
+    body, core_ports = top_body(env)
+    body = model.rewire(body, CORE, core_ports, {"XB": "XBCORE"})
+    lines = [
+        deck.preamble("* opal blocks of the model, notch opened", env, top=False),
+        *body,
+        *block_sources(env),
+        "Rs RFIN 0 50",
+        # the core was the notch branch's only DC path
         "Rnt NT 0 1G",
-        *(f"Iprobe{net} 0 {net} dc 0 ac 0" for net in ["nt", "xb", "outp", "outn", "lf"]),
+        *(f"Iprobe{net} 0 {net} dc 0 ac 0" for net in ["xb", "xbcore", "outp", "outn"]),
     ]
     steps = [
         "set wr_singlescale",
@@ -70,20 +85,20 @@ def open_notch_deck(env):
     for code in range(16):
         steps += [f"alter vcode{bit} = {env['vdd'] if (code >> bit) & 1 else 0}" for bit in range(4)]
         steps += [
-            "alter iprobent acmag=1",
+            "alter iprobexb acmag=1",
             f"ac lin {sweep.POINTS} {sweep.F_START} {sweep.F_STOP}",
-            f"wrdata bank_{code}.txt v(nt)",
-            "alter iprobent acmag=0",
+            f"wrdata notch_{code}.txt v(xb)",
+            "alter iprobexb acmag=0",
             "destroy all",
         ]
     steps += [
-        "alter iprobexb acmag=1",
+        "alter iprobexbcore acmag=1",
         f"ac lin {sweep.POINTS} {sweep.F_START} {sweep.F_STOP}",
-        "wrdata pair.txt v(xb) v(xcore.xa) v(outp) v(outn)",
-        "alter iprobexb acmag=0",
+        "wrdata pair.txt v(xbcore) v(xcore.xa) v(outp) v(outn)",
+        "alter iprobexbcore acmag=0",
         "destroy all",
     ]
-    for net in ["outp", "outn", "lf"]:
+    for net in ["outp", "outn"]:
         steps += [
             f"alter iprobe{net} acmag=1",
             f"ac lin {sweep.POINTS} {sweep.F_START} {sweep.F_STOP}",
@@ -95,7 +110,7 @@ def open_notch_deck(env):
 
 
 def run_blocks(env):
-    """Impedances of the bank for each code, the cascode source, the loads and the notch inductor."""
+    """Impedances of the notch branch for each code, the cascode source and the loads."""
     text = open_notch_deck(env)
     work = env["dir"] / "blocks"
     output = ngspice.run(text, work, "blocks")
@@ -107,27 +122,151 @@ def run_blocks(env):
         raise deck.BenchError(f"the blocks' operating point lacks {error}") from None
     if abs(dc["vdd"] - env["vdd"]) > 1e-6:
         raise deck.BenchError(f"the blocks ran at {dc['vdd']} V, corner is {env['vdd']} V")
-    banks = [ngspice.read_wrdata(work / f"bank_{code}.txt", ["v(nt)"], True) for code in range(16)]
-    probes = {net: ngspice.read_wrdata(work / f"probe_{net}.txt", [f"v({net})"], True)
-              for net in ["outp", "outn", "lf"]}
-    pair = ngspice.read_wrdata(work / "pair.txt", ["v(xb)", "v(xcore.xa)", "v(outp)", "v(outn)"], True)
+    notches = [ngspice.read_wrdata(work / f"notch_{code}.txt", ["v(xb)"], True) for code in range(16)]
+    probes = {net: ngspice.read_wrdata(work / f"probe_{net}.txt", [f"v({net})"], True) for net in ["outp", "outn"]}
+    pair = ngspice.read_wrdata(work / "pair.txt", ["v(xbcore)", "v(xcore.xa)", "v(outp)", "v(outn)"], True)
     return {
-        "freq": banks[0]["scale"],
-        "bank": [bank["v(nt)"] for bank in banks],
-        "pair": pair,
+        "freq": notches[0]["scale"],
+        "notch": [notch["v(xb)"] for notch in notches],
+        "cascode": {"v(xb)": pair["v(xbcore)"], "v(xa)": pair["v(xcore.xa)"],
+                    "v(outp)": pair["v(outp)"], "v(outn)": pair["v(outn)"]},
         "outp": probes["outp"]["v(outp)"],
         "outn": probes["outn"]["v(outn)"],
-        "inductor": probes["lf"]["v(lf)"],
         "dc": dc,
     }
 
 
+def pair_deck(env):
+    """The top level flattened, with the core's XA and XB held by large capacitors through 0 V sensors.
+
+    The input pair and its lower cascodes then drive a short at the upper cascodes' sources, from
+    the top level's match, degeneration and bias at the corner's own operating point. An AC run
+    from a 50 ohm source is followed by a 2.4 GHz transient at each level.
+    """
+    netlist = pathlib.Path(env["netlist"]).read_text()
+    body, core_ports = top_body(env)
+    body = model.rewire(body, CORE, core_ports, {"XB": "XBT"}, cell=PAIR_CELL, extra=["XAT"])
+    lines = [
+        deck.preamble("* opal input pair into held cascode sources", env, top=False),
+        model.expose_nets(netlist, "opal_core", ["xa"], PAIR_CELL),
+        *body,
+        *block_sources(env),
+        f"Vs src 0 dc 0 ac 1 sin(0 {source_peak_v(PAIR_LEVELS_DBM[0])} {deck.TONE_HZ})",
+        "Rs src RFIN 50",
+        "Vsensea XAT XAH 0",
+        f"Cholda XAH 0 {HOLD_F}",
+        "Vsenseb XBT XBH 0",
+        f"Choldb XBH 0 {HOLD_F}",
+        # the core no longer reaches the notch branch
+        "Rnt NT 0 1G",
+        ".save v(vdd) v(src) v(rfin) i(vsensea) i(vsenseb)",
+    ]
+    steps = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "print v(vdd)",
+        "echo deck_temperature $temp",
+        f"ac lin {sweep.POINTS} {sweep.F_START} {sweep.F_STOP}",
+        "wrdata pair_ac.txt v(src) v(rfin) i(vsensea) i(vsenseb)",
+        "destroy all",
+    ]
+    for index, level in enumerate(PAIR_LEVELS_DBM):
+        steps += [
+            f"alter vs sin = [ 0 {source_peak_v(level)} {deck.TONE_HZ} ]",
+            f"tran {TONE_STEP_PS}p {TONE_STOP_NS}n 0 {TONE_STEP_PS}p",
+            f"wrdata pair_tone_{index}.txt v(src) i(vsensea)",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".control", *steps, ".endc", ".end"])
+
+
+def run_pair(env):
+    """The pair's input, its current into the held XA and XB, and its fundamentals at each level.
+
+    The sensors' currents flow from XAT and XBT into the holds, so the pair's drawn current is their negative.
+    """
+    work = env["dir"] / "pair"
+    output = ngspice.run(pair_deck(env), work, "pair")
+    deck.check_temperature(output, env)
+    vdd = ngspice.figures(output).get("v(vdd)")
+    if vdd is None or abs(vdd - env["vdd"]) > 1e-6:
+        raise deck.BenchError(f"the pair ran at {vdd} V, corner is {env['vdd']} V")
+    small = ngspice.read_wrdata(work / "pair_ac.txt", ["v(src)", "v(rfin)", "i(vsensea)", "i(vsenseb)"], True)
+    tones = []
+    for index in range(len(PAIR_LEVELS_DBM)):
+        data = ngspice.read_wrdata(work / f"pair_tone_{index}.txt", ["v(src)", "i(vsensea)"], False)
+        t = data["scale"]
+        start = t[-1] - WINDOW_PERIODS / deck.TONE_HZ
+        tones.append({
+            "source": measure.tone_amplitude(t, data["v(src)"], deck.TONE_HZ, start, t[-1]),
+            "current": measure.tone_amplitude(t, data["i(vsensea)"], deck.TONE_HZ, start, t[-1]),
+        })
+    return {
+        "freq": small["scale"],
+        "v(src)": small["v(src)"],
+        "v(rfin)": small["v(rfin)"],
+        "sink_a": -small["i(vsensea)"],
+        "sink_b": -small["i(vsenseb)"],
+        "tones": tones,
+    }
+
+
+def output_deck(env):
+    """The top level flattened, with the input quiet and a 2.4 GHz test current drawn from the core's XA.
+
+    The lower cascode stays on XA, so its own limit is seen with the upper cascode's and the load's.
+    OUTP's fall below its quiescent level is taken, because its rise ends where the test current
+    cuts M2 off, which in the circuit is the pair's own cutoff.
+    """
+    netlist = pathlib.Path(env["netlist"]).read_text()
+    body, core_ports = top_body(env)
+    body = model.rewire(body, CORE, core_ports, {}, cell=PAIR_CELL, extra=["XAT"])
+    lines = [
+        deck.preamble("* opal output stage from a test current at XA", env, top=False),
+        model.expose_nets(netlist, "opal_core", ["xa"], PAIR_CELL),
+        *body,
+        *block_sources(env),
+        "Rs RFIN 0 50",
+        f"Iinj XAT 0 dc 0 sin(0 {OUTPUT_LEVELS_A[0]} {deck.TONE_HZ})",
+        ".save v(vdd) v(outp)",
+    ]
+    steps = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "print v(vdd)",
+        "echo deck_temperature $temp",
+    ]
+    for index, level in enumerate(OUTPUT_LEVELS_A):
+        steps += [
+            f"alter iinj sin = [ 0 {level} {deck.TONE_HZ} ]",
+            f"tran {TONE_STEP_PS}p {TONE_STOP_NS}n 0 {TONE_STEP_PS}p",
+            f"wrdata output_{index}.txt v(outp)",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".control", *steps, ".endc", ".end"])
+
+
+def run_output(env):
+    """OUTP's fall from its quiescent level at each test current from XA, at code 0."""
+    work = env["dir"] / "output"
+    output = ngspice.run(output_deck(env), work, "output")
+    deck.check_temperature(output, env)
+    vdd = ngspice.figures(output).get("v(vdd)")
+    if vdd is None or abs(vdd - env["vdd"]) > 1e-6:
+        raise deck.BenchError(f"the output stage ran at {vdd} V, corner is {env['vdd']} V")
+    windows = []
+    for index in range(len(OUTPUT_LEVELS_A)):
+        data = ngspice.read_wrdata(work / f"output_{index}.txt", ["v(outp)"], False)
+        t = data["scale"]
+        windows.append(data["v(outp)"][t >= t[-1] - WINDOW_PERIODS / deck.TONE_HZ])
+    return {"current": list(OUTPUT_LEVELS_A), "fall": model.falls(windows), "code": 0}
+
+
 def reference_sweep(env):
     """The transistors' own 16-code sweep from the input, as the lna bench makes it."""
-    table, conditions = sweep.run(env, noise=False)
-    waves = [ngspice.read_wrdata(env["dir"] / f"input_{code}.txt", ["v(outp)", "v(outn)", "v(rfin)", "v(src)"], True)
-             for code in range(16)]
-    return table, waves, conditions
+    return sweep.run(env, noise=False)
 
 
 def tone_deck(env, code, levels_dbm, title, circuit):
@@ -172,37 +311,21 @@ def read_tones(work, count):
     return rows
 
 
-def circuit_tones(env, code):
-    """Path A's compression on transistors at the trimmed code."""
-    circuit = "\n".join([
-        f".include {deck.ROOT / 'spice' / 'opal_top.spice'}",
-        f"Vdd vdd 0 {env['vdd']}",
-        "Iref vdd iref 100u",
-        "Vsampa sampa 0 0",
-        "Vsampb sampb 0 0",
-        "Vstrb strb 0 0",
-        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top",
-    ])
-    title = "\n".join([f"* opal power sweep on transistors", f".include {env['header']}", f".include {env['netlist']}"])
-    work = env["dir"] / "tones"
-    output = ngspice.run(tone_deck(env, code, CIRCUIT_LEVELS_DBM, title, circuit), work, "tones")
-    deck.check_temperature(output, env)
-    return read_tones(work, len(CIRCUIT_LEVELS_DBM))
-
-
 # FIT
 
-def fit(env, blocks, waves, code, tones):
-    """The model's parameters from the block benches and the path A gain at the trimmed code."""
+def fit(blocks, pair, output):
+    """The model's parameters from the block benches, none from the top level's own sweep."""
     freq = blocks["freq"]
     f0 = deck.TONE_HZ
     omega = 2 * math.pi * f0
     values = {}
 
     # INPUT MATCH
-    data = waves[code]
-    z_in = SOURCE_OHMS * data["v(rfin)"] / (data["v(src)"] - data["v(rfin)"])
+    if not np.array_equal(pair["freq"], freq):
+        raise model.FitError("the pair and the blocks ran on different frequency grids")
+    z_in = SOURCE_OHMS * pair["v(rfin)"] / (pair["v(src)"] - pair["v(rfin)"])
     values["rin"], values["lin"], values["cin"] = model.series_rlc(freq, z_in)
+    z_model = model.series_impedance(values["rin"], values["lin"], values["cin"], omega)
 
     # LOADS
     # The mixer's 300 fF is the bench's, so it is taken off the load.
@@ -216,50 +339,49 @@ def fit(env, blocks, waves, code, tones):
     values["ibias"] = ((dc["vdd"] - dc["outp"]) / values["rloadp"] + (dc["vdd"] - dc["outn"]) / values["rloadn"]) / 2
 
     # NOTCH
-    # Each code's bank in series with the inductor, as one series RLC near the tone.
-    fits = [model.series_rlc(freq, blocks["inductor"] + bank) for bank in blocks["bank"]]
+    # Each code's whole branch from XB, as one series RLC near the tone.
+    fits = [model.series_rlc(freq, branch) for branch in blocks["notch"]]
     inductance = float(np.mean([item[1] for item in fits]))
-    reactance = [measure.value_at(freq, blocks["inductor"] + bank, f0).imag for bank in blocks["bank"]]
-    capacitance = [1 / (omega * (omega * inductance - x)) for x in reactance]
-    loss = [measure.value_at(freq, blocks["inductor"] + bank, f0).real for bank in blocks["bank"]]
+    at_tone = [measure.value_at(freq, branch, f0) for branch in blocks["notch"]]
+    capacitance = [1 / (omega * (omega * inductance - z.imag)) for z in at_tone]
     values["lnotch"] = inductance
     values["cnotch"], weights, values["cnotch_residual"] = model.bit_weights(capacitance)
     values.update({f"cbit{bit}": weight for bit, weight in enumerate(weights)})
-    values["rnotch"], weights, values["rnotch_residual"] = model.bit_weights(loss)
+    values["rnotch"], weights, values["rnotch_residual"] = model.bit_weights([z.real for z in at_tone])
     values.update({f"rbit{bit}": weight for bit, weight in enumerate(weights)})
 
     # CASCODE PAIR
-    # A unit current into XB, with the notch opened, moves both sources and both outputs.
-    pair = blocks["pair"]
-    current = {net: -measure.value_at(freq, pair[f"v({net})"] / blocks[net], f0) for net in ["outp", "outn"]}
+    # A unit current into XB, with the notch parted, moves both sources and both outputs.
+    cascode = blocks["cascode"]
+    current = {net: -measure.value_at(freq, cascode[f"v({net})"] / blocks[net], f0) for net in ["outp", "outn"]}
     y_self, y_cross, t_self, t_cross = model.symmetric_pair(
-        measure.value_at(freq, pair["v(xb)"], f0), measure.value_at(freq, pair["v(xcore.xa)"], f0),
+        measure.value_at(freq, cascode["v(xb)"], f0), measure.value_at(freq, cascode["v(xa)"], f0),
         current["outn"], current["outp"])
     for name, term in [("self", y_self), ("cross", y_cross), ("trans", t_self), ("tcross", t_cross)]:
         values[f"g{name}"], values[f"c{name}"] = term.real, term.imag / omega
 
-    # PATH TRANSCONDUCTANCE
-    # Path A's output current over the pin voltage, referred back to the voltage on cin through
-    # the model's own network at the trimmed code.
-    path_a, _ = model.path_transfers(y_self, y_cross, t_self, t_cross, notch_admittance(values, code, omega))
-    y_out = 1 / measure.value_at(freq, blocks["outp"], f0)
-    current_gain = abs(measure.value_at(freq, data["v(outp)"] / data["v(rfin)"], f0) * y_out)
-    z_model = values["rin"] + 1j * (omega * values["lin"] - 1 / (omega * values["cin"]))
-    values["gm"] = current_gain * abs(1j * omega * values["cin"] * z_model) / abs(path_a)
+    # INPUT PAIR
+    # Path A's current into its held source per pin volt, referred to the voltage on cin. Path B's
+    # is kept as a check on the pair's symmetry, which the model assumes.
+    match = values["rin"], values["lin"], values["cin"]
+    values["gm"] = model.pair_gm(freq, pair["v(rfin)"], pair["sink_a"], *match, f0)
+    values["gm_b"] = model.pair_gm(freq, pair["v(rfin)"], pair["sink_b"], *match, f0)
 
     # COMPRESSION
     # Each level's small-signal current is the model's linear input network times gm.
     gate_per_source = abs(1 / (1j * omega * values["cin"] * (SOURCE_OHMS + z_model)))
-    reference = tones[0]["outp"] / tones[0]["source"]
-    drive, measured = [], []
-    for row in tones[1:]:
-        compression = measure.db(row["outp"] / row["source"] / reference)
-        if compression >= -FIT_COMPRESSION_DB:
-            drive.append(values["gm"] * gate_per_source * row["source"])
-            measured.append(compression)
-    if len(drive) < 2:
-        raise model.FitError(f"fewer than two levels compress less than {FIT_COMPRESSION_DB} dB")
-    values["isat"] = model.fit_isat(drive, measured)
+    reference, drive, measured = model.compression_points(
+        [row["source"] for row in pair["tones"]], [row["current"] for row in pair["tones"]],
+        values["gm"] * gate_per_source, FIT_COMPRESSION_DB)
+    values["isat"] = model.fit_isat(drive, measured, reference)
+
+    # OUTPUT LIMIT
+    # Each test current's drive is the resistive output current that the model's network gives it,
+    # and its compression that of OUTP's fall.
+    gain = model.output_drive(y_self, y_cross, values["gtrans"], values["gtcross"],
+                              notch_admittance(values, output["code"], omega))
+    reference, drive, measured = model.compression_points(output["current"], output["fall"], gain, FIT_COMPRESSION_DB)
+    values["osat"], values["osharp"] = model.fit_limit(drive, measured, reference)
     return values
 
 
@@ -314,6 +436,8 @@ def model_circuit(env, osdi, values):
 
 # Everything of opal_top from RFIN to OUTP and OUTN, which the model stands for.
 MODELLED = ["XCDC0", "XCDC1", "XCDC2", "XCDC3", "XLG", "XLSA", "XLSB", "XLF", "XCORE"]
+# parasitic estimates, which go with the modelled part unless both their nets remain
+ESTIMATES = ["RPAR", "CPAR"]
 
 
 def model_top(env, osdi, values):
@@ -324,6 +448,7 @@ def model_top(env, osdi, values):
     ports, body = model.subcircuit_body((deck.ROOT / "spice" / "opal_top.spice").read_text(), "opal_top")
     for name in MODELLED:
         body, *_ = model.remove_instance(body, name)
+    body = model.drop_orphans(body, ports, ESTIMATES)
     return "\n".join([
         model_circuit(env, osdi, values).rsplit("\n", 1)[0],
         ".subckt opal_top_model " + " ".join(ports),
@@ -334,13 +459,13 @@ def model_top(env, osdi, values):
 
 
 def fitted_model(env):
-    """Compile the model and fit it at the corner, as the model bench does."""
+    """Compile the model and fit it at the corner from block runs, then run the transistors' sweep.
+
+    The sweep is returned for the comparison only, and nothing of it reaches the fit.
+    """
     require_extracted_core(env)
     osdi = compile_model(env["dir"])
-    table, waves, conditions = reference_sweep(env)
-    trimmed = measure.lowest_code([row["outn"] for row in table])
-    blocks = run_blocks(env)
-    tones = circuit_tones(env, trimmed)
-    values = fit(env, blocks, waves, trimmed, tones)
+    values = fit(run_blocks(env), run_pair(env), run_output(env))
     (env["dir"] / "opal_lna.model").write_text(model.card("opal_lna_fit", values) + "\n")
+    table, conditions = reference_sweep(env)
     return osdi, values, table, conditions
