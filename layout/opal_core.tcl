@@ -7,6 +7,7 @@ set m1_nf 64
 set m1_unit_nf 16       ;# fingers in one common-centroid unit
 set m1_rows 2
 set m1_dummy_nf 2
+set m1_gap 2.6          ;# between the centre columns, for G's strap
 
 set m3_w 3              ;# XM3A, XM3B
 set m3_l 0.15
@@ -23,6 +24,8 @@ set rlb_l 0.7
 
 set rg2_w 0.35          ;# XRG2
 set rg2_l 10
+set rg2l_l 18           ;# XRG2L, 11 segments
+set rg2l_n 11
 set cg2_w 25            ;# XCG2
 set cg2_l 25
 
@@ -35,8 +38,8 @@ set sw_w 2              ;# XS0 to XS3
 set sw_l 0.15
 set sw_nf {2 4 8 16}
 set bank_rows 4         ;# units in a full bank column
-set cf_w 5.1            ;# XCF
-set cf_l 5.1
+set cf_w 5.5            ;# XCF, re-centred from 4.5 to 7 after extraction
+set cf_l 5.5
 set cxb_w 8.8           ;# XCXB
 set cxb_l 8.8
 
@@ -47,6 +50,14 @@ set cdg_w 5.94          ;# XCDG
 set rdg_w 0.69          ;# XRDG
 set rdg_l 9
 set cgg_w 2             ;# XCGG
+
+set rb_w 0.35           ;# XRB0 to XRB3, 9 segments each
+set rb_l 24.22
+set rb_n 9
+set rbh_l 21.565        ;# XRBH, 3 segments
+set rbh_n 3
+set rbl_l 14.265        ;# XRBL, 3 segments
+set rbl_n 3
 
 # WIRING
 set s_h 3.0               ;# SA and SB buses
@@ -138,6 +149,26 @@ proc resistor {w} {
     return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
 }
 
+# Series chain of n equal res_high_po segments (n odd) whose ring top is at y_top. The top terminal
+# is on the right segment and the bottom one on the left, or the other way round when flipped.
+set res_pitch 0.83          ;# the generator's segment pitch at w = 0.35
+proc chain {name w l n x y_top {flip 0}} {
+    global res_pitch implant
+    set cell [device [resistor $w] w $w l $l nx $n]
+    set y [expr {$y_top - [lindex $cell 2] + $implant}]
+    place $name $cell $x $y
+    set head [expr {$l / 2.0 + 1.0}]
+    set dir [expr {$flip ? -1 : 1}]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set x0 [expr {$x + $dir * ($k - ($n - 1) / 2.0) * $res_pitch}]
+        set x1 [expr {$x0 + $dir * $res_pitch}]
+        set yb [expr {$k % 2 ? $y - $head : $y + $head}]
+        rect m1 [expr {min($x0, $x1) - 0.125}] [expr {$yb - 0.5}] [expr {max($x0, $x1) + 0.125}] [expr {$yb + 0.5}]
+    }
+    set half [expr {($n - 1) / 2.0 * $res_pitch}]
+    return [list [expr {$x + $dir * $half}] [expr {$y + $head}] [expr {$x - $dir * $half}] [expr {$y - $head}]]
+}
+
 # A generated MOS or resistor reaches 0.125 um of implant past its guard ring, which is 0.17 um wide.
 set implant 0.125
 set ring 0.17
@@ -170,7 +201,7 @@ set d_y(bottom,YA) [expr {-$d_y(top,YB)}]
 set d_y(bottom,YB) [expr {-$d_y(top,YA)}]
 
 for {set i 0} {$i < $columns} {incr i} {
-    set x [expr {($i - ($columns - 1) / 2.0) * $unit_pitch}]
+    set x [expr {($i - ($columns - 1) / 2.0) * $unit_pitch + ($i < $columns / 2 ? -1 : 1) * $m1_gap / 2.0}]
     set side [string index $pattern $i]
     foreach row {bottom top} sign {-1 1} {
         place m1[string tolower $side]_${row}_$i $unit $x [expr {$sign * $row_y}]
@@ -254,22 +285,26 @@ foreach net {YA YB} sign {-1 1} {
     }
 }
 
-# Gate bars over the alternating poly contacts, joined by a metal 2 strap through the centre ring,
-# which carries G's pad between the source buses
+# Gate bars over the alternating poly contacts, joined by a metal 1 and 2 strap in the gap between the
+# centre columns, which carries G's pin between the source buses
 set gate_lo [expr {$half1 + 0.14}]
-set gate_hi [expr {$half1 + 0.62}]
+set gate_hi [expr {$gate_lo + 0.3}]
 set gate_y [expr {($gate_lo + $gate_hi) / 2.0}]
 set gate_x [expr {$x_last + $m1_unit_nf / 2.0 * $p1 + 0.1}]
 foreach y [list [expr {-$row_y - $gate_y}] [expr {-$row_y + $gate_y}] [expr {$row_y - $gate_y}] [expr {$row_y + $gate_y}]] {
     crect m1 0 $y [expr {2 * $gate_x}] [expr {$gate_hi - $gate_lo}]
-    via 1 2 0 $y 0.26 0.26
 }
-rect m2 -0.15 [expr {-$row_y - $gate_y}] 0.15 [expr {$row_y + $gate_y}]
-via 2 4 0 0 0.4 0.4
+set g_m1 [expr {$m1_gap / 2.0 - $ring / 2.0 - 0.1}]
+set g_m2 [expr {$m1_gap / 2.0 + 0.1}]
+set g_end [expr {$row_y + $gate_hi}]
+rect m1 [expr {-$g_m1}] [expr {-$g_end}] $g_m1 $g_end
+rect m2 [expr {-$g_m2}] [expr {-$g_end}] $g_m2 $g_end
+rect via1 [expr {0.13 - $g_m1}] [expr {0.1 - $g_end}] [expr {$g_m1 - 0.13}] [expr {$g_end - 0.1}]
 
-# rings tied across the source channel
+# rings tied across the source channel, but for the two under G's strap
 foreach x $unit_x {
     set edge [expr {$x - $unit_pitch / 2.0}]
+    if {abs($edge) < $m1_gap} continue
     rect li [expr {$edge - 0.165}] [expr {-$row_y + $ring1_y - 0.1}] [expr {$edge + 0.165}] [expr {$row_y - $ring1_y + 0.1}]
 }
 set base [expr {$d_y(bottom,YB) - $t_h / 2.0 - 0.4}]
@@ -309,13 +344,36 @@ foreach stage {m3 m2} {
         }
     }
 
-    # gate bars above and below the fingers, joined across the shared ring
+    # Gate bars above and below the fingers, widened outward and strapped by a metal 3 and 4 plate over
+    # the stage. Each bar reaches the plate by via1 and via2 in the gaps between the strips that cross it.
     set gate_mid($stage) [expr {$w / 2.0 + 0.38}]
     set gate_end($stage) [expr {$x + $nf / 2.0 * $p + 0.1}]
+    set m1_in [expr {$gate_mid($stage) - 0.24}]
+    set m1_out [expr {$gate_mid($stage) + 0.65}]
+    set pad_y [expr {$gate_mid($stage) + 0.15}]
+    set plate_h($stage) [expr {$gate_mid($stage) + 0.53}]
     foreach sign {-1 1} {
-        crect m1 0 [expr {$y + $sign * $gate_mid($stage)}] [expr {2 * $gate_end($stage)}] 0.48
+        rect m1 [expr {-$gate_end($stage)}] [expr {$y + $sign * $m1_in}] $gate_end($stage) [expr {$y + $sign * $m1_out}]
+        # source strips cross the lower bar and drain strips the upper one
+        set first [expr {$sign < 0 ? 1 : 2}]
+        foreach xc [list [expr {-$x}] $x] {
+            for {set k $first} {$k < $nf} {incr k 2} {
+                set xg [expr {$xc + ($k - $nf / 2.0) * $p}]
+                set yg [expr {$y + $sign * $pad_y}]
+                crect m2 $xg $yg 0.36 0.9
+                crect via1 $xg $yg 0.26 0.7
+                crect via2 $xg $yg 0.28 0.7
+            }
+        }
     }
     crect m1 0 $y 0.3 [expr {2 * $gate_mid($stage) + 0.48}]
+
+    foreach layer {m3 m4} {
+        rect $layer [expr {-$gate_end($stage)}] [expr {$y - $plate_h($stage)}] $gate_end($stage) [expr {$y + $plate_h($stage)}]
+    }
+    for {set xv [expr {0.4 - $gate_end($stage)}]} {$xv < $gate_end($stage) - 0.3} {set xv [expr {$xv + 0.8}]} {
+        crect via3 $xv $y 0.4 [expr {2 * $plate_h($stage) - 0.4}]
+    }
 
     # rings tied to the ring below
     set low [expr {$stage eq "m3" ? $row_y + $ring1_y : $stage_y(m3) + $ring_y(m3)}]
@@ -376,10 +434,12 @@ foreach sign {-1 1} {
     rect m2 [expr {$x - $bar2_x}] [expr {$out_y - $c_h / 2}] [expr {$x + $bar2_x}] [expr {$out_y + $c_h / 2}]
 }
 
-# G3 on M3's lower gate bar and VCAS beside it, out to both sides
+# G3 on a tab of M3's gate plate, with VCAS beside it
 set x_vcas [expr {max($strap_x + 1.6, $stub_x + 0.5)}]
 set g3_y [expr {$stage_y(m3) - $gate_mid(m3)}]
-crect m1 0 $g3_y [expr {2 * ($x_vcas - 0.8)}] 0.48
+foreach layer {m3 m4} {
+    rect $layer $gate_end(m3) [expr {$g3_y - 0.2}] [expr {$x_vcas - 0.8}] [expr {$g3_y + 0.5}]
+}
 
 # LOADS
 # Each load stands 0.6 um above M2's drain plate, and the VDD rail runs over the higher top pad.
@@ -408,8 +468,8 @@ foreach net {OUTP OUTN} name {rla rlb} sign {-1 1} index {12 13} {
 }
 
 # UPPER CASCODE GATE
-# XRG2 lies on its side right of M2B, level with M2's upper gate bar, which carries G2's pin just short
-# of XRG2's near end, where VG2's pin stands.
+# XRG2 lies on its side right of M2B, level with M2's upper gate bar, whose plate carries G2's pin just
+# short of XRG2's near end, where VG2's pin stands.
 set rg2 [device [resistor $rg2_w] w $rg2_w l $rg2_l]
 set pad_rg2 [expr {[lindex $rg2 2] - 1.2}]
 set vg2_y [expr {$stage_y(m2) + $gate_mid(m2)}]
@@ -417,8 +477,10 @@ set x_rg2 [expr {$m2_edge + 0.6 + [lindex $rg2 2] - $implant}]
 place xrg2 $rg2 $x_rg2 $vg2_y 90
 set vg2_x [expr {$x_rg2 - $pad_rg2}]
 set rg2_vdd [expr {$x_rg2 + $pad_rg2}]
-rect m1 $gate_end(m2) [expr {$vg2_y - 0.24}] [expr {$m2_edge + 0.6}] [expr {$vg2_y + 0.24}]
-pin G2 m1 [expr {$m2_edge - 0.4}] [expr {$vg2_y - 0.24}] [expr {$m2_edge + 0.6}] [expr {$vg2_y + 0.24}] 11
+foreach layer {m3 m4} {
+    rect $layer $gate_end(m2) [expr {$vg2_y - 0.5}] [expr {$m2_edge + 0.6}] [expr {$vg2_y + 0.5}]
+}
+pin G2 m4 [expr {$m2_edge - 0.4}] [expr {$vg2_y - 0.5}] [expr {$m2_edge + 0.6}] [expr {$vg2_y + 0.5}] 11
 via 1 4 $vg2_x $vg2_y 0.32 0.32
 via 1 2 $rg2_vdd $vg2_y 0.32 0.32
 
@@ -466,7 +528,7 @@ foreach sign {-1 1} {
 }
 crect m5 0 $y_decap [expr {2 * $x_decap + 2}] 2.0
 pin VCAS m4 [expr {$x_vcas - 0.5}] [expr {$g3_y - 2}] [expr {$x_vcas + 0.5}] [expr {$g3_y - 0.6}] 8
-pin G3 m1 [expr {$x_vcas - 1.8}] [expr {$g3_y - 0.24}] [expr {$x_vcas - 0.8}] [expr {$g3_y + 0.24}] 9
+pin G3 m4 [expr {$x_vcas - 1.8}] [expr {$g3_y - 0.2}] [expr {$x_vcas - 0.8}] [expr {$g3_y + 0.5}] 9
 
 # NOTCH BANK
 # Top-plate contacts cover 25 %, because Magic counts metal 4 over a MIM as wiring on NT.
@@ -530,6 +592,10 @@ for {set bit [expr {[llength $bank_units] - 1}]} {$bit >= 0} {incr bit -1} {
     }
     rect m2 [expr {$xb - 0.3}] [expr {$y_sw - 0.55}] [expr {$xb + 0.3}] $vss_y
 
+    # the bit's node leaves by the left end of the drain bar, down to its resistor below the rail
+    set n_route($bit) [expr {$xb - $span - 0.52}]
+    rect m2 [expr {$n_route($bit) - 0.15}] [expr {$y_sw + 0.25}] $n_lo [expr {$y_sw + 0.85}]
+
     # gate bars joined on the right ring, which carries the bit's pin
     set g_lo [expr {$sw_w / 2.0 + 0.16}]
     set g_hi [expr {$sw_w / 2.0 + 0.56}]
@@ -584,6 +650,28 @@ rect m4 [expr {$stub_x - 0.3}] [expr {$stub_y - 0.25}] $cxb_capm [expr {$stub_y 
 rect m4 $vg2_x [expr {$vg2_y - 0.25}] $cg2_capm [expr {$vg2_y + 0.25}]
 pin VG2 m4 [expr {$vg2_x - 0.3}] [expr {$vg2_y - 0.25}] [expr {$vg2_x + 0.7}] [expr {$vg2_y + 0.25}] 10
 
+# VG2 RETURN
+# XRG2L stands under XCG2, just right of XRG2. Its lower end lands on the shared bottom plate, and its
+# upper end comes back left of XCG2, clear of the VDD rail, to VG2's metal 4.
+set rg2l [device [resistor $rg2_w] w $rg2_w l $rg2l_l nx $rg2l_n]
+set rg2_ring [expr {$x_rg2 + [lindex $rg2 2] - $implant}]
+set x_rg2l [expr {$rg2_ring + 0.6 + [lindex $rg2l 1] - $implant}]
+set y_rg2l [expr {$plate_lo - 0.2 + $rg2l_l / 2.0 + 1.0 + [lindex $rg2l 2] - $implant}]
+lassign [chain xrg2l $rg2_w $rg2l_l $rg2l_n $x_rg2l $y_rg2l 1] x_t y_t x_b y_b
+# the plate's metal 3 is drawn before the vias, which paint over it
+rect m3 [expr {$x_b - 0.23}] $y_b [expr {$x_b + 0.23}] [expr {$plate_lo + 0.1}]
+via 1 3 $x_b $y_b 0.32 0.32
+set x_stack [expr {$x_cg2 - [lindex $cg2 1] - 1.7}]
+set y_stack [expr {$vdd_y - 1.2}]
+rect m1 $x_stack [expr {$y_t - 0.2}] $x_t [expr {$y_t + 0.2}]
+rect m1 [expr {$x_stack - 0.2}] $y_stack [expr {$x_stack + 0.2}] $y_t
+via 1 4 $x_stack $y_stack 0.32 0.32
+rect m4 [expr {$x_stack - 0.25}] $vg2_y [expr {$x_stack + 0.25}] $y_stack
+
+# XRG2L's ring tied to XRG2's
+set rg2_ring_y [expr {$vg2_y - [lindex $rg2 1] + $implant}]
+rect li [expr {$rg2_ring - $ring}] $rg2_ring_y [expr {$rg2_ring + 0.6 + $ring}] [expr {$rg2_ring_y + 0.3}]
+
 # DUMMY DETECTOR LOAD
 # A row of capacitors left of VCAS, at OUTP's height. Each is mirrored, so its top plate faces the
 # node on its right and its bottom plate's strip the next capacitor on its left, with that node's
@@ -621,20 +709,97 @@ foreach name {xcdp xcdg xcgg} w [list $cdp_w $cdg_w $cgg_w] res {xrda xrdg ""} r
 }
 set bank_left [expr {$x_right - 0.5}]
 
+# BANK BIAS
+# The bank resistors stand below the rail under their switches, each node coming down in metal 2
+# through a gap in the rail's metal 2. The divider stands to their right, fed by VDD down the right
+# edge, and VBANK runs along the bottom.
+set res_top [expr {$vss_lo - 0.6}]
+set y_jog [expr {$vss_lo - 0.45}]
+set rb_cell [device [resistor $rb_w] w $rb_w l $rb_l nx $rb_n]
+set rb_half [expr {[lindex $rb_cell 1] - $implant}]
+set rb_pitch [expr {2 * $rb_half - $ring}]
+set rb_mid [expr {($x_vcas + 2.0 + $cursor - 0.4) / 2.0}]
+set vbank {}
+set jogs {}
+set ties {}
+foreach bit {3 2 1 0} k {0 1 2 3} {
+    set x [expr {$rb_mid + ($k - 1.5) * $rb_pitch}]
+    lassign [chain xrb$bit $rb_w $rb_l $rb_n $x $res_top] x_n y_n x_v y_v
+    set route $n_route($bit)
+    rect m2 [expr {$route - 0.15}] [expr {$y_jog - 0.15}] [expr {$route + 0.15}] [expr {$y_sw + 0.85}]
+    rect m2 [expr {min($x_n, $route) - 0.15}] [expr {$y_jog - 0.15}] [expr {max($x_n, $route) + 0.15}] [expr {$y_jog + 0.15}]
+    rect m2 [expr {$x_n - 0.15}] $y_n [expr {$x_n + 0.15}] $y_jog
+    via 1 2 $x_n $y_n 0.26 0.6
+    via 1 2 $x_v $y_v 0.26 0.6
+    lappend vbank $x_v
+    lappend jogs [list [expr {min($x_n, $route)}] [expr {max($x_n, $route)}]]
+    lappend ties $x
+}
+foreach a [lrange $jogs 0 end-1] b [lrange $jogs 1 end] {
+    if {[lindex $b 0] < [lindex $a 1] + 0.8} {error "bank resistor routes overlap below the rail"}
+}
+set y_vbank $y_v
+
+set field_right [expr {$rb_mid + 1.5 * $rb_pitch + $rb_half}]
+set rbl [device [resistor $rb_w] w $rb_w l $rbl_l nx $rbl_n]
+set rbh [device [resistor $rb_w] w $rb_w l $rbh_l nx $rbh_n]
+set x_rbl [expr {$field_right + 0.6 + [lindex $rbl 1] - $implant}]
+set x_rbh [expr {$x_rbl + [lindex $rbl 1] + 0.6 + [lindex $rbh 1] - 2 * $implant}]
+lassign [chain xrbl $rb_w $rbl_l $rbl_n $x_rbl $res_top] x_s y_s x_l y_l
+lassign [chain xrbh $rb_w $rbh_l $rbh_n $x_rbh $res_top] x_d y_d x_h y_h
+lappend ties $x_rbl
+foreach x [list $x_l $x_h] y [list $y_l $y_h] {
+    via 1 2 $x $y 0.26 0.6
+    rect m2 [expr {$x - 0.15}] $y_vbank [expr {$x + 0.15}] $y
+}
+rect m2 [expr {[lindex $vbank 0] - 0.15}] [expr {$y_vbank - 0.15}] [expr {$x_h + 0.15}] [expr {$y_vbank + 0.15}]
+
+# XRBL's top end reaches the rail in metal 1, and XRBH's takes VDD from the right edge
+rect m1 [expr {$x_s - 0.15}] $y_s [expr {$x_s + 0.15}] [expr {$vss_lo + 0.3}]
+set x_vdd [expr {max($bank_right + 0.9, $x_rbh + [lindex $rbh 1] - $implant + 0.5)}]
+via 1 2 $x_d $y_d 0.26 0.6
+rect m2 $x_d [expr {$y_d - 0.25}] [expr {$x_vdd + 0.25}] [expr {$y_d + 0.25}]
+rect m2 [expr {$x_vdd - 0.25}] [expr {$y_d - 0.25}] [expr {$x_vdd + 0.25}] [expr {$vdd_y + 0.5}]
+rect m2 $rg2_vdd [expr {$vdd_y - 0.5}] [expr {$x_vdd + 0.25}] [expr {$vdd_y + 0.5}]
+
+# rings tied up into the rail, XRBH's through XRBL's
+rect li [expr {$x_rbl + [lindex $rbl 1] - $implant - $ring}] [expr {$res_top - 0.3}] \
+    [expr {$x_rbh - [lindex $rbh 1] + $implant + $ring}] $res_top
+foreach x $ties {
+    rect li [expr {$x - 0.165}] [expr {$res_top - 0.1}] [expr {$x + 0.165}] [expr {$vss_lo + 0.6}]
+    crect mcon $x [expr {$vss_lo + 0.35}] 0.17 0.17
+}
+
 # VSS rail from the dummy load to the fixed capacitor
 rect m1 $bank_left $vss_lo $bank_right $vss_hi
-# In metals 1 to 4 but for metal 3 under XCF's strap, which lands by its own via2, and metal 4
-# where the VCAS straps cross.
+# In metals 1 to 4 but for metal 3 under XCF's strap, which lands by its own via2, metal 4 where the
+# VCAS straps cross, and metal 2 where the bank nodes cross.
 set rail_m3 [expr {$x_cf - [lindex $fixed 1] - 0.4}]
-pin VSS m2 $bank_left $vss_lo $bank_right $vss_hi 2
+set rail_gaps [lsort -real [list $n_route(0) $n_route(1) $n_route(2) $n_route(3)]]
+if {[lindex $rail_gaps end] > $rail_m3 - 2.0} {error "bank node crosses the rail beyond its metal 3"}
+set x0 $bank_left
+foreach x $rail_gaps {
+    rect m2 $x0 $vss_lo [expr {$x - 0.45}] $vss_hi
+    set x0 [expr {$x + 0.45}]
+}
+rect m2 $x0 $vss_lo $bank_right $vss_hi
+pin VSS m2 $bank_left $vss_lo [expr {[lindex $rail_gaps 0] - 0.45}] $vss_hi 2
 rect m3 $bank_left $vss_lo $rail_m3 $vss_hi
 rect m4 $bank_left $vss_lo [expr {-$x_vcas - 0.9}] $vss_hi
 rect m4 [expr {-$x_vcas + 0.9}] $vss_lo [expr {$x_vcas - 0.9}] $vss_hi
 rect m4 [expr {$x_vcas + 0.9}] $vss_lo $bank_right $vss_hi
 for {set x [expr {$bank_left + 0.5}]} {$x < $bank_right - 0.5} {set x [expr {$x + 0.8}]} {
-    crect via1 $x [expr {$vss_lo + 0.5}] 0.4 0.4
+    set clear 1
+    foreach gap $rail_gaps {
+        if {abs($x - $gap) < 0.85} {set clear 0}
+    }
+    if {$clear} {
+        crect via1 $x [expr {$vss_lo + 0.5}] 0.4 0.4
+    }
     if {$x < $rail_m3 - 0.4} {
-        crect via2 $x [expr {$vss_lo + 1.2}] 0.4 0.4
+        if {$clear} {
+            crect via2 $x [expr {$vss_lo + 1.2}] 0.4 0.4
+        }
         if {abs(abs($x) - $x_vcas) > 1.3} {
             crect via3 $x [expr {$vss_hi - 0.5}] 0.4 0.4
         }
@@ -642,7 +807,7 @@ for {set x [expr {$bank_left + 0.5}]} {$x < $bank_right - 0.5} {set x [expr {$x 
 }
 
 # INPUT PINS
-pin G m4 -0.3 -0.3 0.3 0.3 3
+pin G m2 -0.3 -0.3 0.3 0.3 3
 pin SA m4 -0.5 [expr {$s_y(SA) - $s_h / 2}] 0.5 [expr {$s_y(SA) + $s_h / 2}] 4
 pin SB m4 -0.5 [expr {$s_y(SB) - $s_h / 2}] 0.5 [expr {$s_y(SB) + $s_h / 2}] 5
 
