@@ -13,14 +13,14 @@ set m3_w 3              ;# XM3A, XM3B
 set m3_l 0.15
 set m3_nf 40
 
-set m2_w 3              ;# XM2A, XM2B
+set m2_w 2.25           ;# XM2A, XM2B
 set m2_l 0.25
 set m2_nf 40
 
 set rla_w 5.73          ;# XRLA
-set rla_l 0.7
+set rla_l 0.85
 set rlb_w 5.73          ;# XRLB
-set rlb_l 0.7
+set rlb_l 0.85
 
 set rg2_w 0.35          ;# XRG2
 set rg2_l 10
@@ -38,8 +38,8 @@ set sw_w 2              ;# XS0 to XS3
 set sw_l 0.15
 set sw_nf {2 4 8 16}
 set bank_rows 4         ;# units in a full bank column
-set cf_w 5.5            ;# XCF, re-centred from 4.5 to 7 after extraction
-set cf_l 5.5
+set cf_w 4.6            ;# XCF, re-centred from 4.5 to 7 after extraction
+set cf_l 4.6
 set cxb_w 8.8           ;# XCXB
 set cxb_l 8.8
 
@@ -634,7 +634,8 @@ set cxb [device sky130_fd_pr__cap_mim_m3_1 w $cxb_w l $cxb_l ccov 25]
 set cg2 [device sky130_fd_pr__cap_mim_m3_1 w $cg2_w l $cg2_l]
 # XCXB is centred on XB's stub, and XCG2 stands clear of it on the right
 set plate_lo [expr {max($y_top + 1.0 + $nt_w, $stub_y - [lindex $cxb 2])}]
-set x_cxb [expr {$stub_x + 1.2 + [lindex $cxb 1]}]
+# clear of VG2's via stack at XRG2's near end, which sits at XCXB's height with short M2 fingers
+set x_cxb [expr {max($stub_x + 1.2, $vg2_x + 1.7) + [lindex $cxb 1]}]
 set x_cg2 [expr {max($bank_right - [lindex $cg2 1], $x_cxb + [lindex $cxb 1] + 1.0 + [lindex $cg2 1])}]
 place xcxb $cxb $x_cxb [expr {$plate_lo + [lindex $cxb 2]}]
 place xcg2 $cg2 $x_cg2 [expr {$plate_lo + [lindex $cg2 2]}]

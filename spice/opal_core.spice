@@ -14,15 +14,16 @@ XM1B YB G SB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=64 ad=13.92 as=14.355 pd
 XM3A XA G3 YA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
 XM3B XB G3 YB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
 * l=0.25 doubles ro against minimum length, which keeps the output load from reaching XB through M2
-* 120 um sets 1/gm2 near 30 ohm, which trades a loaded notch Q near 5 for a residual gain near 0.5 and lower noise
-* 40 fingers of 3 um hold each gate near 9 ohm
-XM2A OUTP G2 XA VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
-XM2B OUTN G2 XB VSS sky130_fd_pr__nfet_01v8 l=0.25 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
+* 90 um sets 1/gm2 near 40 ohm, which trades notch Q for a residual gain above 0.5 and lower noise, once the
+* drawn core's wiring and the route estimates are counted
+* 40 fingers of 2.25 um hold each gate near 7.4 ohm
+XM2A OUTP G2 XA VSS sky130_fd_pr__nfet_01v8 l=0.25 w=90 nf=40 ad=13.05 as=13.7025 pd=101.6 ps=106.68
+XM2B OUTN G2 XB VSS sky130_fd_pr__nfet_01v8 l=0.25 w=90 nf=40 ad=13.05 as=13.7025 pd=101.6 ps=106.68
 
 * LOADS
-* 112 ohm drops 0.5 V at tt and leaves OUTP above 0.65 V at ss_cold with 0.25 V of swing
-XRLA VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
-XRLB VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
+* 120 ohm drops 0.54 V at tt and leaves OUTP above 0.6 V at ss_cold with 0.25 V of swing
+XRLA VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.85
+XRLB VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.85
 
 * UPPER CASCODE GATE
 * VDD through a 12 MHz low-pass, so M2's drain-source voltage is its own Vgs less the load drop at any supply
@@ -82,9 +83,9 @@ XRB3 N3 VBANK VSS sky130_fd_pr__res_high_po w=0.35 l=218
 XRBH VDD VBANK VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
 XRBL VBANK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42.8
 
-* fixed part, 65 fF, puts the schematic's trim at codes 5 to 12 over the corners with the 27 nH notch inductor
+* fixed part, 46 fF, centres the extracted core's trim at codes 5 to 12 over the corners with the 27 nH notch inductor
 * About 7 fF on NT moves the trim by one code.
-XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCF NT VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * GAIN PEAK ALIGNMENT
 * XB's own capacitance puts the gain peak 0.65 to 0.75 LSB above the OUTN minimum, and 160 fF on XB

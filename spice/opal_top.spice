@@ -7,7 +7,7 @@ XCDC0 RFIN GL sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCDC1 RFIN GL sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCDC2 RFIN GL sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCDC3 RFIN GL sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XLG GL GI opal_ind l=15.5n q=10
+XLG GL GI opal_ind l=13.5n q=10
 XLSA SAI VSS opal_ind l=0.4n q=10
 XLSB SBI VSS opal_ind l=0.4n q=10
 
@@ -20,32 +20,40 @@ XLF XBI NTI opal_ind l=27n q=10
 * with 48.2 ohm/sq and 152 ohm a poly contact, because the kit's generator contacts each finger at one end.
 * Metal takes Magic's sheet and via figures, and route capacitance its area and fringe coefficients.
 
-* G from Lg: 80 um of 3 um metal 5 (0.029 * 80 / 3 = 0.77 ohm) and a via3 and via4 stack of 8 cuts (0.47 ohm),
-* 240 um2 at 6.32 aF and 160 um of edge at 38.85 aF (7.7 fF, half at each end)
-RPARGR GI GR 1.24
-CPARGI GI VSS 3.85f
-CPARGR GR VSS 3.85f
-* M1A and M1B gates in parallel, each 48.2 * 1.5 / (3 * 0.15 * 64) + 152 / 64 = 4.89 ohm
-RPARGM1 GR G 2.44
+* The inductors stand beside the core with their terminals facing its pins, so each RF route is 60 um
+* or less of wide metal 5, reached through 32-cut via stacks (via2 3.41, via3 3.41, via4 0.38 ohm a cut).
 
-* SA and SB to Ls: 20 um of 5 um metal 5 (0.12 ohm) and the via stack (0.47 ohm), with the core's source bus
-RPARSA SA SAI 0.84
-RPARSB SB SBI 0.84
+* G from Lg: 60 um of 6 um metal 5 (0.029 * 60 / 6 = 0.29 ohm), the via2 to via4 stack (0.22 ohm) and the
+* core's strap from its pin to the bars (0.24 ohm), 360 um2 at 6.32 aF and 120 um of edge at 38.85 aF
+* (7.0 fF, half at each end)
+RPARGR GI GR 0.75
+CPARGI GI VSS 3.5f
+CPARGR GR VSS 3.5f
+* M1A and M1B gates in parallel, each 48.2 * 1.5 / (3 * 0.15 * 64) + 152 / 64 = 4.89 ohm, and the bars
+* along the fingers, lumped 0.64 ohm for side A in the outer columns and 0.18 ohm for side B
+RPARGM1 GR G 2.65
 
-* XB and NT to Lf: 80 um of 2 um metal 5 each (1.16 ohm), a via stack (0.47 ohm) and the core's stub or bus,
-* 160 um2 and 160 um of edge (7.2 fF, half at each end)
-RPARXB XB XBI 1.88
-CPARXB XB VSS 3.6f
-CPARXBI XBI VSS 3.6f
-RPARNT NTI NT 1.88
-CPARNTI NTI VSS 3.6f
-CPARNT NT VSS 3.6f
+* SA and SB to Ls: 20 um of 5 um metal 5 (0.12 ohm), the via3 and via4 stack (0.12 ohm) and the core's
+* source bus to its farther finger row (0.24 ohm)
+RPARSA SA SAI 0.48
+RPARSB SB SBI 0.48
+
+* XB and NT to Lf: 60 um of 5 um metal 5 each (0.35 ohm) and the via3 and via4 stack (0.12 ohm), with the
+* core's XB stub (0.19 ohm) or NT bus to its farthest unit (0.70 ohm), 300 um2 and 130 um of edge
+* (7.0 fF, half at each end)
+RPARXB XB XBI 0.66
+CPARXB XB VSS 3.5f
+CPARXBI XBI VSS 3.5f
+RPARNT NTI NT 1.17
+CPARNTI NTI VSS 3.5f
+CPARNT NT VSS 3.5f
 
 * cascode gates from their decoupled bias nodes
-* M3A and M3B in parallel, each 48.2 * 3 / (3 * 0.15 * 40) + 152 / 40 = 11.83 ohm
-RPARG3 VCAS G3 5.92
-* M2A and M2B in parallel, each 48.2 * 3 / (3 * 0.25 * 40) + 152 / 40 = 8.62 ohm
-RPARG2 VG2 G2 4.31
+* M3A and M3B in parallel, each 48.2 * 3 / (3 * 0.15 * 40) + 152 / 40 = 11.83 ohm, and their plate and
+* via stacks, lumped 0.25 ohm
+RPARG3 VCAS G3 6.17
+* M2A and M2B in parallel, each 48.2 * 2.25 / (3 * 0.25 * 40) + 152 / 40 = 7.42 ohm, with 0.16 ohm of plate
+RPARG2 VG2 G2 3.87
 
 * OUTN to the detector: 30 um of 0.5 um metal 3 (2.8 ohm, 2.65 fF), which matches OUTP's extracted route
 * to its dummy load inside the core
