@@ -43,6 +43,15 @@ An entry is fixed, open (not met, or not mended) or undone (a fix that was taken
 | N33 | model | record | Calibration around the model from -40 to -5 dBm |
 | N34 | model | record | Power sweep and blocker spectrum of the model |
 | N35 | opal_cal | record | OpenROAD flow of the calibration logic |
+| N36 | opal_core | fixed | Gate resistance of the input pair |
+| N37 | opal_core | open | Redrawn core lost gain, rejection and noise figure to its wiring |
+| N38 | opal_core | fixed | Bank junctions forward-biased at strong tones |
+| N39 | opal_core | fixed | Gates at VDD beyond 1.98 V at ff_cold |
+| N40 | opal_core | open | Rejection from the source below 4 dB |
+| N41 | model | fixed | Model transconductance came from the compared sweep |
+| N42 | benches | record | Parallel fingers merged for simulation |
+| N43 | layout | record | Third layout cut |
+| N44 | layout | fixed | Layout slips of the third cut |
 
 ## Failures
 
@@ -413,3 +422,140 @@ The code holds within one LSB over the whole range, but the margin is under the 
 ### N35 OpenROAD flow of the calibration logic
 
 `make flow` takes opal_cal through the stock flow on sky130hd with the slow and fast Liberty and a 5 % derate. It routes with no violation and leaves 3.00 ns of setup slack (slow, cmp to code[0]) and 0.11 ns of hold slack (fast, en_meta to en_sync), in 85 to 97 s on two cores. The flow buffers every port with a delay cell, which is harmless at 20 MHz.
+
+## The core as silicon sees it
+
+The release's extraction held capacitance only, so every resistance of the gates and wiring was missing from the figures, and the rejection rows were referred to the pin. These entries record what the third layout cut and the parasitic estimates in opal_top changed. Unless an entry names another run, figures are `lna` on the extracted core with the estimates (`signoff sim signoff/opal.toml lna`, five corners, `--samples 0`), on the sources of the commit that added the entry.
+
+### N36 Gate resistance of the input pair
+The kit's Magic generator contacts each finger at one end below l = 0.26 um. The release drew M1A and M1B as 16 fingers of 6 um, about 50 ohm of gate a side (R_poly W_f / (3 L n_f) + R_contact / n_f, 48.2 ohm/sq and 152 ohm a contact), 25 ohm at G for both sides. Nothing in the simulated netlist carried it. We redrew the pair as 64 fingers of 1.5 um a side (4.89 ohm), M3 as 40 fingers of 3 um (11.83 ohm) and M2 as 40 fingers of 2.25 um (7.42 ohm), and gave each cascode pair a gate pin of its own (G3, G2), so that every gate resistance enters opal_top at a port of the core as a labelled estimate with its arithmetic.
+
+### N37 Redrawn core lost gain, rejection and noise figure to its wiring
+The first drawing of the narrow fingers (two rows of ABBA units of 16 fingers) put 63 fF of wiring on G against 19 fF before, and 107 to 112 fF on YA and YB against 49 fF. With the match unchanged (Lg 15.5 nH) the gain fell to 10.56 dB at tt, the 2.0 GHz rejection to 2.78 dB at tt and the noise figure rose to 9.39 dB at ss_lowrc_hot, because the input resonance moved below the tone. Lg of 13.5 nH recentres the match (S11 -26.7 dB at tt). The second pass strapped the cascode gates with metal 3 and 4 plates (about 1 ohm of metal) and drew the bank's bias resistors, which added about 24 fF to XA and XB and moved the trim down to code 2 at ss_hot. The noise figure then reached 9.07 to 9.23 dB at ss_lowrc_hot, past the 9 dB row.
+
+We split the loss with scratch runs at ss_lowrc_hot, each with one change to the extracted netlist or the top level:
+
+| change | noise figure (dB) | gain (dB) |
+|---|---|---|
+| as drawn, Lg 13.5 nH, XCF 4.6 um | 9.23 | 9.78 |
+| all parasitic estimates removed | 8.60 | 10.71 |
+| gate estimates removed (3.7 ohm) | 8.91 | 10.50 |
+| XB and NT route estimates removed | 9.02 | 10.06 |
+| SA and SB estimates removed | 9.21 | 9.87 |
+| cascode gate estimates removed | 9.27 | 9.67 |
+| 20 fF less from G to VSS, Lg 14.5 nH | 9.13 | 9.58 |
+| cascode plates' couplings cut to a third | 9.26 | 9.80 |
+| VG2 at VDD (XRG2L removed) | 9.60 | 9.31 |
+| VG2 at 0.90 VDD | 9.58 | 9.24 |
+| code buffers on VDD in place of VDRV | 9.21 | 9.81 |
+| path current up 20 % (replica 2.4 um) | 9.22 | 9.74 |
+| loads 120 ohm (l = 0.85 um) | 9.14 | 10.25 |
+| loads 120 ohm and M2 90 um | 8.61 | 10.64 |
+
+The fix has three parts. The route estimates now follow a floor plan with the inductors beside the core and 60 um of wide metal 5 to each (G 0.75 ohm, XB 0.66 ohm, NT 1.17 ohm with the core's own bus, against 1.24 and 1.88 ohm before). M2 is 90 um, which lowers the notch's loaded Q, raises the residual gain and cuts M1's multiplied noise. The loads are 120 ohm. XCF is 4.6 um, which puts the trim at codes 5 to 12. Moving XCXB clear of VG2's via stack was needed once M2's fingers were short (N44).
+
+| corner | gain (dB) | 2.0 GHz rej. (dB) | 2.8 GHz rej. (dB) | NF (dB) | S11 (dB) | code | gap (LSB) |
+|---|---|---|---|---|---|---|---|
+| tt | 13.35 | 6.45 | 11.66 | 6.72 | -27.6 | 8 | -0.01 |
+| ss_hot | 11.88 | 5.77 | 12.51 | 8.59 | -24.2 | 5 | 0.21 |
+| ss_cold | 13.47 | 5.95 | 12.89 | 6.15 | -27.2 | 5 | -0.04 |
+| ff_cold | 12.96 | 6.84 | 13.52 | 5.66 | -29.8 | 12 | 0.17 |
+| ss_lowrc_hot | 10.68 | 6.87 | 12.89 | 8.62 | -22.3 | 12 | 0.43 |
+
+The same netlist with every estimate removed (a scratch copy of opal_top) gives the figures below, so the estimates cost 0.3 to 0.5 dB of noise figure and 0.6 to 0.8 dB of gain:
+
+| corner | gain (dB) | 2.0 GHz rej. (dB) | NF (dB) | code |
+|---|---|---|---|---|
+| tt | 13.99 | 7.13 | 6.32 | 9 |
+| ss_hot | 12.44 | 6.57 | 8.27 | 6 |
+| ss_cold | 14.06 | 6.74 | 5.84 | 6 |
+| ff_cold | 13.73 | 7.99 | 5.26 | 14 |
+| ss_lowrc_hot | 11.43 | 7.96 | 8.14 | 14 |
+
+The noise figure meets the 9 dB row with 0.38 dB to spare at ss_lowrc_hot, but misses the plan's budget of 8.5 dB at ss_hot (8.59 dB) and ss_lowrc_hot (8.62 dB). We keep it open against the budget.
+
+### N38 Bank junctions forward-biased at strong tones
+With a -10 dBm tone NT swings near 2.8 V peak to peak, and an off unit's bottom plate follows it through its MIM at about 0.75 of the swing, so the switch's drain junction was forward-biased. `bank_swing` measured 0.32 to 0.45 V of forward bias at -20 dBm over the corners and up to 1.9 uA through an off switch, on the schematic. A first fix held each plate at NT through 100 kohm, which put the resistor straight across the notch whenever its switch was on, and the noise figure at ss_lowrc_hot rose from 8.25 to 8.64 dB (schematic). Each plate is now held at VBANK (0.4 VDD from a 100 kohm divider) through 200 kohm, which an on switch shorts to VSS. On the extracted core the largest forward bias at -20 dBm is 0.010 to 0.025 V and the off switches carry under 0.3 nA.
+
+### N39 Gates at VDD beyond 1.98 V at ff_cold
+At ff_cold VDD is 1.98 V, so a gate tied to VDD is at the limit before any signal. M2's gates sat at VDD through XRG2 and followed about 70 mV of the common XA and XB swing, which gave 2.055 V from gate to bulk with a -10 dBm tone. The on bank switches had their gates at VDD from the code buffers while the notch current pulled their drains 15 to 19 mV below VSS, which gave 1.999 V. XRG2L now holds VG2 at 0.95 VDD, and the code buffers run from VDRV, a rail 3 % below VDD in opal_bias. `bank_swing` gives at most 1.95 V at ff_cold on the extracted core. VG2 at 0.95 VDD also gave the lowest noise figure of the three levels tried (N37).
+
+### N40 Rejection from the source below 4 dB
+The own rows `rej_src_2g0` and `rej_src_2g8` take rejection from the available source. The input match passes more of the source at 2.0 GHz than at 2.4 GHz (0.757 against 0.518 of the source's voltage on the release), so the source-referred rejection at 2.0 GHz is about 3.5 dB below the pin-referred one. It is 2.21 dB at ss_hot and 3.40 dB at best (ff_cold) on the drawn core, while 2.8 GHz has 8.7 dB or more. Three attempts, each `lna` on an extracted core with one change:
+
+| attempt | rej. from the source at 2.0 GHz (dB) | cost |
+|---|---|---|
+| match centred above the tone, Lg 13.5, 12 and 11.5 nH (first redrawn core) | ss_hot 1.67, 3.11, 3.25; ss_lowrc_hot 3.54, 4.08, 4.19 | S11 up to -8.7 dB, NF at ss_lowrc_hot 9.08 dB |
+| higher notch Q, M2 160 um | ss_hot 2.63, ss_lowrc_hot 3.70 | NF 9.00 and 9.27 dB |
+| higher input Q, M1 72 um with Lg 14.5 and 15.5 nH | ss_hot 3.84 and 3.54, ss_lowrc_hot 4.75 and 4.50 | NF at ss_lowrc_hot 9.02 dB at 14.5 nH |
+
+Each lever that sharpens the selectivity seen from the antenna costs noise figure, which has 0.4 dB left against its row at the hot corners. The notch's inductor has Q 10, and its loaded Q near 5 gives the 5.8 to 6.9 dB seen at the pin, while the match (input Q near 1.5) gives back about 3.5 dB of it. Meeting 4 dB at ss_hot would need about 2 dB more selectivity, and none of the changes tried gets there within the noise-figure row. `rej_src_2g0` stays pending with these three attempts.
+
+### N41 Model transconductance came from the compared sweep
+`opal/fit.py` took the path transconductance from OUTP over RFIN of the same 16-code sweep whose differential gain `model_gain` compares, so only the residual OUTN over OUTP was really tested, and `p1db` rested on the same value. The fit now takes the match, `gm` and the pair's compression from a block run of the pair alone: the top level flattened, the drawn core's XA given a port, and XA and XB held by 1 uF through 0 V sensors, so the operating point is the core's own. A second run draws a 2.4 GHz test current from XA and fits a one-sided output limit (`osat`, `osharp`). The notch is cut at the core's XB port, so that the route estimates of opal_top are fitted with it. Three slips met on the way:
+- With the estimates in opal_top, fitting the inductor alone and the bank from NT missed RPARXB and RPARNT, which gave 0.25 to 0.30 dB of error. Cutting at XB fixed it.
+- A compression fit on the pair alone left out the output's clipping, so the model's P1dB was 0.9 dB optimistic at tt (-16.44 against -17.30 dBm on the first drawn core). A symmetric output limit then counted cutoff twice (-17.76 dBm). Limiting only OUTP's fall, where M2 and M3 leave saturation, gave -17.19 dBm.
+- signoff heads a project's own extraction "extracted by the project" above a second comment line, so `is_extracted` took the merged netlist (N42) for the schematic. It now reads the whole comment block.
+
+Agreement before and after, at the model's own trimmed code, on two cores (`model` bench, `signoff sim`):
+
+| core | corner | error before (dB) | error after (dB) | p1db after (dBm) |
+|---|---|---|---|---|
+| release (16 fingers) | tt | +0.05 | -0.05 | -17.19 |
+| release | ss_hot | +0.09 | -0.04 | -19.85 |
+| release | ff_cold | -0.13 | -0.20 | -15.86 |
+| release | ss_lowrc_hot | -0.11 | -0.25 | -18.96 |
+| first redrawn core | tt | +0.26 | -0.08 | -15.87 |
+| first redrawn core | ss_hot | +0.30 | -0.07 | -17.80 |
+| first redrawn core | ss_lowrc_hot | +0.24 | -0.26 | -18.02 |
+
+The model's P1dB on the first redrawn core was 0.3 to 0.7 dB optimistic against the transistors' own (worked out from a power sweep) at four corners, and 1.5 dB at ff_cold. OUTN compresses less than OUTP in the core, and the model's linear notch cannot show that. Not checked further.
+
+### N42 Parallel fingers merged for simulation
+Magic extracts one device a finger, so the third cut's core extracts as 407 devices, 326 of them nfet fingers. `make pex` runs `signoff extract` and `opal/extraction.py`, which merges the fingers that share model, length, gate, bulk and the pair of source and drain nets into one device of nf fingers, with the junction areas summed by net. signoff matches the merged netlist against the schematic before every run (`extracted` in `signoff/opal.toml`), and it keeps every wiring capacitor. On the release's core the merged netlist gave 13.42 dB of gain and 6.21 dB of noise figure at tt, against 13.45 and 6.17 dB finger by finger (`lna`). `cal` at tt took 351 s of CPU on the first redrawn core, merged, against 510 s finger by finger on the release's smaller core. Each merged device draws one mismatch sample for its whole width, where each finger drew its own before.
+
+### N43 Third layout cut
+The third cut draws the narrow fingers of N36 and the bank bias of N38 (`doc/opal_core_layout.png`). The core measures 113.5 um by 88.5 um, and `signoff run signoff/opal_core.toml` passes (DRC in both decks, LVS, the LEF and the core bench at five corners).
+
+| part | drawn as |
+|---|---|
+| M1A, M1B | two rows of ABBA units of 16 fingers of 1.5 um, four units a side, a 2-finger dummy at each row's end; each column is one side in both rows |
+| G | a metal 1 and 2 strap in a 2.6 um gap between the centre columns, 258 via1 cuts, the pin on metal 2 |
+| SA, SB | metal 3 and 4 buses 3 um wide with the pins at their centres |
+| M3A, M3B and M2A, M2B | 40 fingers of 3 um and 40 of 2.25 um, mirrored on shared rings, gates strapped by metal 3 and 4 plates with a via stack in every gap |
+| XA, XB | metal 2, 3 and 4 plates between the stages, with equal stubs; XB's ends at its pin and XCXB |
+| XRB0 to XRB3, XRBH, XRBL | segments of 0.35 um res_high_po joined in series by metal 1, below the VSS rail under their switches |
+| XRG2L | 11 segments of 18 um under XCG2 |
+
+Resistance of the drawn metal and vias, with Magic's sheet and via figures:
+
+| net | end to end (ohm) | arithmetic |
+|---|---|---|
+| G, pin to the farther bar | 0.24 | metal 1 and 2 in parallel, a via1 every 0.32 um |
+| G3, G2, pin to the farthest gate contact | 0.98, 0.94 | plates of 0.0235 ohm/sq and two stacks (lumped 0.25 and 0.16) |
+| SA, SB | 0.24 | bus 0.0235 x 14.2 / 3 = 0.11, via2 0.06, strips 0.30 for a column, two columns in parallel |
+| XA, XB | 0.19 | 0.0198 ohm/sq x 23.3 / 2.4, 60 via2 and 60 via3 |
+| NT | 0.70 | bus 0.047 x 29.95 / 4 = 0.35 and XCF's strap 0.35 |
+| bank VSS rail | 0.17 | metal 1 to 4 in parallel, 4 um, 29 um |
+
+The gate bars along the pair's fingers add a lumped 0.64 ohm to side A, which is in the outer columns, and 0.18 ohm to side B. One estimate at G cannot show that asymmetry, so RPARGM1 takes their mean.
+
+Extracted capacitance of the main nets, from `signoff extract` on the second pass (M2 then 40 fingers of 3 um):
+
+| net | total (fF) | largest parts (fF) |
+|---|---|---|
+| G | 60.9 | VSS 27.0, SB 11.0, SA 8.6, YB 7.1, YA 7.0 |
+| YA, YB | 119.6, 124.6 | XA or XB 31.2, SA or SB 24.9, YB to YA 20.0, G3 19 |
+| XA, XB | 104.1, 108.1 | YA or YB 31.2, OUTP or OUTN 27.4, G2 21.4, G3 18.8 |
+| NT | 14.9 | VSS 5.3, N3 5.0, N2 2.3 |
+| OUTP, OUTN | 52.8, 50.4 | XA or XB 27.4, G2 17.8 |
+| SA, SB | 58.6, 59.6 | YA or YB 24.9, the other source bus 14.4 |
+
+About 27 fF of G's capacitance is the 0.3 um gate bars and the poly heads of 128 fingers, which a wider centre gap did not move. The 20 fF between YA and YB is the two paths' drain tracks side by side.
+
+### N44 Layout slips of the third cut
+- A metal 4 join between XCCA's and XCCB's top plates crossed XCCA's own bottom-plate strip and shorted VCAS to VSS. The top plates now join in metal 5.
+- The first series bridges of the segmented resistors joined the wrong ends, which shorted a segment at each bank node, and LVS counted 25 resistors for 53. The bridges now alternate.
+- A via2 drawn at 0.26 um, under the 0.28 um minimum, writes no cut, and metal 3 painted over a drawn via2 erases it. Together they left XRG2L's lower end floating. The stack is 0.32 um and the metal 3 is painted first.
+- Three spacing errors against wide metal (rail gaps, cascode plates, VG2's stack by XCG2) were moved clear.
+- With M2's fingers at 2.25 um, VG2's via stack at XRG2's near end fell to XCXB's height, 0.76 um from its bottom plate against 1.2 um (capm.2b, capm.11). XCXB is now placed from that stack as well as from XB's stub.
