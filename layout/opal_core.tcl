@@ -617,7 +617,8 @@ set x_cf [expr {$cursor + $plate_space + [lindex $fixed 1]}]
 set y_cf [expr {$y_top - [lindex $fixed 2]}]
 place xcf $fixed $x_cf $y_cf
 set cf_capm [expr {$x_cf - [lindex $fixed 1] + 0.2 + $cf_w / 2.0}]
-rect m4 [expr {$cf_capm - 0.25}] $y_cf [expr {$cf_capm + 0.25}] [expr {$y_top + 0.8}]
+# 1.4 um of metal 4 holds NT's path to XCF to 0.13 ohm
+rect m4 [expr {$cf_capm - 0.7}] $y_cf [expr {$cf_capm + 0.7}] [expr {$y_top + 0.8}]
 rect m3 [expr {$x_cf - [lindex $fixed 1]}] [expr {$y_cf - [lindex $fixed 2]}] [expr {$x_cf + [lindex $fixed 1]}] $vss_lo
 for {set x [expr {$x_cf - [lindex $fixed 1] + 0.6}]} {$x < $x_cf + [lindex $fixed 1] - 0.4} {set x [expr {$x + 2}]} {
     crect via2 $x $vss_y 0.4 0.4
@@ -625,7 +626,7 @@ for {set x [expr {$x_cf - [lindex $fixed 1] + 0.6}]} {$x < $x_cf + [lindex $fixe
 set bank_right [expr {$x_cf + [lindex $fixed 1]}]
 
 # NT bus along the top plates
-rect m4 $nt_left [expr {$y_top + 0.4}] [expr {$cf_capm + 0.25}] [expr {$y_top + 0.4 + $nt_w}]
+rect m4 $nt_left [expr {$y_top + 0.4}] [expr {$cf_capm + 0.7}] [expr {$y_top + 0.4 + $nt_w}]
 pin NT m4 $nt_left [expr {$y_top + 0.4}] [expr {$nt_left + 1}] [expr {$y_top + 0.4 + $nt_w}] 7
 
 # XB ALIGNMENT AND VG2 DECOUPLING

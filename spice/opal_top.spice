@@ -39,12 +39,12 @@ RPARSA SA SAI 0.48
 RPARSB SB SBI 0.48
 
 * XB and NT to Lf: 60 um of 5 um metal 5 each (0.35 ohm) and the via3 and via4 stack (0.12 ohm), with the
-* core's XB stub (0.19 ohm) or NT bus to its farthest unit (0.70 ohm), 300 um2 and 130 um of edge
+* core's XB stub (0.19 ohm) or NT bus and strap to XCF (0.48 ohm), 300 um2 and 130 um of edge
 * (7.0 fF, half at each end)
 RPARXB XB XBI 0.66
 CPARXB XB VSS 3.5f
 CPARXBI XBI VSS 3.5f
-RPARNT NTI NT 1.17
+RPARNT NTI NT 0.95
 CPARNTI NTI VSS 3.5f
 CPARNT NT VSS 3.5f
 

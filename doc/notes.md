@@ -452,7 +452,7 @@ We split the loss with scratch runs at ss_lowrc_hot, each with one change to the
 | loads 120 ohm (l = 0.85 um) | 9.14 | 10.25 |
 | loads 120 ohm and M2 90 um | 8.61 | 10.64 |
 
-The fix has three parts. The route estimates now follow a floor plan with the inductors beside the core and 60 um of wide metal 5 to each (G 0.75 ohm, XB 0.66 ohm, NT 1.17 ohm with the core's own bus, against 1.24 and 1.88 ohm before). M2 is 90 um, which lowers the notch's loaded Q, raises the residual gain and cuts M1's multiplied noise. The loads are 120 ohm. XCF is 4.6 um, which puts the trim at codes 5 to 12. Moving XCXB clear of VG2's via stack was needed once M2's fingers were short (N44).
+The fix has three parts. The route estimates now follow a floor plan with the inductors beside the core and 60 um of wide metal 5 to each (G 0.75 ohm, XB 0.66 ohm, NT 0.95 ohm with the core's own bus and strap, against 1.24 and 1.88 ohm before). M2 is 90 um, which lowers the notch's loaded Q, raises the residual gain and cuts M1's multiplied noise. The loads are 120 ohm. XCF is 4.6 um, which puts the trim at codes 5 to 12. Moving XCXB clear of VG2's via stack was needed once M2's fingers were short (N44).
 
 | corner | gain (dB) | 2.0 GHz rej. (dB) | 2.8 GHz rej. (dB) | NF (dB) | S11 (dB) | code | gap (LSB) |
 |---|---|---|---|---|---|---|---|
@@ -535,7 +535,7 @@ Resistance of the drawn metal and vias, with Magic's sheet and via figures:
 | G3, G2, pin to the farthest gate contact | 0.98, 0.94 | plates of 0.0235 ohm/sq and two stacks (lumped 0.25 and 0.16) |
 | SA, SB | 0.24 | bus 0.0235 x 14.2 / 3 = 0.11, via2 0.06, strips 0.30 for a column, two columns in parallel |
 | XA, XB | 0.19 | 0.0198 ohm/sq x 23.3 / 2.4, 60 via2 and 60 via3 |
-| NT | 0.70 | bus 0.047 x 29.95 / 4 = 0.35 and XCF's strap 0.35 |
+| NT | 0.48 | bus 0.047 x 29.95 / 4 = 0.35 and XCF's strap 0.047 x 3.75 / 1.4 = 0.13 (0.35 at 0.5 um in the second pass) |
 | bank VSS rail | 0.17 | metal 1 to 4 in parallel, 4 um, 29 um |
 
 The gate bars along the pair's fingers add a lumped 0.64 ohm to side A, which is in the outer columns, and 0.18 ohm to side B. One estimate at G cannot show that asymmetry, so RPARGM1 takes their mean.
