@@ -150,3 +150,67 @@ Figures are from the last CI run on a clean clone (``signoff run signoff/opal.to
      - The figure is computed from the noise contributions against 290 K.
      - The pytest case ``test_noise_figure_source_temperature_drops_out``. At tt the figure moved from 7.60 to 7.53 dB on the schematic of that time.
      - N15
+
+Review of the release
+---------------------
+
+The release (every binding row met on the extracted core at four corners) was read again with runs on copies, and the plan's steps 4 to 7 were read by hand. Figures are from the final CI run on a clean clone, on the third layout cut with the parasitic estimates of opal_top, unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 30 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and the result
+     - Notes
+   * - B1
+     - The input pair's 16 fingers of 6 um, each contacted at one end, put about 25 ohm of gate resistance at G that no figure carried, and a lumped 20 ohm took the noise figure to 9.14 dB at ss_hot.
+     - high
+     - The pair redrawn as 64 fingers of 1.5 um a side (4.89 ohm), M3 as 40 fingers of 3 um (11.83 ohm) and M2 as 40 of 2.25 um (7.42 ohm), each estimate entered at a port of the core in opal_top. The wiring of the narrow fingers cost gain and noise figure, which 90 um upper cascodes, 120 ohm loads and a recentred match won back.
+     - ``lna.nf_db`` at five corners: 5.66 to 8.62 dB against 9 dB, above the plan's 8.5 dB budget at ss_hot (8.59 dB) and ss_lowrc_hot (8.62 dB).
+     - N36, N37
+   * - B2
+     - The model took its transconductance from the sweep whose gain ``model_gain`` compares.
+     - high
+     - ``gm``, the match and the pair's compression come from a block run of the pair alone, and the notch is fitted from the core's XB port.
+     - ``model_gain``: 0.27 to 0.39 dB against 1 dB. ``p1db``: -16.1 to -19.2 dBm. The planted ``half_bias`` fault still fails ``p1db``.
+     - N41
+   * - B3
+     - The bank's off plates followed NT below VSS at strong tones and forward-biased their switches' junctions.
+     - medium
+     - Each plate held at VBANK through 200 kohm, VG2 at 0.95 VDD and the code buffers on a rail 3 % below VDD.
+     - Own rows ``bank_forward`` (0.010 to 0.025 V against 0.3 V at -20 dBm) and ``bank_stress`` (1.59 to 1.95 V against 1.98 V at -10 dBm). ``cal_strong`` at tt and ff_cold lands 0 and 1 LSB from the highest-gain code with 19.8 and 5.4 mV of margin.
+     - N38, N39
+   * - B4
+     - Rejection referred to the pin hides the match's tilt, about 3.5 dB at 2.0 GHz.
+     - medium
+     - Own rows from the available source. No change tried reached 4 dB within the noise-figure row.
+     - ``rej_src_2g0``: 2.21 to 3.40 dB against 4 dB, pending with three attempts. ``rej_src_2g8``: 8.7 dB or more.
+     - N40
+   * - B5
+     - The calibration's margin collapses at ss, 1.62 V, 105 C with low passives.
+     - high
+     - The corner ``ss_lowrc_hot`` in the lock, and every row run there. The margin is the sensing chain's next step.
+     - Every binding row holds at ss_lowrc_hot. ``cal_margin`` is 0.40 mV and ``cal_weak_margin`` 0.05 mV there, pending, with the code within one LSB.
+     - N45
+   * - B6
+     - The routes of opal_top and the core's buses carried no resistance, and NT no route capacitance.
+     - medium
+     - SA, SB, XA, XB, NT and the bank rail drawn under 0.5 ohm end to end, and an estimate for each route of opal_top (G, SA, SB, XB, NT and OUTN), OUTN's matching OUTP's extracted route to its dummy.
+     - Every row of ``lna``, ``cal`` and ``bank_swing`` runs with the estimates. Without them the gain is 0.6 to 0.8 dB higher and the noise figure 0.3 to 0.5 dB lower (a scratch copy).
+     - N37, N43
+   * - B7
+     - ``en`` rose on a rising clock edge, so the synchroniser's first sample was a race.
+     - low
+     - ``en`` at 212.5 ns, between a rising and a falling edge.
+     - ``cal`` at every corner, and ``make cal-phase`` with ``en`` at 237.5 ns.
+     - N45
+   * - P2
+     - Narrow fingers multiply the simulated devices past CI's time.
+     - high
+     - M1 at 5 ohm a side, the cascodes within 15 ohm, and the extraction's parallel fingers merged into one device each (``make pex``, ``extracted`` in ``signoff/opal.toml``). The two ripple runs are two benches, and the whole-circuit rows are listed first.
+     - The drawn core extracts as 407 devices, 326 of them nfet fingers, and simulates as 92 with 11 nfets. ``cal`` takes about 330 s of CPU at a corner against 510 s on the release's core.
+     - N42
