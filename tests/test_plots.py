@@ -206,7 +206,7 @@ def test_specification(tmp_path):
 
 def test_specification_of_the_project():
     names, limits = corners.specification(corners.LIMITS_FILE)
-    assert names == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert names == ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_lowrc_hot"]
     assert [limits[row] for row in ("gain", "rej_2g0", "rej_2g8", "nf")] == [
         ("min", 6), ("min", 4), ("min", 4), ("max", 9)]
 
