@@ -58,6 +58,32 @@ def block_sources(env):
     ]
 
 
+def operating_steps(printed="v(vdd)"):
+    """The control block's opening: wrdata settings, the operating point and the echoed temperature."""
+    return ["set wr_singlescale", "set wr_vecnames", "op", f"print {printed}", "echo deck_temperature $temp"]
+
+
+def tone_steps(source, sin_values, name, saved):
+    """One transient for each of the source's sine amplitudes, each written to NAME_INDEX.txt."""
+    steps = []
+    for index, amplitude in enumerate(sin_values):
+        steps += [
+            f"alter {source} sin = [ 0 {amplitude} {deck.TONE_HZ} ]",
+            f"tran {TONE_STEP_PS}p {TONE_STOP_NS}n 0 {TONE_STEP_PS}p",
+            f"wrdata {name}_{index}.txt {saved}",
+            "destroy all",
+        ]
+    return steps
+
+
+def check_block_supply(output, env, block):
+    """The block run's echoed temperature and supply must be the corner's."""
+    deck.check_temperature(output, env)
+    vdd = ngspice.figures(output).get("v(vdd)")
+    if vdd is None or abs(vdd - env["vdd"]) > 1e-6:
+        raise deck.BenchError(f"the {block} ran at {vdd} V, corner is {env['vdd']} V")
+
+
 def open_notch_deck(env):
     """The top level flattened, with the core's XB parted from the notch, and a test current into each probed net.
 
@@ -75,13 +101,7 @@ def open_notch_deck(env):
         "Rnt NT 0 1G",
         *(f"Iprobe{net} 0 {net} dc 0 ac 0" for net in ["xb", "xbcore", "outp", "outn"]),
     ]
-    steps = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        "print v(vdd) v(outp) v(outn)",
-        "echo deck_temperature $temp",
-    ]
+    steps = operating_steps("v(vdd) v(outp) v(outn)")
     for code in range(16):
         steps += [f"alter vcode{bit} = {env['vdd'] if (code >> bit) & 1 else 0}" for bit in range(4)]
         steps += [
@@ -162,22 +182,12 @@ def pair_deck(env):
         ".save v(vdd) v(src) v(rfin) i(vsensea) i(vsenseb)",
     ]
     steps = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        "print v(vdd)",
-        "echo deck_temperature $temp",
+        *operating_steps(),
         f"ac lin {sweep.POINTS} {sweep.F_START} {sweep.F_STOP}",
         "wrdata pair_ac.txt v(src) v(rfin) i(vsensea) i(vsenseb)",
         "destroy all",
+        *tone_steps("vs", [source_peak_v(level) for level in PAIR_LEVELS_DBM], "pair_tone", "v(src) i(vsensea)"),
     ]
-    for index, level in enumerate(PAIR_LEVELS_DBM):
-        steps += [
-            f"alter vs sin = [ 0 {source_peak_v(level)} {deck.TONE_HZ} ]",
-            f"tran {TONE_STEP_PS}p {TONE_STOP_NS}n 0 {TONE_STEP_PS}p",
-            f"wrdata pair_tone_{index}.txt v(src) i(vsensea)",
-            "destroy all",
-        ]
     return "\n".join(lines + [".control", *steps, ".endc", ".end"])
 
 
@@ -188,10 +198,7 @@ def run_pair(env):
     """
     work = env["dir"] / "pair"
     output = ngspice.run(pair_deck(env), work, "pair")
-    deck.check_temperature(output, env)
-    vdd = ngspice.figures(output).get("v(vdd)")
-    if vdd is None or abs(vdd - env["vdd"]) > 1e-6:
-        raise deck.BenchError(f"the pair ran at {vdd} V, corner is {env['vdd']} V")
+    check_block_supply(output, env, "pair")
     small = ngspice.read_wrdata(work / "pair_ac.txt", ["v(src)", "v(rfin)", "i(vsensea)", "i(vsenseb)"], True)
     tones = []
     for index in range(len(PAIR_LEVELS_DBM)):
@@ -231,20 +238,7 @@ def output_deck(env):
         f"Iinj XAT 0 dc 0 sin(0 {OUTPUT_LEVELS_A[0]} {deck.TONE_HZ})",
         ".save v(vdd) v(outp)",
     ]
-    steps = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        "print v(vdd)",
-        "echo deck_temperature $temp",
-    ]
-    for index, level in enumerate(OUTPUT_LEVELS_A):
-        steps += [
-            f"alter iinj sin = [ 0 {level} {deck.TONE_HZ} ]",
-            f"tran {TONE_STEP_PS}p {TONE_STOP_NS}n 0 {TONE_STEP_PS}p",
-            f"wrdata output_{index}.txt v(outp)",
-            "destroy all",
-        ]
+    steps = [*operating_steps(), *tone_steps("iinj", OUTPUT_LEVELS_A, "output", "v(outp)")]
     return "\n".join(lines + [".control", *steps, ".endc", ".end"])
 
 
@@ -252,10 +246,7 @@ def run_output(env):
     """OUTP's fall from its quiescent level at each test current from XA, at code 0."""
     work = env["dir"] / "output"
     output = ngspice.run(output_deck(env), work, "output")
-    deck.check_temperature(output, env)
-    vdd = ngspice.figures(output).get("v(vdd)")
-    if vdd is None or abs(vdd - env["vdd"]) > 1e-6:
-        raise deck.BenchError(f"the output stage ran at {vdd} V, corner is {env['vdd']} V")
+    check_block_supply(output, env, "output stage")
     windows = []
     for index in range(len(OUTPUT_LEVELS_A)):
         data = ngspice.read_wrdata(work / f"output_{index}.txt", ["v(outp)"], False)
