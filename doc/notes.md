@@ -52,6 +52,7 @@ An entry is fixed, open (not met, or not mended) or undone (a fix that was taken
 | N42 | benches | record | Parallel fingers merged for simulation |
 | N43 | layout | record | Third layout cut |
 | N44 | layout | fixed | Layout slips of the third cut |
+| N45 | opal_top | open | Decision margins on the third cut, and the fifth corner |
 
 ## Failures
 
@@ -559,3 +560,18 @@ About 27 fF of G's capacitance is the 0.3 um gate bars and the poly heads of 128
 - A via2 drawn at 0.26 um, under the 0.28 um minimum, writes no cut, and metal 3 painted over a drawn via2 erases it. Together they left XRG2L's lower end floating. The stack is 0.32 um and the metal 3 is painted first.
 - Three spacing errors against wide metal (rail gaps, cascode plates, VG2's stack by XCG2) were moved clear.
 - With M2's fingers at 2.25 um, VG2's via stack at XRG2's near end fell to XCXB's height, 0.76 um from its bottom plate against 1.2 um (capm.2b, capm.11). XCXB is now placed from that stack as well as from XB's stub.
+
+### N45 Decision margins on the third cut, and the fifth corner
+The lock added the corner ss_lowrc_hot (ss, 1.62 V, 105 C, low res and cap), where the release's calibration had kept the right code by a 0.12 mV margin at -30 dBm. On the third cut every binding row holds there, and the calibration lands within one LSB of the highest-gain code at every corner and tone level, but the decision margins fell. The 90 um upper cascodes of N37 lower the notch's Q, so the OUTN curve is shallower, and at ff_cold and ss_lowrc_hot the OUTN minimum sits between codes 12 and 13 (criterion gap 0.16 and 0.43 LSB), where the two codes' samples nearly tie. Figures from `signoff run signoff/opal.toml` on the third cut (`cal_weak` at ff_cold from `signoff sim` after the fix below):
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|
+| `cal` margin (mV), code error (LSB) | 5.65, 0 | 2.43, 0 | 9.33, 0 | 0.96, 1 | 0.40, 1 |
+| `cal_weak` margin (mV), code error (LSB) | 0.67, 0 | 0.30, 0 | 1.29, 0 | 0.10, 1 | 0.05, 1 |
+| `cal_strong` margin (mV), code error (LSB) | 19.8, 0 | | | 5.38, 1 | |
+
+At ss_lowrc_hot with -30 dBm, 10 of the 15 decisions went against their sign. `cal_ripple` at 50 MHz kept code 8 with 5.64 mV, and at 55 MHz code 9, one above the highest-gain code, with 1.46 mV. `cal_margin` and `cal_weak_margin` stay pending until the sensing chain gains RF conversion ahead of its square-law detector.
+
+The first `cal_weak` run at ff_cold stopped ngspice at its last point with a timestep too small. With `en` moved to 212.5 ns the run ended at 2.3125 us, half a step past the 8 ps grid. The run now ends on a half-clock edge, 2.325 us.
+
+`en` now rises at 212.5 ns, between a rising and a falling clock edge, where it rose on a rising edge before. `make cal-phase` raises it at 237.5 ns instead, between a falling and a rising edge. At tt it keeps code 8, the same code, with the same 5.65 mV margin, and `done` comes 1.764 us after `en` against 1.789 us (`signoff sim`, one commit before XCF's strap was widened).
