@@ -170,31 +170,31 @@ The release (every binding row met on the extracted core at four corners) was re
      - The input pair's 16 fingers of 6 um, each contacted at one end, put about 25 ohm of gate resistance at G that no figure carried, and a lumped 20 ohm took the noise figure to 9.14 dB at ss_hot.
      - high
      - The pair redrawn as 64 fingers of 1.5 um a side (4.89 ohm), M3 as 40 fingers of 3 um (11.83 ohm) and M2 as 40 of 2.25 um (7.42 ohm), each estimate entered at a port of the core in opal_top. The wiring of the narrow fingers cost gain and noise figure, which 90 um upper cascodes, 120 ohm loads and a recentred match won back.
-     - ``lna.nf_db`` at five corners: 5.66 to 8.62 dB against 9 dB, above the plan's 8.5 dB budget at ss_hot (8.59 dB) and ss_lowrc_hot (8.62 dB).
+     - ``lna.nf_db`` at five corners: 5.66 to 8.61 dB against 9 dB, above the plan's 8.5 dB budget at ss_hot (8.56 dB) and ss_lowrc_hot (8.61 dB).
      - N36, N37
    * - B2
      - The model took its transconductance from the sweep whose gain ``model_gain`` compares.
      - high
      - ``gm``, the match and the pair's compression come from a block run of the pair alone, and the notch is fitted from the core's XB port.
-     - ``model_gain``: 0.27 to 0.39 dB against 1 dB. ``p1db``: -16.1 to -19.2 dBm. The planted ``half_bias`` fault still fails ``p1db``.
+     - ``model_gain``: 0.25 to 0.37 dB against 1 dB. ``p1db``: -16.1 to -19.2 dBm. The planted ``half_bias`` fault still fails ``p1db``.
      - N41
    * - B3
      - The bank's off plates followed NT below VSS at strong tones and forward-biased their switches' junctions.
      - medium
      - Each plate held at VBANK through 200 kohm, VG2 at 0.95 VDD and the code buffers on a rail 3 % below VDD.
-     - Own rows ``bank_forward`` (0.010 to 0.025 V against 0.3 V at -20 dBm) and ``bank_stress`` (1.59 to 1.95 V against 1.98 V at -10 dBm). ``cal_strong`` at tt and ff_cold lands 0 and 1 LSB from the highest-gain code with 19.8 and 5.4 mV of margin.
+     - Own rows ``bank_forward`` (0.010 to 0.025 V against 0.3 V at -20 dBm) and ``bank_stress`` (1.59 to 1.95 V against 1.98 V at -10 dBm). ``cal_strong`` at tt and ff_cold lands 0 and 1 LSB from the highest-gain code with 17.1 and 6.8 mV of margin.
      - N38, N39
    * - B4
      - Rejection referred to the pin hides the match's tilt, about 3.5 dB at 2.0 GHz.
      - medium
      - Own rows from the available source. No change tried reached 4 dB within the noise-figure row.
-     - ``rej_src_2g0``: 2.21 to 3.40 dB against 4 dB, pending with three attempts. ``rej_src_2g8``: 8.7 dB or more.
+     - ``rej_src_2g0``: 2.19 to 3.37 dB against 4 dB, pending with three attempts. ``rej_src_2g8``: 8.8 dB or more.
      - N40
    * - B5
      - The calibration's margin collapses at ss, 1.62 V, 105 C with low passives.
      - high
      - The corner ``ss_lowrc_hot`` in the lock, and every row run there. The margin is the sensing chain's next step.
-     - Every binding row holds at ss_lowrc_hot. ``cal_margin`` is 0.40 mV and ``cal_weak_margin`` 0.05 mV there, pending, with the code within one LSB.
+     - Every binding row holds at ss_lowrc_hot. ``cal_margin`` is 0.47 mV and ``cal_weak_margin`` 0.05 mV there, pending, with the code within one LSB. ``cal_margin`` also misses at ss_hot (2.18 mV) and ff_cold (1.33 mV) on the third cut, whose notch is less sharp.
      - N45
    * - B6
      - The routes of opal_top and the core's buses carried no resistance, and NT no route capacitance.
@@ -212,5 +212,5 @@ The release (every binding row met on the extracted core at four corners) was re
      - Narrow fingers multiply the simulated devices past CI's time.
      - high
      - M1 at 5 ohm a side, the cascodes within 15 ohm, and the extraction's parallel fingers merged into one device each (``make pex``, ``extracted`` in ``signoff/opal.toml``). The two ripple runs are two benches, and the whole-circuit rows are listed first.
-     - The drawn core extracts as 407 devices, 326 of them nfet fingers, and simulates as 92 with 11 nfets. ``cal`` takes about 330 s of CPU at a corner against 510 s on the release's core.
+     - The drawn core extracts as 407 devices, 326 of them nfet fingers, and simulates as 92 with 11 nfets. ``cal`` takes about 345 s of CPU at a corner against 510 s on the release's core, and the whole CI run took 23 minutes on 8 cores.
      - N42

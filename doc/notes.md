@@ -457,11 +457,13 @@ The fix has three parts. The route estimates now follow a floor plan with the in
 
 | corner | gain (dB) | 2.0 GHz rej. (dB) | 2.8 GHz rej. (dB) | NF (dB) | S11 (dB) | code | gap (LSB) |
 |---|---|---|---|---|---|---|---|
-| tt | 13.35 | 6.45 | 11.66 | 6.72 | -27.6 | 8 | -0.01 |
-| ss_hot | 11.88 | 5.77 | 12.51 | 8.59 | -24.2 | 5 | 0.21 |
-| ss_cold | 13.47 | 5.95 | 12.89 | 6.15 | -27.2 | 5 | -0.04 |
-| ff_cold | 12.96 | 6.84 | 13.52 | 5.66 | -29.8 | 12 | 0.17 |
-| ss_lowrc_hot | 10.68 | 6.87 | 12.89 | 8.62 | -22.3 | 12 | 0.43 |
+| tt | 13.39 | 6.43 | 11.75 | 6.69 | -27.6 | 8 | -0.02 |
+| ss_hot | 11.91 | 5.75 | 12.61 | 8.56 | -24.2 | 5 | 0.21 |
+| ss_cold | 13.47 | 5.92 | 12.99 | 6.12 | -27.2 | 5 | -0.03 |
+| ff_cold | 12.97 | 6.81 | 13.60 | 5.66 | -29.8 | 12 | 0.17 |
+| ss_lowrc_hot | 10.69 | 6.85 | 12.96 | 8.61 | -22.3 | 12 | 0.43 |
+
+These are the final CI run's figures (`.ci/run` on a clean clone), with XCF's strap widened (N43).
 
 The same netlist with every estimate removed (a scratch copy of opal_top) gives the figures below, so the estimates cost 0.3 to 0.5 dB of noise figure and 0.6 to 0.8 dB of gain:
 
@@ -473,7 +475,7 @@ The same netlist with every estimate removed (a scratch copy of opal_top) gives 
 | ff_cold | 13.73 | 7.99 | 5.26 | 14 |
 | ss_lowrc_hot | 11.43 | 7.96 | 8.14 | 14 |
 
-The noise figure meets the 9 dB row with 0.38 dB to spare at ss_lowrc_hot, but misses the plan's budget of 8.5 dB at ss_hot (8.59 dB) and ss_lowrc_hot (8.62 dB). We keep it open against the budget.
+The noise figure meets the 9 dB row with 0.39 dB to spare at ss_lowrc_hot, but misses the plan's budget of 8.5 dB at ss_hot (8.56 dB) and ss_lowrc_hot (8.61 dB). We keep it open against the budget.
 
 ### N38 Bank junctions forward-biased at strong tones
 With a -10 dBm tone NT swings near 2.8 V peak to peak, and an off unit's bottom plate follows it through its MIM at about 0.75 of the swing, so the switch's drain junction was forward-biased. `bank_swing` measured 0.32 to 0.45 V of forward bias at -20 dBm over the corners and up to 1.9 uA through an off switch, on the schematic. A first fix held each plate at NT through 100 kohm, which put the resistor straight across the notch whenever its switch was on, and the noise figure at ss_lowrc_hot rose from 8.25 to 8.64 dB (schematic). Each plate is now held at VBANK (0.4 VDD from a 100 kohm divider) through 200 kohm, which an on switch shorts to VSS. On the extracted core the largest forward bias at -20 dBm is 0.010 to 0.025 V and the off switches carry under 0.3 nA.
@@ -482,7 +484,7 @@ With a -10 dBm tone NT swings near 2.8 V peak to peak, and an off unit's bottom 
 At ff_cold VDD is 1.98 V, so a gate tied to VDD is at the limit before any signal. M2's gates sat at VDD through XRG2 and followed about 70 mV of the common XA and XB swing, which gave 2.055 V from gate to bulk with a -10 dBm tone. The on bank switches had their gates at VDD from the code buffers while the notch current pulled their drains 15 to 19 mV below VSS, which gave 1.999 V. XRG2L now holds VG2 at 0.95 VDD, and the code buffers run from VDRV, a rail 3 % below VDD in opal_bias. `bank_swing` gives at most 1.95 V at ff_cold on the extracted core. VG2 at 0.95 VDD also gave the lowest noise figure of the three levels tried (N37).
 
 ### N40 Rejection from the source below 4 dB
-The own rows `rej_src_2g0` and `rej_src_2g8` take rejection from the available source. The input match passes more of the source at 2.0 GHz than at 2.4 GHz (0.757 against 0.518 of the source's voltage on the release), so the source-referred rejection at 2.0 GHz is about 3.5 dB below the pin-referred one. It is 2.21 dB at ss_hot and 3.40 dB at best (ff_cold) on the drawn core, while 2.8 GHz has 8.7 dB or more. Three attempts, each `lna` on an extracted core with one change:
+The own rows `rej_src_2g0` and `rej_src_2g8` take rejection from the available source. The input match passes more of the source at 2.0 GHz than at 2.4 GHz (0.757 against 0.518 of the source's voltage on the release), so the source-referred rejection at 2.0 GHz is about 3.5 dB below the pin-referred one. It is 2.19 dB at ss_hot and 3.37 dB at best (ff_cold) on the drawn core in the final CI run, while 2.8 GHz has 8.8 dB or more. Three attempts, each `lna` on an extracted core with one change:
 
 | attempt | rej. from the source at 2.0 GHz (dB) | cost |
 |---|---|---|
@@ -490,7 +492,7 @@ The own rows `rej_src_2g0` and `rej_src_2g8` take rejection from the available s
 | higher notch Q, M2 160 um | ss_hot 2.63, ss_lowrc_hot 3.70 | NF 9.00 and 9.27 dB |
 | higher input Q, M1 72 um with Lg 14.5 and 15.5 nH | ss_hot 3.84 and 3.54, ss_lowrc_hot 4.75 and 4.50 | NF at ss_lowrc_hot 9.02 dB at 14.5 nH |
 
-Each lever that sharpens the selectivity seen from the antenna costs noise figure, which has 0.4 dB left against its row at the hot corners. The notch's inductor has Q 10, and its loaded Q near 5 gives the 5.8 to 6.9 dB seen at the pin, while the match (input Q near 1.5) gives back about 3.5 dB of it. Meeting 4 dB at ss_hot would need about 2 dB more selectivity, and none of the changes tried gets there within the noise-figure row. `rej_src_2g0` stays pending with these three attempts.
+Each lever that sharpens the selectivity seen from the antenna costs noise figure, which has 0.4 dB left against its row at the hot corners. The notch's inductor has Q 10, and its loaded Q near 5 gives the 5.7 to 6.9 dB seen at the pin, while the match (input Q near 1.5) gives back about 3.5 dB of it. Meeting 4 dB at ss_hot would need about 2 dB more selectivity, and none of the changes tried gets there within the noise-figure row. `rej_src_2g0` stays pending with these three attempts.
 
 ### N41 Model transconductance came from the compared sweep
 `opal/fit.py` took the path transconductance from OUTP over RFIN of the same 16-code sweep whose differential gain `model_gain` compares, so only the residual OUTN over OUTP was really tested, and `p1db` rested on the same value. The fit now takes the match, `gm` and the pair's compression from a block run of the pair alone: the top level flattened, the drawn core's XA given a port, and XA and XB held by 1 uF through 0 V sensors, so the operating point is the core's own. A second run draws a 2.4 GHz test current from XA and fits a one-sided output limit (`osat`, `osharp`). The notch is cut at the core's XB port, so that the route estimates of opal_top are fitted with it. Three slips met on the way:
@@ -562,16 +564,16 @@ About 27 fF of G's capacitance is the 0.3 um gate bars and the poly heads of 128
 - With M2's fingers at 2.25 um, VG2's via stack at XRG2's near end fell to XCXB's height, 0.76 um from its bottom plate against 1.2 um (capm.2b, capm.11). XCXB is now placed from that stack as well as from XB's stub.
 
 ### N45 Decision margins on the third cut, and the fifth corner
-The lock added the corner ss_lowrc_hot (ss, 1.62 V, 105 C, low res and cap), where the release's calibration had kept the right code by a 0.12 mV margin at -30 dBm. On the third cut every binding row holds there, and the calibration lands within one LSB of the highest-gain code at every corner and tone level, but the decision margins fell. The 90 um upper cascodes of N37 lower the notch's Q, so the OUTN curve is shallower, and at ff_cold and ss_lowrc_hot the OUTN minimum sits between codes 12 and 13 (criterion gap 0.16 and 0.43 LSB), where the two codes' samples nearly tie. Figures from `signoff run signoff/opal.toml` on the third cut (`cal_weak` at ff_cold from `signoff sim` after the fix below):
+The lock added the corner ss_lowrc_hot (ss, 1.62 V, 105 C, low res and cap), where the release's calibration had kept the right code by a 0.12 mV margin at -30 dBm. On the third cut every binding row holds there, and the calibration lands within one LSB of the highest-gain code at every corner and tone level, but the decision margins fell. The 90 um upper cascodes of N37 lower the notch's Q, so the OUTN curve is shallower, and at ff_cold and ss_lowrc_hot the OUTN minimum sits between codes 12 and 13 (criterion gap 0.16 and 0.43 LSB), where the two codes' samples nearly tie. Figures from the final CI run (`.ci/run` on a clean clone):
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
 |---|---|---|---|---|---|
-| `cal` margin (mV), code error (LSB) | 5.65, 0 | 2.43, 0 | 9.33, 0 | 0.96, 1 | 0.40, 1 |
-| `cal_weak` margin (mV), code error (LSB) | 0.67, 0 | 0.30, 0 | 1.29, 0 | 0.10, 1 | 0.05, 1 |
-| `cal_strong` margin (mV), code error (LSB) | 19.8, 0 | | | 5.38, 1 | |
+| `cal` margin (mV), code error (LSB) | 6.08, 0 | 2.18, 0 | 8.69, 0 | 1.33, 1 | 0.47, 1 |
+| `cal_weak` margin (mV), code error (LSB) | 0.72, 0 | 0.27, 0 | 1.20, 0 | 0.14, 1 | 0.05, 1 |
+| `cal_strong` margin (mV), code error (LSB) | 17.1, 0 | | | 6.83, 1 | |
 
-At ss_lowrc_hot with -30 dBm, 10 of the 15 decisions went against their sign. `cal_ripple` at 50 MHz kept code 8 with 5.64 mV, and at 55 MHz code 9, one above the highest-gain code, with 1.46 mV. `cal_margin` and `cal_weak_margin` stay pending until the sensing chain gains RF conversion ahead of its square-law detector.
+At ss_lowrc_hot with -30 dBm, 10 of the 15 decisions went against their sign. `cal_ripple` at 50 MHz kept code 8 with 6.07 mV, and at 55 MHz code 9, one above the highest-gain code, with 0.46 mV. `cal_margin` and `cal_weak_margin` stay pending until the sensing chain gains RF conversion ahead of its square-law detector.
 
 The first `cal_weak` run at ff_cold stopped ngspice at its last point with a timestep too small. With `en` moved to 212.5 ns the run ended at 2.3125 us, half a step past the 8 ps grid. The run now ends on a half-clock edge, 2.325 us.
 
-`en` now rises at 212.5 ns, between a rising and a falling clock edge, where it rose on a rising edge before. `make cal-phase` raises it at 237.5 ns instead, between a falling and a rising edge. At tt it keeps code 8, the same code, with the same 5.65 mV margin, and `done` comes 1.764 us after `en` against 1.789 us (`signoff sim`, one commit before XCF's strap was widened).
+`en` now rises at 212.5 ns, between a rising and a falling clock edge, where it rose on a rising edge before. `make cal-phase` raises it at 237.5 ns instead, between a falling and a rising edge. At tt it kept code 8, the same code, with 5.65 mV of margin against 5.65 mV in the run with `en` at 212.5 ns on the same sources, and `done` came 1.764 us after `en` against 1.789 us (`signoff sim`, one commit before XCF's strap was widened).
