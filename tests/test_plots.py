@@ -410,3 +410,23 @@ def test_compression_curve_garbled(tmp_path):
     path.write_text("level gain\n-40 8\n")
     with pytest.raises(runs.RunError, match="header"):
         compression.compression_curve(tmp_path)
+
+
+# A PENDING ROW STILL PLOTS
+
+MISSED = "lna tt: gain_db=13.4\nrow gain, met on the schematic: 13.4 dB (at least 6) at tt\n" \
+         "row rej_src_2g0, missed on the schematic: 2.89 dB (at least 4) at tt\nNot a sign-off.\n"
+
+
+def test_only_rows_missed():
+    assert runs.only_rows_missed(MISSED)
+
+
+@pytest.mark.parametrize("output", [
+    MISSED.replace("missed", "met"),
+    MISSED + "error lna: 1 of 1 runs gave no value: the command of bench lna exited with 1\n",
+    MISSED + "SIGNOFF ERROR: there is no corner nokit\n",
+    "",
+])
+def test_rows_missed_with_a_broken_run(output):
+    assert not runs.only_rows_missed(output)

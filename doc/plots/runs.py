@@ -33,13 +33,25 @@ def simulate(bench, corners, name, jobs=1, redraw=False):
         command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
                    "-j", str(jobs), "--out", str(out)]
         print("$ " + " ".join(command), flush=True)
-        result = subprocess.run(command, cwd=deck.ROOT, stdin=subprocess.DEVNULL)
-        if result.returncode != 0:
+        result = subprocess.run(command, cwd=deck.ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        print(result.stdout + result.stderr, end="", flush=True)
+        if result.returncode != 0 and not only_rows_missed(result.stdout + result.stderr):
             raise RunError(f"signoff sim exited with {result.returncode}")
     folders = {corner: out / "spec" / bench / corner for corner in corners}
     for folder in folders.values():
         check_extracted(folder)
     return folders
+
+
+def only_rows_missed(output):
+    """True when signoff sim failed only because a row missed its limit, so every run gave its figures.
+
+    A plot still draws a design whose row is pending, but never a run that crashed or gave no value.
+    """
+    lines = output.splitlines()
+    missed = any(re.match(r"row \S+, missed\b", line) for line in lines)
+    broken = any(re.search(r"^(error|SIGNOFF)\b|exited with|gave no value|no value", line) for line in lines)
+    return missed and not broken
 
 
 def check_extracted(folder):

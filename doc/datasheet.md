@@ -63,7 +63,7 @@ The receiver applies the tone, holds `rst_n` high and raises `en`. Two clocks la
 |---|---|---|
 | code 0 tracks | 3 | 0.15 us |
 | each further code | 2 | 0.1 us |
-| done rises | 35 | 1.75 us |
+| done rises | 35 | 1.75 us (1.79 us from `en`, with the synchroniser) |
 
 The bank holds the trimmed code for as long as `en` stays high. At a mode change:
 
@@ -76,44 +76,52 @@ The bank holds the trimmed code for as long as `en` stays high. At a mode change
 
 Because `en` passes the synchroniser, a fall less than three clocks before `done` lets the scan finish and keeps its code.
 
-With the tone from -30 to -10 dBm the kept code is the highest-gain code at every corner (benches `cal_weak`, `cal` and `cal_strong`, extracted core). Below -20 dBm the smallest difference that the comparator decides falls under five times its offset sigma (0.44 mV at ss_hot with -30 dBm), so with an unlucky comparator the code can land one LSB low. Thirty mismatch samples at tt with -30 dBm kept the highest-gain code in 26 and one code below it in 4 (design notes, N29). The plot below shows a calibration of the whole circuit at tt (`make plot-calibration`, from `signoff sim signoff/opal.toml cal --corner tt` on the extracted core, -20 dBm tone).
+With the tone from -30 to -10 dBm the kept code lies within one LSB of the highest-gain code at every corner (benches `cal_weak`, `cal` and `cal_strong`, extracted core). At tt, ss_hot and ss_cold it is the highest-gain code itself. At ff_cold and ss_lowrc_hot the OUTN minimum lies between codes 12 and 13, and the loop keeps 12 where the gain peaks at 13. The smallest difference that the comparator decides falls under five times its offset sigma at three corners with -20 dBm (0.47 mV at ss_lowrc_hot) and at every corner with -30 dBm (0.05 mV at ss_lowrc_hot), so with an unlucky comparator the code can land further off there. Thirty mismatch samples at tt with -30 dBm on the release's core kept the highest-gain code in 26 and one code below it in 4 (design notes, N29). The plot below shows a calibration of the whole circuit at tt (`make plot-calibration`, from `signoff sim signoff/opal.toml cal --corner tt` on the extracted core, -20 dBm tone).
 
 ![calibration trace](plots/calibration.png)
 
 ## Electrical characteristics
 
-Conditions are those of the table above, with the -20 dBm tone for calibration. Min and max are taken over the four sign-off corners tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 105 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C), and typ is tt. The corner of each extreme is given in parentheses.
+Conditions are those of the table above, with the -20 dBm tone for calibration. Min and max are taken over the five sign-off corners tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 105 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and ss_lowrc_hot (ss, 1.62 V, 105 C, low R and C), and typ is tt. The corner of each extreme is given in parentheses.
 
-"Calibrated" rows take the worst of the trimmed code and the codes within one LSB of the highest-gain code, because calibration may keep any of them. "Untrimmed" rows hold the bank at code 7, where reset leaves it. Gain is from the RFIN pin to OUTP minus OUTN at 2.4 GHz. Rejection is the gain at 2.4 GHz less the gain at the stated frequency.
+"Calibrated" rows take the worst of the trimmed code and the codes within one LSB of the highest-gain code, because calibration may keep any of them. "Untrimmed" rows hold the bank at code 7, where reset leaves it. Gain is from the RFIN pin to OUTP minus OUTN at 2.4 GHz. Rejection is the gain at 2.4 GHz less the gain at the stated frequency, referred either to the RFIN pin or to the available source, where the input match's own tilt counts as it does for a blocker from the antenna.
 
-The source column says which netlist made each figure. "Extracted core" means that opal_core is the netlist extracted from its layout with its wiring capacitance and the other blocks are schematics. "Model" is the Verilog-A model, fitted at each corner to block runs on the extracted core. Every figure is from `signoff run signoff/opal.toml`, as `.ci/run` makes it, on the circuit of this release (bench named in the last column).
+The source column says which netlist made each figure. "Extracted core" means that opal_core is the netlist extracted from its layout with its wiring capacitance, that the estimated gate and route resistance of opal_top is included, and that the other blocks are schematics. "Model" is the Verilog-A model, fitted at each corner to block runs on the extracted core. Every figure is from the final `.ci/run` (`signoff run signoff/opal.toml` on a clean clone) of this release (bench named in the last column).
 
 | parameter | min | typ | max | unit | source | bench |
 |---|---|---|---|---|---|---|
-| gain, calibrated | 12.89 (ss_hot) | 13.45 | 13.45 (tt) | dB | extracted core | lna |
-| gain, untrimmed | 10.11 (ff_cold) | 13.50 | 13.50 (tt) | dB | extracted core | lna |
-| gain of the 2.4 GHz tone after calibration, whole circuit | 12.53 (ss_hot) | 13.30 | 13.30 (tt) | dB | extracted core | cal |
-| rejection at 2.0 GHz, calibrated | 6.49 (ss_hot) | 7.35 | 8.38 (ff_cold) | dB | extracted core | lna |
-| rejection at 2.0 GHz, untrimmed | 5.13 (ss_cold) | 8.70 | 8.70 (tt) | dB | extracted core | lna |
-| rejection at 2.8 GHz, calibrated | 12.19 (ff_cold) | 12.70 | 13.63 (ss_cold) | dB | extracted core | lna |
-| rejection at 2.8 GHz, untrimmed | 4.11 (ff_cold) | 12.70 | 17.18 (ss_cold) | dB | extracted core | lna |
-| noise figure, calibrated | 5.30 (ff_cold) | 6.17 | 7.54 (ss_hot) | dB | extracted core | lna |
-| noise figure, untrimmed | 6.17 (tt) | 6.17 | 8.11 (ss_hot) | dB | extracted core | lna |
-| input return loss S11 | -31.85 (ss_hot) | -26.46 | -21.03 (ff_cold) | dB | extracted core | lna |
-| gain from input over gain from VDD, 2.3 to 2.5 GHz | 33.94 (ss_hot) | 35.32 | 35.32 (tt) | dB | extracted core | lna |
-| input 1 dB compression point at 2.4 GHz | -19.2 (ss_hot) | -17.3 | -16.2 (ff_cold) | dBm | model | model |
-| gain loss under a -15 dBm blocker at 2.0 GHz | | 2.79 | | dB | extracted core | blocker |
-| supply power, comparator clocked, IREF included | | 17.47 | | mW | extracted core | power |
-| calibration time, en to done | 1.751 | 1.751 | 1.751 | us | extracted core | cal |
-| trimmed code | 4 (ss_hot) | 8 | 12 (ff_cold) | | extracted core | lna |
-| calibrated code less highest-gain code | 0 | 0 | 0 | LSB | extracted core | cal |
-| ringing after a 50 ps kick into G, late over early | -96.35 (ss_hot) | -95.22 | -94.14 (ff_cold) | dB | extracted core | kick |
+| gain, calibrated | 10.69 (ss_lowrc_hot) | 13.39 | 13.47 (ss_cold) | dB | extracted core | lna |
+| gain, untrimmed | 8.85 (ss_lowrc_hot) | 13.39 | 13.39 (tt) | dB | extracted core | lna |
+| gain of the 2.4 GHz tone after calibration, whole circuit | 9.92 (ss_lowrc_hot) | 12.99 | 12.99 (tt) | dB | extracted core | cal |
+| rejection at 2.0 GHz from the pin, calibrated | 5.75 (ss_hot) | 6.43 | 6.85 (ss_lowrc_hot) | dB | extracted core | lna |
+| rejection at 2.0 GHz from the pin, untrimmed | 4.97 (ss_hot) | 7.64 | 7.85 (ss_lowrc_hot) | dB | extracted core | lna |
+| rejection at 2.0 GHz from the source, calibrated | 2.19 (ss_hot) | 2.90 | 3.37 (ff_cold) | dB | extracted core | lna |
+| rejection at 2.0 GHz from the source, untrimmed | 1.39 (ss_hot) | 4.15 | 4.45 (ff_cold) | dB | extracted core | lna |
+| rejection at 2.8 GHz from the pin, calibrated | 11.75 (tt) | 11.75 | 13.60 (ff_cold) | dB | extracted core | lna |
+| rejection at 2.8 GHz from the pin, untrimmed | 4.98 (ff_cold) | 11.75 | 16.93 (ss_cold) | dB | extracted core | lna |
+| rejection at 2.8 GHz from the source, calibrated | 8.78 (tt) | 8.78 | 10.70 (ff_cold) | dB | extracted core | lna |
+| noise figure, calibrated | 5.66 (ff_cold) | 6.69 | 8.61 (ss_lowrc_hot) | dB | extracted core | lna |
+| noise figure, untrimmed | 6.41 (ss_cold) | 6.69 | 10.25 (ss_lowrc_hot) | dB | extracted core | lna |
+| input return loss S11 | -29.76 (ff_cold) | -27.55 | -22.30 (ss_lowrc_hot) | dB | extracted core | lna |
+| gain from input over gain from VDD, 2.3 to 2.5 GHz | 35.30 (ss_lowrc_hot) | 36.76 | 36.80 (ss_cold) | dB | extracted core | lna |
+| input 1 dB compression point at 2.4 GHz | -19.2 (ss_cold) | -16.9 | -16.1 (ff_cold) | dBm | model | model |
+| gain loss under a -15 dBm blocker at 2.0 GHz | | 3.51 | | dB | extracted core | blocker |
+| supply power, comparator clocked, IREF included | | 14.06 | | mW | extracted core | power |
+| calibration time, en to done | 1.789 | 1.789 | 1.789 | us | extracted core | cal |
+| trimmed code | 5 (ss_hot, ss_cold) | 8 | 12 (ff_cold, ss_lowrc_hot) | | extracted core | lna |
+| calibrated code less highest-gain code | 0 | 0 | 1 (ff_cold, ss_lowrc_hot) | LSB | extracted core | cal |
+| smallest decision margin at the comparator, -20 dBm | 0.47 (ss_lowrc_hot) | 6.08 | 8.69 (ss_cold) | mV | extracted core | cal |
+| forward bias of a bank junction, -20 dBm tone | 0.010 (ff_cold) | 0.017 | 0.025 (ss_hot) | V | extracted core | bank_swing |
+| largest voltage on a 1.8 V device of the core, -10 dBm tone | 1.59 (ss_lowrc_hot) | 1.77 | 1.95 (ff_cold) | V | extracted core | bank_swing |
+| ringing after a 50 ps kick into G, late over early | -98.31 (ss_hot) | -96.61 | -95.13 (ff_cold) | dB | extracted core | kick |
 
-The trimmed code moves from 4 at ss_hot to 12 at ff_cold, which is what the calibration is for. Untrimmed, the 2.8 GHz rejection at ff_cold falls to 4.1 dB and the gain to 10.1 dB.
+The trimmed code moves from 5 at the ss corners to 12 at the corners with low passives, which is what the calibration is for. Untrimmed, the 2.8 GHz rejection at ff_cold falls to 5.0 dB and the noise figure at ss_lowrc_hot rises to 10.3 dB.
+
+The rejection from the source at 2.0 GHz stays below 4 dB at every corner. The input match passes more of the source at 2.0 GHz than at 2.4 GHz, which takes about 3.5 dB from the rejection at the pin (design notes, N40).
 
 ![gain against frequency for every code at tt](plots/gain_by_code.png)
 
-Gain from the available input to OUTP minus OUTN for the 16 codes at tt on the extracted core (`make plot-gain`, from the lna bench). Code 8, the trimmed code, is drawn bold. Referred to the available input, the gain at 2.4 GHz is 0.3 dB above the gain from the pin.
+Gain from the available input to OUTP minus OUTN for the 16 codes at tt on the extracted core (`make plot-gain`, from the lna bench). Code 8, the trimmed code, is drawn bold.
 
 ![gain, rejection and noise figure by corner](plots/corners.png)
 
@@ -121,21 +129,21 @@ Gain, noise figure and rejection at the trimmed code at each corner on the extra
 
 ![compression of the model](plots/compression.png)
 
-Compression of the model at 2.4 GHz at each corner (`make plot-compression`, from the model bench). The model takes the compression of its input stage from a power sweep of path A on the extracted core at the same corner.
+Compression of the model at 2.4 GHz at each corner (`make plot-compression`, from the model bench). The model takes the compression of its input stage from tone runs of the input pair alone on the extracted core at the same corner.
 
 ## Model
 
-`model/opal_lna.va` is a Verilog-A model of the LNA from RFIN to OUTP and OUTN, with the four code inputs. It is compiled with OpenVAF and runs in ngspice. Its parameters are fitted at each corner from block runs on the extracted core: the input match as a series RLC, the loads as parallel RC, the cascode pair as a symmetric two-port from a test current into XB with the notch opened, the notch as a series RLC whose capacitance and loss are linear in the four code bits, and a tanh compression of the input stage. Its in-band gain at the code of its own lowest OUTN agrees with the extracted core at that code within 0.13 dB at every corner, against the specification's 1 dB (bench `model`).
+`model/opal_lna.va` is a Verilog-A model of the LNA from RFIN to OUTP and OUTN, with the four code inputs. It is compiled with OpenVAF and runs in ngspice. Its parameters are fitted at each corner from block runs on the extracted core, never from the sweep that it is compared with: the input match as a series RLC and the pair's transconductance and tanh compression from the pair alone driving held cascode sources, an output limit from a test current at XA, the loads as parallel RC, the cascode pair as a symmetric two-port, and the notch branch from the core's XB port as a series RLC whose capacitance and loss are linear in the four code bits. Its in-band gain at the code of its own lowest OUTN agrees with the extracted core at that code within 0.37 dB at every corner, against the specification's 1 dB (bench `model`).
 
-With the model in place of the LNA and the rest of the circuit on transistors, the calibration at tt keeps the highest-gain code from -35 to -5 dBm and one code below it at -40 dBm (`make model-tones`, design notes, N33).
+With the release's model in place of the LNA and the rest of the circuit on transistors, the calibration at tt kept the highest-gain code from -35 to -5 dBm and one code below it at -40 dBm (`make model-tones`, design notes, N33). That record was not made again with this release's fit.
 
-The model is fitted at 2.4 GHz only. Away from the tone its rejection differs from that of the extracted core (10.3 dB against 8.2 dB at 2.0 GHz and 11.1 dB against 14.4 dB at 2.8 GHz at tt, bench `model`), so its records at other frequencies are estimates.
+The model is fitted at 2.4 GHz only. Away from the tone its rejection differs from that of the extracted core (design notes, N32 and N41), so its records at other frequencies are estimates.
 
 ## Layout
 
 ![opal_core layout](opal_core_layout.png)
 
-The drawn core passes the kit's DRC with zero errors and matches its schematic in LVS (`signoff run signoff/opal_core.toml`).
+The drawn core measures 113.5 um by 88.5 um. It passes the kit's DRC with zero errors, matches its schematic in LVS and has a LEF that signoff's check accepts (`signoff run signoff/opal_core.toml`). The input pair is drawn as two rows of common-centroid units of 1.5 um fingers, so that its gate resistance, which the capacitance-only extraction does not see, stays near 4.9 ohm a side. That resistance and the routes to the inductors are entered in opal_top as labelled estimates.
 
 ## Calibration logic
 
