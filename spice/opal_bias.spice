@@ -2,7 +2,8 @@
 .subckt opal_bias VDD VSS IREF VG VCAS VBD VDRV
 
 * INPUT PAIR REPLICA
-* one 2 um finger against the 96 um pair at the same density, so 100 uA sets about 4.5 mA a path
+* One 2 um finger against the pair's 64 fingers of 1.5 um sets 3.3 mA a path at tt. A 1.5 um finger matches
+* the pair's fingers but sets more current than the cascodes hold at 1.62 V with the 120 ohm loads.
 XMR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCR IREF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 20 kohm keeps the bias path out of the input match
@@ -28,7 +29,7 @@ XCD VBD VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * BANK DRIVER RAIL
 * The bank switches' gate buffers run 3 % below VDD, so that an on switch keeps its gate within 1.98 V of
 * a drain that the notch current pulls below VSS at the fast corner's 1.98 V. 4 pF carries the gate
-* charge of a code change, and 2.9 kohm refills it within 10 ns.
+* charge of a code change, and 2.9 kohm refills it with a 12 ns time constant.
 XRDH VDD VDRV VSS sky130_fd_pr__res_high_po w=0.35 l=3.3
 XRDL VDRV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=106
 XCDR VDRV VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45

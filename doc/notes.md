@@ -53,6 +53,7 @@ An entry is fixed, open (not met, or not mended) or undone (a fix that was taken
 | N43 | layout | record | Third layout cut |
 | N44 | layout | fixed | Layout slips of the third cut |
 | N45 | opal_top | open | Decision margins on the third cut, and the fifth corner |
+| N46 | opal_bias | record | Path current with narrow fingers |
 
 ## Failures
 
@@ -577,3 +578,6 @@ At ss_lowrc_hot with -30 dBm, 10 of the 15 decisions went against their sign. `c
 The first `cal_weak` run at ff_cold stopped ngspice at its last point with a timestep too small. With `en` moved to 212.5 ns the run ended at 2.3125 us, half a step past the 8 ps grid. The run now ends on a half-clock edge, 2.325 us.
 
 `en` now rises at 212.5 ns, between a rising and a falling clock edge, where it rose on a rising edge before. `make cal-phase` raises it at 237.5 ns instead, between a falling and a rising edge. At tt it kept code 8, the same code, with 5.65 mV of margin against 5.65 mV in the run with `en` at 212.5 ns on the same sources, and `done` came 1.764 us after `en` against 1.789 us (`signoff sim`, one commit before XCF's strap was widened).
+
+### N46 Path current with narrow fingers
+The bias replica is one 2 um finger, which set about 4.3 mA a path against the pair's 6 um fingers. Against 64 fingers of 1.5 um it sets 3.3 mA at tt (OUTP at 1.405 V over the 120 ohm load, an operating point of the final CI run's `lna` deck), and the power at tt fell from 17.47 to 14.06 mW. A replica of one 1.5 um finger, which matches the pair's fingers, raised the current, but the cascodes then left saturation at 1.62 V: `lna` on the extracted core gave a noise figure of 9.83 dB at ss_hot and 9.90 dB at ss_lowrc_hot, and 8.8 dB of gain at ss_lowrc_hot (scratch copy). We kept the 2 um replica. The pair's current now follows the narrow-width difference between the replica and the pair's fingers over the corners, which every row runs through.
