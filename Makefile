@@ -122,5 +122,5 @@ model-sweep: packages pex ## the model's gain from -40 to 0 dBm at 2.4 GHz at tt
 model-spectrum: packages pex ## 1 us of output with a -15 dBm blocker at 2.0 GHz at tt (about 4 min)
 	signoff sim signoff/opal.toml cal_model_spectrum --corner tt --samples 0
 
-clean: ## remove the co-simulation library, the GDS and the plots' runs
-	rm -rf $(COSIM_DIR) build/gds build/plots build/flow
+clean: ## remove the co-simulation library, the GDS, the extractions and the plots' runs
+	rm -rf $(COSIM_DIR) build/gds build/pex build/extracted build/plots build/flow
