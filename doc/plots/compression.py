@@ -7,7 +7,7 @@ import numpy as np
 import runs
 from opal import model
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_lowrc_hot"]
 P1DB_LIMIT_DBM = -20.0
 CHECK_DB = 0.01  # the bench prints 6 significant digits
 

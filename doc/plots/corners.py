@@ -77,7 +77,7 @@ def draw(args):
         axes[0, 0].annotate(f"code {result['code']}", (place, result["gain"]), textcoords="offset points",
                             xytext=(0, -13), ha="center", fontsize=8)
     for ax in axes[1]:
-        ax.set_xticks(list(places), corners)
+        ax.set_xticks(list(places), corners, rotation=20, ha="right")
         ax.set_xlim(-0.5, len(corners) - 0.5)
     fig.tight_layout()
     fig.savefig(args.png, dpi=100)
