@@ -275,14 +275,8 @@ def tone_deck(env, code, levels_dbm, title, circuit):
         "set wr_singlescale",
         "set wr_vecnames",
         "echo deck_temperature $temp",
+        *tone_steps("vs", [source_peak_v(level) for level in levels_dbm], "tone", "v(outp) v(outn) v(src) v(rfin)"),
     ]
-    for index, level in enumerate(levels_dbm):
-        lines += [
-            f"alter vs sin = [ 0 {source_peak_v(level)} {deck.TONE_HZ} ]",
-            f"tran {TONE_STEP_PS}p {TONE_STOP_NS}n 0 {TONE_STEP_PS}p",
-            f"wrdata tone_{index}.txt v(outp) v(outn) v(src) v(rfin)",
-            "destroy all",
-        ]
     return "\n".join(lines + [".endc", ".end"])
 
 
