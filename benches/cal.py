@@ -27,8 +27,8 @@ def tone_peak_v(dbm):
 def transient_deck(env, step_ps, ripple_hz, tone_dbm, en_s=EN_S):
     vdd = env["vdd"]
     period = 1 / CLOCK_HZ
-    # The run ends on a half-clock edge, a whole number of steps. An end at 2.3125 us, half a step past a
-    # step, stopped ngspice there with a timestep too small at ff_cold.
+    # The run ends on a half-clock edge, a whole number of steps. An end at 2.3125 us, half a step off the
+    # 8 ps grid, stopped ngspice there with a timestep too small at ff_cold.
     half = period / 2
     stop_s = math.ceil((en_s + DONE_LIMIT_S + WINDOW_S[1]) / half - 1e-9) * half
     ripple = f"Vripple vdd_ramp vdd_src sin(0 20m {ripple_hz})" if ripple_hz else "Vripple vdd_ramp vdd_src 0"
