@@ -212,5 +212,5 @@ The release (every binding row met on the extracted core at four corners) was re
      - Narrow fingers multiply the simulated devices past CI's time.
      - high
      - M1 at 5 ohm a side, the cascodes within 15 ohm, and the extraction's parallel fingers merged into one device each (``make pex``, ``extracted`` in ``signoff/opal.toml``). The two ripple runs are two benches, and the whole-circuit rows are listed first.
-     - The drawn core extracts as 407 devices, 326 of them nfet fingers, and simulates as 92 with 11 nfets. ``cal`` takes 345 to 390 s of CPU at a corner against 510 s on the release's core, and the whole CI run took 25 minutes on 8 cores.
+     - The drawn core extracts as 407 devices, 326 of them nfet fingers, and simulates as 92 with 11 nfets. ``cal`` takes 390 to 410 s of CPU at a corner against 510 s on the release's core, and the whole CI run took 25 minutes on 8 cores.
      - N42

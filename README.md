@@ -64,19 +64,19 @@ The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.t
 
 `lna` trims to code 8 at tt, 5 at ss_hot and ss_cold, and 12 at ff_cold and ss_lowrc_hot, within the bank's 2 to 13 budget. Where the calibration lands one LSB off (ff_cold and ss_lowrc_hot), the code of highest gain is 13 and the OUTN minimum lies between codes 12 and 13. The noise figure meets its row but not the plan's 8.5 dB budget at ss_hot (8.56 dB) and ss_lowrc_hot (8.61 dB). The design notes keep the runs outside CI: the crossings, the -30 dBm mismatch samples, the records on the model, `en` at another clock phase, and the lna figures without the parasitic estimates.
 
-The clean-clone run of `.ci/run` took 25 minutes on 8 cores and 132 CPU minutes. The whole-circuit calibrations are the longest runs, each one ngspice process on one core, as the benches print in `cpu_s`:
+The clean-clone run of `.ci/run` took 25 minutes on 8 cores and 130 CPU minutes. The whole-circuit calibrations are the longest runs, each one ngspice process on one core, as the benches print in `cpu_s`:
 
 | bench | runs | CPU seconds, all runs |
 |---|---|---|
-| `cal_weak` | 5 | 2070 |
-| `cal` | 5 | 1950 |
-| `cal_strong` | 2 | 1575 (852 at ff_cold) |
-| `cal_ripple_55` | 1 | 428 |
-| `cal_ripple` | 1 | 391 |
-| `bank_swing` | 5 | 295 |
-| `model` | 5 | 271 |
-| `lna` | 35 | 131, and about 3 s a run more for the gain plot's wide sweep |
-| `blocker` | 1 | 20 |
+| `cal` | 5 | 1999 |
+| `cal_weak` | 5 | 1921 |
+| `cal_strong` | 2 | 1556 (836 at ff_cold) |
+| `cal_ripple` | 1 | 404 |
+| `cal_ripple_55` | 1 | 387 |
+| `bank_swing` | 5 | 302 |
+| `model` | 5 | 292 |
+| `lna` | 35 | 138, and about 3 s a run more for the gain plot's wide sweep |
+| `blocker` | 1 | 24 |
 
 The plain decks, `flow` (about 95 s on two cores), the planted faults (about 5 minutes of wall time), `opal_core.toml` (about 3 minutes), the build and pytest take the rest.
 
