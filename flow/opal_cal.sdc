@@ -33,3 +33,11 @@ set_input_delay -min 2.0 -clock clk -clock_fall [get_ports cmp]
 # OUTPUTS
 set_output_delay -max 5.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
+
+# SENSING CHAIN ENABLE
+# sense is a gate of en with no flop between them, so the path is timed as one 20 MHz cycle
+# from the radio's flop to the chain. en keeps its 10 ns input delay and the chain's enable
+# buffer and wire get 15 ns, which leaves 25 ns for the gate. The chain's 150 ns wake is met by
+# the lead-in clock, not by this path.
+set_output_delay -max 15.0 -clock clk [get_ports sense]
+set_output_delay -min 0.0 -clock clk [get_ports sense]

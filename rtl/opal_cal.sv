@@ -8,11 +8,13 @@ module opal_cal (
     output logic       samp_a,
     output logic       samp_b,
     output logic       strobe,
-    output logic       done
+    output logic       done,
+    output logic       sense
 );
 
     typedef enum logic [2:0] {
         IDLE,
+        LEAD,
         PRIME,
         TRACK,
         HOLD,
@@ -76,8 +78,8 @@ module opal_cal (
             done   <= 1'b0;
             compare_phase <= 1'b0;
         end else if (start) begin
-            state     <= PRIME;
-            compare_phase <= 1'b1;
+            state     <= LEAD;
+            compare_phase <= 1'b0;
             best      <= 4'd0;
             best_on_b <= 1'b1;
             samp_a    <= 1'b0;
@@ -85,6 +87,12 @@ module opal_cal (
             done      <= 1'b0;
         end else begin
             case (state)
+                // One idle clock, so that code 0 is held at least 250 ns after en rises, by
+                // which time the sensing chain (about 150 ns to wake) has settled.
+                LEAD: begin
+                    state <= PRIME;
+                    compare_phase <= 1'b1;
+                end
                 // A dummy strobe ends as code 0 starts to track, so that code 0's sample
                 // recovers from the comparator's kick exactly as every later one does.
                 // Code 0 goes on A, so B is marked as holding the best until then.
@@ -131,5 +139,9 @@ module opal_cal (
     end
 
     assign strobe = compare_phase & strobe_armed;
+
+    // SENSING CHAIN ENABLE
+    // Taken from the pin ahead of the synchroniser, so that the chain starts to wake as en rises.
+    assign sense = en & ~done;
 
 endmodule

@@ -1,7 +1,7 @@
 // Single-vector wrapper of opal_cal for the ngspice d_cosim model.
 module opal_cal_cosim (
     input  logic [3:0] din,     // {cmp, en, rst_n, clk}
-    output logic [7:0] dout     // {done, strobe, samp_b, samp_a, code}
+    output logic [8:0] dout     // {sense, done, strobe, samp_b, samp_a, code}
 );
 
     opal_cal cal (
@@ -13,7 +13,8 @@ module opal_cal_cosim (
         .samp_a(dout[4]),
         .samp_b(dout[5]),
         .strobe(dout[6]),
-        .done  (dout[7])
+        .done  (dout[7]),
+        .sense (dout[8])
     );
 
 endmodule

@@ -90,8 +90,9 @@ def test_reset_outputs_known(tmp_path):
 def test_reset_catches_sync_reset(tmp_path):
     # A still clock leaves code, samp_a, samp_b and done unknown in 54 cases, and a running
     # clock loads the reset values in the other 18. The strobe flop keeps its own reset.
+    # sense follows the unknown done in the 18 still-clock cases with en at 1.
     result = run_bench("reset", tmp_path, patched(tmp_path, "sync_reset.patch"))
-    assert last_count(result, "unknown_outputs") == 54 * 7
+    assert last_count(result, "unknown_outputs") == 54 * 7 + 18
 
 
 @pytest.mark.parametrize("bench", ["logic", "reset"])
@@ -112,12 +113,15 @@ def test_cosim_smoke():
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     assert "failed to load" not in log and "Cannot open" not in log, log
+    # d_cosim only warns when the deck's vectors are narrower than the wrapper's.
+    assert "mismatched XSPICE/co-simulator" not in log, log
     values = figures(run.stdout)
     for name in ("done_time_us", "cal_time_us", "final_code"):
         assert name in values, log
 
-    # en rises at 200 ns, and the first code starts on the fourth clock edge after it, after the dummy strobe.
-    assert 1.95 < values["done_time_us"] < 2.0
+    # en rises at 200 ns, and the first code starts on the fifth clock edge after it, after the
+    # lead-in clock and the dummy strobe.
+    assert 2.0 < values["done_time_us"] < 2.05
     assert values["cal_time_us"] < 2.0
     expected = SMOKE_AMPLITUDES_MV.index(min(SMOKE_AMPLITUDES_MV))
     assert values["final_code"] == expected

@@ -5,7 +5,8 @@ module opal_cal_tb;
     localparam real PERIOD = 50.0;          // ns, 20 MHz
     localparam real A0 = 0.140;             // V, OUTN amplitude at the notch
     localparam real DETECTOR_GAIN = 0.6;
-    localparam real LIMIT_CLOCKS = 40.0;
+    localparam real DONE_LIMIT = 1900.0;    // ns from en rising to done
+    localparam real LEAD_MIN = 250.0;       // ns from en rising to code 0's hold
     localparam integer WAIT_CLOCKS = 60;
 
     logic       clk = 1'b0;
@@ -17,6 +18,7 @@ module opal_cal_tb;
     logic       samp_b;
     logic       strobe;
     logic       done;
+    logic       sense;
 
     opal_cal dut (.*);
 
@@ -26,6 +28,8 @@ module opal_cal_tb;
     integer failures = 0;
     integer cases = 0;
     real    worst_clocks = 0.0;
+    real    latest_done = 0.0;
+    real    shortest_lead = 1.0e9;
 
     task automatic fail(input string what);
         failures = failures + 1;
@@ -96,6 +100,7 @@ module opal_cal_tb;
     integer sampled [0:63];
     integer sample_count = 0;
     integer strobe_count = 0;
+    real    code0_hold = -1.0;
 
     task automatic log_sample(input integer k);
         if (sample_count < 64) sampled[sample_count] = k;
@@ -113,6 +118,7 @@ module opal_cal_tb;
             if (rst_n === 1'b1 && en === 1'b1 && code !== code_at_track[3:0]) fail("code changed while A tracked");
             va = level(code, notch, width);
             last_on_a = 1'b1;
+            if (sample_count == 0 && code === 4'd0) code0_hold = $realtime;
             log_sample(code);
         end
     end
@@ -168,10 +174,33 @@ module opal_cal_tb;
         done_count = done_count + 1;
     end
 
+    // SENSING CHAIN ENABLE
+    // The edge times of sense are compared with those of en and done, so a sense that waits
+    // for a clock edge is caught as well as a wrong level.
+    real sense_rise = -1.0;
+    real sense_fall = -1.0;
+
+    always @(posedge sense) begin
+        sense_rise = $realtime;
+        if (en !== 1'b1 || done === 1'b1) fail("sense rose with en low or done high");
+    end
+
+    always @(negedge sense) begin
+        sense_fall = $realtime;
+        if (en === 1'b1 && done !== 1'b1) fail("sense fell with en high and done low");
+    end
+
+    always @(en or done) begin
+        #0.01;
+        if (en !== 1'bx && done !== 1'bx && sense !== (en & ~done))
+            fail($sformatf("sense %b with en %b and done %b", sense, en, done));
+    end
+
     // CHECKS
     task automatic begin_run();
         sample_count = 0;
         strobe_count = 0;
+        code0_hold = -1.0;
     endtask
 
     task automatic wait_done(output logic seen);
@@ -198,7 +227,20 @@ module opal_cal_tb;
         if (seen) begin
             clocks = (done_rise - since) / PERIOD;
             if (clocks > worst_clocks) worst_clocks = clocks;
-            if (clocks >= LIMIT_CLOCKS) fail($sformatf("%0s: done %0.2f clocks after start", label, clocks));
+            if (done_rise - since > latest_done) latest_done = done_rise - since;
+            if (done_rise - since > DONE_LIMIT)
+                fail($sformatf("%0s: done %0.1f ns after start", label, done_rise - since));
+
+            if (code0_hold < since)
+                fail($sformatf("%0s: code 0 was not held on A", label));
+            else if (code0_hold - since < LEAD_MIN)
+                fail($sformatf("%0s: code 0 held %0.1f ns after start", label, code0_hold - since));
+            if (code0_hold >= since && code0_hold - since < shortest_lead) shortest_lead = code0_hold - since;
+
+            if (sense !== 1'b0 || sense_fall != done_rise)
+                fail($sformatf("%0s: sense did not fall as done rose", label));
+            if (sense_rise > since)
+                fail($sformatf("%0s: sense was not high through the scan", label));
 
             final_code = code;
             expected = lowest(notch, width);
@@ -213,7 +255,7 @@ module opal_cal_tb;
             if (sample_count != 16) fail($sformatf("%0s: %0d samples taken", label, sample_count));
             for (k = 0; k < 16 && k < sample_count; k = k + 1)
                 if (sampled[k] != k) fail($sformatf("%0s: sample %0d was taken on code %0d", label, k, sampled[k]));
-            // one before code 0's track and one in every hold
+            // none in the lead-in, one before code 0's track and one in every hold
             if (strobe_count != 17) fail($sformatf("%0s: %0d strobes", label, strobe_count));
 
             repeat (3) begin
@@ -222,6 +264,7 @@ module opal_cal_tb;
                 if (done !== 1'b1 || code !== final_code[3:0]) fail($sformatf("%0s: result did not hold", label));
                 if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0)
                     fail($sformatf("%0s: sampling still active after done", label));
+                if (sense !== 1'b0) fail($sformatf("%0s: sense high after done", label));
             end
         end
     endtask
@@ -240,18 +283,21 @@ module opal_cal_tb;
             @(posedge clk);
             #1;
             if (code !== held) fail("code moved while en is low");
-            if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0)
+            if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0 || sense !== 1'b0)
                 fail("FSM active while en is low");
         end
         if (sample_count != samples) fail("samples taken while en is low");
     endtask
 
+    // sense must rise in the time step of en, long before the next clock edge.
     task automatic start_run(input real phase, output real since);
         @(posedge clk);
         #(phase);
         begin_run();
         en = 1'b1;
         since = $realtime;
+        #0.01;
+        if (sense !== 1'b1 || sense_rise != since) fail("sense did not rise with en");
     endtask
 
     task automatic calibrate(input real n, input real w, input real os, input real phase);
@@ -269,12 +315,13 @@ module opal_cal_tb;
     // Edges are counted from the clock edge before en rises. A change of en reaches the
     // sequencer on the third edge after it, through the two-stage synchroniser, so a fall
     // after edge DONE_EDGE - 3 meets a finished scan.
-    localparam integer DONE_EDGE = 36;
+    localparam integer DONE_EDGE = 37;
 
     integer scan_drops = 0;
     integer done_drops = 0;
     integer resets = 0;
     integer restarts = 0;
+    integer lead_ins = 0;
 
     task automatic check_idle(input logic [3:0] expected, input integer clocks, input string label);
         integer samples;
@@ -283,23 +330,27 @@ module opal_cal_tb;
             @(posedge clk);
             #1;
             if (code !== expected) fail($sformatf("%0s: code %0d while idle, %0d expected", label, code, expected));
-            if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0)
+            if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0 || sense !== 1'b0)
                 fail($sformatf("%0s: FSM active while idle", label));
         end
         if (sample_count != samples) fail($sformatf("%0s: samples taken while idle", label));
     endtask
 
+    // Reset clears done, so sense follows en through it.
     task automatic check_reset_values(input string label);
         if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0)
             fail($sformatf("%0s: outputs not at their reset values", label));
+        if (sense !== en) fail($sformatf("%0s: sense %b with en %b in reset", label, sense, en));
     endtask
 
     // Starts a scan and drops en after the given edge. Before done the bank must return to
     // code 7, and after it the kept code must stay, in both cases with done low.
     task automatic drop_en(input integer edges, input real phase);
         real        since;
+        real        dropped;
         integer     rises;
         logic       finished;
+        logic       was_done;
         logic [3:0] expected;
         string      label;
 
@@ -311,7 +362,13 @@ module opal_cal_tb;
         rises = done_count;
         repeat (edges) @(posedge clk);
         #(phase);
+        was_done = done;
         en = 1'b0;
+        dropped = $realtime;
+        #0.01;
+        if (sense !== 1'b0) fail($sformatf("%0s: sense high after en fell", label));
+        if (!was_done && sense_fall != dropped) fail($sformatf("%0s: sense did not fall with en", label));
+        if (was_done && sense_fall != done_rise) fail($sformatf("%0s: sense rose again after done", label));
 
         repeat (3) @(posedge clk);
         #1;
@@ -319,7 +376,7 @@ module opal_cal_tb;
             fail($sformatf("%0s: done rose %0d times", label, done_count - rises));
         if (finished && sample_count != 16) fail($sformatf("%0s: %0d samples taken", label, sample_count));
         if (code !== expected) fail($sformatf("%0s: code %0d, %0d expected", label, code, expected));
-        if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0)
+        if (samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || done !== 1'b0 || sense !== 1'b0)
             fail($sformatf("%0s: FSM still active", label));
         check_idle(expected, 8, label);
 
@@ -402,17 +459,19 @@ module opal_cal_tb;
         endcase
     endfunction
 
-    // The hold of code 15 ends at edge DONE_EDGE - 1, and PRIME is seen at edge 4.
+    // The hold of code 15 ends at edge DONE_EDGE - 1. A drop after edge 1 is seen in the
+    // lead-in, after edge 2 in PRIME and after edge 3 as code 0 tracks.
     function automatic integer scan_edge(input integer i);
         case (i)
             0:       return 1;
             1:       return 2;
             2:       return 3;
-            3:       return 8;
-            4:       return 13;
-            5:       return 20;
-            6:       return 27;
-            7:       return 32;
+            3:       return 4;
+            4:       return 9;
+            5:       return 14;
+            6:       return 21;
+            7:       return 28;
+            8:       return 33;
             default: return DONE_EDGE - 3;
         endcase
     endfunction
@@ -426,14 +485,27 @@ module opal_cal_tb;
         endcase
     endfunction
 
+    // Even cases hold en through the reset. Edges 3 and 4 fall in the lead-in and in PRIME.
     function automatic integer reset_edge(input integer i);
         case (i)
             0:       return 1;
-            1:       return 4;
-            2:       return 17;
-            3:       return 30;
+            1:       return 5;
+            2:       return 18;
+            3:       return 31;
             4:       return DONE_EDGE - 1;
-            default: return DONE_EDGE + 5;
+            5:       return DONE_EDGE + 5;
+            6:       return 3;
+            default: return 4;
+        endcase
+    endfunction
+
+    // en rising just after and just before each clock edge
+    function automatic real lead_phase(input integer i);
+        case (i)
+            0:       return 0.5;
+            1:       return 24.5;
+            2:       return 25.5;
+            default: return PERIOD - 0.5;
         endcase
     endfunction
 
@@ -446,14 +518,14 @@ module opal_cal_tb;
         // Reset and idle
         #1 rst_n = 1'b0;
         #6;
-        if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0)
+        if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0 || strobe !== 1'b0 || sense !== 1'b0)
             fail("outputs not at their reset values");
         repeat (3) @(posedge clk);
         #11 rst_n = 1'b1;
         repeat (20) begin
             @(posedge clk);
             #1;
-            if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0)
+            if (code !== 4'd7 || done !== 1'b0 || samp_a !== 1'b0 || samp_b !== 1'b0 || sense !== 1'b0)
                 fail("FSM left idle with en low after reset");
         end
 
@@ -467,10 +539,16 @@ module opal_cal_tb;
                     if (phase > PERIOD - 2.0) phase = phase - PERIOD + 2.0;
                 end
 
-        // en dropped during the scan, from PRIME to the hold of code 15
+        // Lead-in at both clock phases of en
+        for (i = 0; i < 4; i = i + 1) begin
+            calibrate(notch_case(3 * i + 2), 3.0, 0.0, lead_phase(i));
+            lead_ins = lead_ins + 1;
+        end
+
+        // en dropped during the scan, from the lead-in to the hold of code 15
         width = 3.0;
         offset = 0.0;
-        for (i = 0; i < 9; i = i + 1) begin
+        for (i = 0; i < 10; i = i + 1) begin
             calibrate(notch_case(i + 4), 3.0, 0.0, phase);
             pause_en(3);
             drop_en(scan_edge(i), phase);
@@ -491,7 +569,7 @@ module opal_cal_tb;
         end
 
         // rst_n during the scan and after done
-        for (i = 0; i < 6; i = i + 1) begin
+        for (i = 0; i < 8; i = i + 1) begin
             notch = notch_case(i + 6);
             pause_en(3);
             reset_at(reset_edge(i), phase, i % 2 == 0, notch_case(12 - i));
@@ -519,8 +597,11 @@ module opal_cal_tb;
         $display("done_drops = %0d", done_drops);
         $display("resets = %0d", resets);
         $display("restarts = %0d", restarts);
+        $display("lead_ins = %0d", lead_ins);
         $display("cases = %0d", cases);
         $display("worst_clocks = %0.2f", worst_clocks);
+        $display("latest_done_ns = %0.1f", latest_done);
+        $display("shortest_lead_ns = %0.1f", shortest_lead);
         $display("failures = %0d", failures);
         $finish(0);
     end

@@ -40,7 +40,8 @@ module opal_cal_reset_tb;
         logic       samp_b;
         logic       strobe;
         logic       done;
-        logic [7:0] seen;               // bits found unknown at either check
+        logic       sense;
+        logic [8:0] seen;               // bits found unknown at either check
 
         opal_cal dut (.*);
 
@@ -55,7 +56,7 @@ module opal_cal_reset_tb;
             en = level(ENABLE);
             cmp = level(COMPARE);
             rst_n = START ? 1'b1 : 1'bx;
-            seen = 8'd0;
+            seen = 9'd0;
 
             #20 rst_n = 1'b0;
             #30 seen = seen | unknown_bits();
@@ -63,16 +64,18 @@ module opal_cal_reset_tb;
             #5 if (CLOCK != 3) seen = seen | unknown_bits();
             unknown[c] = $countones(seen);
             if (unknown[c] != 0)
-                $display("case %0d (clk %0s, en %0s, cmp %0s, rst_n from %0s): unknown bits %b of {code, samp_a, samp_b, strobe, done}",
+                $display("case %0d (clk %0s, en %0s, cmp %0s, rst_n from %0s): unknown bits %b of {code, samp_a, samp_b, strobe, done, sense}",
                          c, label(CLOCK), label(ENABLE), label(COMPARE), START ? "1" : "x", seen);
         end
 
-        function automatic logic [7:0] unknown_bits();
-            logic [7:0] outputs;
+        // sense is a gate of the pin en, so it can only be known where en is.
+        function automatic logic [8:0] unknown_bits();
+            logic [8:0] outputs;
             integer     k;
-            outputs = {code, samp_a, samp_b, strobe, done};
-            for (k = 0; k < 8; k = k + 1)
+            outputs = {code, samp_a, samp_b, strobe, done, sense};
+            for (k = 0; k < 9; k = k + 1)
                 unknown_bits[k] = (outputs[k] === 1'bx || outputs[k] === 1'bz);
+            if (ENABLE == 0) unknown_bits[0] = 1'b0;
         endfunction
     end
 

@@ -17,9 +17,9 @@ vcmp cmp 0 pwl(0 0 550n 0 551n 1.8 650n 1.8 651n 0 750n 0 751n 1.8 850n 1.8 851n
 * FSM
 * d_cosim takes each vector most significant bit first.
 ain [cmp en rst_n clk] [cmp_d en_d rst_n_d clk_d] to_logic
-acal [cmp_d en_d rst_n_d clk_d] [done_d strobe_d samp_b_d samp_a_d code3_d code2_d code1_d code0_d] cal_fsm
-aout [done_d strobe_d samp_b_d samp_a_d code3_d code2_d code1_d code0_d]
-+ [done strobe samp_b samp_a code3 code2 code1 code0] to_volts
+acal [cmp_d en_d rst_n_d clk_d] [sense_d done_d strobe_d samp_b_d samp_a_d code3_d code2_d code1_d code0_d] cal_fsm
+aout [sense_d done_d strobe_d samp_b_d samp_a_d code3_d code2_d code1_d code0_d]
++ [sense done strobe samp_b samp_a code3 code2 code1 code0] to_volts
 
 .control
 set num_threads=1
