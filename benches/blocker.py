@@ -37,7 +37,7 @@ def transient_deck(env, code):
         "* CIRCUIT",
         f"Cmixp outp 0 {deck.LOAD_F}",
         f"Cmixn outn 0 {deck.LOAD_F}",
-        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top",
+        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp sense opal_top",
         sweep.code_sources(vdd),
         ".save v(vdd) " + " ".join(NAMES),
 

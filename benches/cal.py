@@ -15,7 +15,7 @@ COSIM = deck.ROOT / "build" / "cosim" / "opal_cal_cosim.so"
 
 
 SAVED = ["v(outp)", "v(outn)", "v(rfin)", "v(en_a)", "v(done)", "v(c0)", "v(c1)", "v(c2)", "v(c3)", "v(vdd)",
-         "v(xtop.va)", "v(xtop.vb)", "v(cmp)", "v(strb)", "v(sampa)", "v(sampb)"]
+         "v(xtop.va)", "v(xtop.vb)", "v(cmp)", "v(strb)", "v(sampa)", "v(sampb)", "v(sense)"]
 
 
 def tone_peak_v(dbm):
@@ -61,15 +61,15 @@ def transient_deck(env, step_ps, ripple_hz, tone_dbm, en_s=EN_S):
 
         "* FSM",
         "Aadc [cmp clk_a rst_a en_a] [cmp_d clk_d rst_d en_d] to_logic",
-        "Afsm [cmp_d en_d rst_d clk_d] [done_d strobe_d sampb_d sampa_d code3_d code2_d code1_d code0_d] fsm",
-        "Adac [code0_d code1_d code2_d code3_d sampa_d sampb_d strobe_d done_d]"
-        " [c0 c1 c2 c3 sampa sampb strb done] to_pins",
+        "Afsm [cmp_d en_d rst_d clk_d] [sense_d done_d strobe_d sampb_d sampa_d code3_d code2_d code1_d code0_d] fsm",
+        "Adac [code0_d code1_d code2_d code3_d sampa_d sampb_d strobe_d done_d sense_d]"
+        " [c0 c1 c2 c3 sampa sampb strb done sense] to_pins",
         "Xcmpload cmp 0 0 vdd vdd cmp_unused sky130_fd_sc_hd__buf_4",
 
         "* CIRCUIT",
         "Cmixp outp 0 300f",
         "Cmixn outn 0 300f",
-        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top",
+        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp sense opal_top",
         ".save " + " ".join(SAVED),
 
         ".control",

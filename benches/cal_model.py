@@ -10,7 +10,7 @@ TONE_LEVELS_DBM = [-40, -35, -30, -25, -20, -15, -10, -5]
 SWEEP_LEVELS_DBM = list(range(-40, 1))
 SPECTRUM_STOP_S = 1.01e-6
 SPECTRUM_WINDOW_S = (10e-9, 1.01e-6)  # 1 us, whole periods of both tones and a 1 MHz grid
-TOP_LINE = "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top"
+TOP_LINE = "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp sense opal_top"
 
 
 def with_model(text, env, osdi, values):

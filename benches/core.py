@@ -32,8 +32,9 @@ def circuit(env):
         *top_parts(),
         "XCORE vdd 0 g sa sb xb nt vcas g3 vg2 g2 outp outn c0 c1 c2 c3 opal_core",
         "XBIAS vdd 0 iref g vcas vbd vdrv opal_bias",
-        # DRAIN returns to VDD in place of the gain stage, so the detector is only the load that OUTN sees
-        "XDET vdd 0 outnd vbd vdd opal_det",
+        # DRAIN returns to VDD in place of the gain stage, and SENSE is low as after calibration, so the
+        # detector is only the load that OUTN sees
+        "XDET vdd 0 outnd vbd 0 vdd opal_det",
         f"Cmixp outp 0 {deck.LOAD_F}",
         f"Cmixn outn 0 {deck.LOAD_F}",
     ])

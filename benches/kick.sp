@@ -12,7 +12,7 @@ Vsrc src 0 0
 Rs src rfin 50
 
 * DEVICE UNDER TEST
-XTOP vdd 0 rfin iref outp outn code0 code1 code2 code3 sampa sampb strb cmp opal_top
+XTOP vdd 0 rfin iref outp outn code0 code1 code2 code3 sampa sampb strb cmp sense opal_top
 
 * LOADS
 Cloadp outp 0 300f
@@ -21,7 +21,8 @@ Vload vload 0 {vdd}
 XLOAD cmp 0 0 vload vload cmpload sky130_fd_sc_hd__buf_4
 
 * LOGIC INPUTS
-* code 7, sampling switches open, comparator in reset
+* Code 7, with the sampling switches open, the comparator in reset and SENSE low. These are the
+* levels that the logic holds after calibration, when the LNA is in use.
 Vhigh high 0 {vdd}
 Vlow low 0 0
 Rcode0 high code0 100
@@ -31,6 +32,7 @@ Rcode3 low code3 100
 Rsampa low sampa 100
 Rsampb low sampb 100
 Rstrb low strb 100
+Rsense low sense 100
 
 * KICK
 * 1 mA for 50 ps puts 50 fC on the gate node at 5 ns

@@ -13,7 +13,7 @@ Vsrc src 0 0
 Rs src rfin 50
 
 * DEVICE UNDER TEST
-XTOP vdd 0 rfin iref outp outn code0 code1 code2 code3 sampa sampb strb cmp opal_top
+XTOP vdd 0 rfin iref outp outn code0 code1 code2 code3 sampa sampb strb cmp sense opal_top
 
 * LOADS
 * The buffer on CMP has its own supply, so its switching stays out of the total.
@@ -40,6 +40,10 @@ Vsampb sampbdrive 0 pulse(0 {vdd} 50.5n 0.2n 0.2n 48.6n 100n)
 Rstrb strbdrive strb 100
 Rsampa sampadrive sampa 100
 Rsampb sampbdrive sampb 100
+
+* SENSE
+* high, because the strobe above only runs during calibration, while the sensing chain is on
+Rsense high sense 100
 
 .save v(vdd) i(vdd) v(outp) v(outn) v(cmp)
 

@@ -48,7 +48,7 @@ def harness(env, vdd_ac=0, source_ac=1):
         "Rs src rfin 50",
         f"Cmixp outp 0 {LOAD_F}",
         f"Cmixn outn 0 {LOAD_F}",
-        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp opal_top",
+        "XTOP vdd 0 rfin iref outp outn c0 c1 c2 c3 sampa sampb strb cmp sense opal_top",
     ])
 
 

@@ -54,7 +54,7 @@ def block_sources(env):
         f"Cmixp OUTP 0 {MIXER_F}",
         f"Cmixn OUTN 0 {MIXER_F}",
         *(f"Vcode{bit} CODE{bit} 0 0" for bit in range(4)),
-        *(f"V{name} {name} 0 0" for name in ["SAMPA", "SAMPB", "STRB"]),
+        *(f"V{name} {name} 0 0" for name in ["SAMPA", "SAMPB", "STRB", "SENSE"]),
     ]
 
 

@@ -11,12 +11,12 @@ POINTS = 81  # 10 MHz grid, which holds 2.0, 2.3, 2.4, 2.5 and 2.8 GHz exactly
 
 
 def code_sources(vdd):
-    """Static code inputs through 100 ohm, with the sample and strobe inputs low."""
+    """Static code inputs through 100 ohm, with the sample, strobe and sense inputs low."""
     lines = []
     for bit in range(4):
         lines.append(f"Vcode{bit} code{bit} 0 0")
         lines.append(f"Rcode{bit} code{bit} c{bit} 100")
-    for name in ["sampa", "sampb", "strb"]:
+    for name in ["sampa", "sampb", "strb", "sense"]:
         lines.append(f"V{name} {name} 0 0")
     return "\n".join(lines)
 

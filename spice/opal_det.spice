@@ -1,10 +1,13 @@
 * OPAL envelope detector
-.subckt opal_det VDD VSS IN VBD DRAIN
+.subckt opal_det VDD VSS IN VBD SENSE DRAIN
 
 * BIAS
 * VBD carries no DC current, because it is the filtered cascode bias of the core
 XMQ PQ VBD SQ VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRQ SQ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=79
+XRQ SQ SR VSS sky130_fd_pr__res_high_po w=0.35 l=79
+* SENSE low cuts the reference current, and with it every mirror from PQ. The switch's
+* on-resistance is about 0.1 % of XRQ.
+XMSQ SR SENSE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMPQ PQ PQ VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * FOLLOWER GATE BIAS
@@ -60,6 +63,12 @@ XR2P GP GPB VSS sky130_fd_pr__res_high_po w=0.35 l=9
 XMDP DP GP SP VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRSP VDD SP VSS sky130_fd_pr__res_high_po w=0.35 l=9
 XCSP SP VDD sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-XMNDP DP DP VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNS DRAIN DP VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDP DP DP SDP VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS DRAIN DP SNS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* With SENSE low the trough follower's gate and source both sit at VDD, and its low-threshold
+* channel still leaks several nA, which the gain stage's mirrors would turn into several uA.
+* Switches in both sources of its mirror cut the leak. They are scaled as the mirror, so their
+* small drops leave its ratio alone.
+XMSDP SDP SENSE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSNS SNS SENSE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends opal_det

@@ -1,5 +1,5 @@
 * OPAL top level
-.subckt opal_top VDD VSS RFIN IREF OUTP OUTN CODE0 CODE1 CODE2 CODE3 SAMPA SAMPB STRB CMP
+.subckt opal_top VDD VSS RFIN IREF OUTP OUTN CODE0 CODE1 CODE2 CODE3 SAMPA SAMPB STRB CMP SENSE
 
 * INPUT MATCH
 * 4 pF of DC block and 15.5 nH resonate the pair's gate capacitance at 2.4 GHz with 0.4 nH of degeneration
@@ -65,7 +65,7 @@ XCORE VDD VSS G SA SB XB NT VCAS G3 VG2 G2 OUTP OUTN B0 B1 B2 B3 opal_core
 XBIAS VDD VSS IREF G VCAS VBD VDRV opal_bias
 
 * DETECTOR AND COMPARATOR
-XDET VDD VSS OUTND VBD DRAIN opal_det
+XDET VDD VSS OUTND VBD SEN DRAIN opal_det
 XGAIN VDD VSS DRAIN SWA SWB VA VB opal_gain
 XCMP VDD VSS VA VB CK Q opal_cmp
 
@@ -77,6 +77,8 @@ XBUF2 CODE2 VSS VSS VDRV VDRV B2 sky130_fd_sc_hd__buf_4
 XBUF3 CODE3 VSS VSS VDRV VDRV B3 sky130_fd_sc_hd__buf_4
 XBUFA SAMPA VSS VSS VDD VDD SWA sky130_fd_sc_hd__buf_4
 XBUFB SAMPB VSS VSS VDD VDD SWB sky130_fd_sc_hd__buf_4
+* the sensing chain is biased only while SENSE is high
+XBUFS SENSE VSS VSS VDD VDD SEN sky130_fd_sc_hd__buf_4
 * the StrongARM evaluates while its clock is low, so the strobe is inverted
 XINVS STRB VSS VSS VDD VDD CK sky130_fd_sc_hd__inv_4
 XBUFC Q VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_4

@@ -90,7 +90,7 @@ def test_drop_orphans_keeps_estimates_between_remaining_nets():
         "RPAROUTN OUTN OUTND 2.8",
         "CPAROUTN OUTND VSS 2.65f",
         "* the detector",
-        "XDET VDD VSS OUTND VBD DRAIN opal_det",
+        "XDET VDD VSS OUTND VBD SEN DRAIN opal_det",
         "XBIAS VDD VSS IREF G VCAS VBD opal_bias",
     ]
     kept = model.drop_orphans(body, ["VDD", "VSS", "OUTN"], ["RPAR", "CPAR"])

@@ -120,7 +120,7 @@ Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Ica
 |---|---|---|
 | opal_core | `spice/opal_core.spice`, drawn in `layout/opal_core.tcl` | both cascoded paths, loads, VCAS and VG2 decoupling, notch bank with its switches and plate bias, XA stub, dummy detector load |
 | opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias, the bank driver rail |
-| opal_det | `spice/opal_det.spice` | two-section high-pass from OUTN, weak-inversion follower whose current is the envelope, its bias and cascode |
+| opal_det | `spice/opal_det.spice` | two-section high-pass from OUTN, weak-inversion follower whose current is the envelope, its bias and cascode, and the switches that turn it off with SENSE low |
 | opal_gain | `spice/opal_gain.spice` | three current mirrors into a 462 ohm load, transmission-gate switches, two 7.3 pF ping-pong sample capacitors |
 | opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch |
 | opal_ind | `spice/opal_ind.spice` | lumped inductor with series loss for Q = 10 at 2.4 GHz |

@@ -29,6 +29,7 @@ The core (input pair, cascodes, loads and bank) is drawn in Magic. The inductors
 | SAMPA, SAMPB | input | detector sample switches A and B, high to track |
 | STRB | input | comparator strobe, high to evaluate |
 | CMP | output | comparator decision, high when sample A is above sample B |
+| SENSE | input | sensing chain enable, high to bias the detector and the gain stage |
 
 ## Ports of opal_cal
 
@@ -42,6 +43,7 @@ The core (input pair, cascodes, loads and bank) is drawn in Magic. The inductors
 | samp_a, samp_b | output | 1 each | to SAMPA and SAMPB |
 | strobe | output | 1 | to STRB |
 | done | output | 1 | high once the trimmed code is set |
+| sense | output | 1 | to SENSE, high from `en` rising until `done` |
 
 ## Operating conditions
 
@@ -57,7 +59,7 @@ The core (input pair, cascodes, loads and bank) is drawn in Magic. The inductors
 
 ## Calibration
 
-The receiver applies the tone, holds `rst_n` high and raises `en`. Two clocks later opal_cal strobes the comparator once with no sample, so that every sample recovers from a strobe alike. It then sets code 0 and lets sample capacitor A track the detector for one clock, and holds it as the best sample. For each code from 1 to 15 it sets the code, lets the free capacitor track for one clock, holds it, strobes the comparator from the falling clock edge, and at the next rising edge keeps the new code when its sample is lower. After code 15 the best code is driven and `done` rises. A tie keeps the earlier code.
+The receiver applies the tone, holds `rst_n` high and raises `en`. Two clocks later opal_cal strobes the comparator once with no sample, so that every sample recovers from a strobe alike. It then sets code 0 and lets sample capacitor A track the detector for one clock, and holds it as the best sample. For each code from 1 to 15 it sets the code, lets the free capacitor track for one clock, holds it, strobes the comparator from the falling clock edge, and at the next rising edge keeps the new code when its sample is lower. After code 15 the best code is driven and `done` rises, and `sense` falls, so the sensing chain draws only leakage while the LNA is in use. A tie keeps the earlier code.
 
 | event | clocks after en is sampled high | time at 20 MHz |
 |---|---|---|
