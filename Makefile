@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 PACKAGES_STAMP := build/requirements.stamp
 
-.PHONY: help all packages cosim layout pex layout-png test signoff cal-tt cal-step cal-phase cal-mismatch \
+.PHONY: help all packages cosim layout pex layout-png test signoff cal-tt cal-step cal-phase cal-mismatch cal-mismatch-lowrc \
 	plots plot-gain plot-corners plot-calibration plot-compression flow model-tones model-sweep \
 	model-spectrum clean
 .DEFAULT_GOAL := help
@@ -87,6 +87,10 @@ cal-phase: packages cosim pex ## the calibration at tt with en at another phase 
 # which CI has no time for.
 cal-mismatch: packages cosim pex ## thirty mismatch samples of the calibration with the -30 dBm tone
 	signoff sim signoff/opal.toml cal_weak --corner tt --samples 30
+
+# Ten samples of the same at the fifth corner, the slowest detector and the weakest tone difference.
+cal-mismatch-lowrc: packages cosim pex ## ten mismatch samples of the -30 dBm calibration at ss_lowrc_hot
+	signoff sim signoff/opal.toml cal_weak --corner ss_lowrc_hot --samples 10
 
 # PLOTS
 # The pictures are committed. Each generator runs its bench through signoff sim into its own folder

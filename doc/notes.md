@@ -15,7 +15,7 @@ An entry is fixed, open (not met, or not mended) or undone (a fix that was taken
 | N5 | opal_core | fixed | Criterion gap above its budget |
 | N6 | opal_core | fixed | Bank trimmed low after the wire loads |
 | N7 | opal_cmp | fixed | Standard pfet pair would not turn on |
-| N8 | opal_cmp | open | Comparator offset above its budget |
+| N8 | opal_cmp | fixed | Comparator offset above its budget |
 | N9 | opal_cmp | undone | Always-on tail broke the calibration |
 | N10 | benches | open | Whole-circuit transient stopped at 5 ps |
 | N11 | opal_core | open | Blocker compresses the input pair |
@@ -54,6 +54,11 @@ An entry is fixed, open (not met, or not mended) or undone (a fix that was taken
 | N44 | layout | fixed | Layout slips of the third cut |
 | N45 | opal_top | open | Decision margins on the third cut, and the fifth corner |
 | N46 | opal_bias | record | Path current with narrow fingers |
+| N47 | opal_det | fixed | Sensing chain drew current after calibration |
+| N48 | opal_cal | fixed | Code 0 sampled before the chain had woken |
+| N49 | opal_det | open | RF conversion ahead of the detector |
+| N50 | opal_gain | record | Gain-stage mirrors compress above 10 uA |
+| N51 | opal_top | record | Mismatch samples at -30 dBm with the preamplified comparator |
 
 ## Failures
 
@@ -165,6 +170,17 @@ Each attempt is 30 samples of `cmp_offset` at tt. Figures before the third fix a
 | pair 400 um by 3 um, tail always on, 8 um by 1 um | 0.46 | 0.46 | breaks the calibration |
 
 The kept comparator is the 288 um pair with a clocked tail. It gives 0.73, 0.57 and 1.05 mV held at ss_hot, ss_cold and ff_cold, with the bench's inputs at 0.55 V there too. The row stays open at 0.81 mV. The plan's fallback, a gain stage ahead of the sample capacitors, would lower the offset against the code contrast rather than the offset itself.
+
+The comparator was later rebuilt around a preamplifier, which keeps the StrongARM's kick off the sample capacitors. Each attempt is 30 samples of `cmp_offset` at tt, held on the 7.3 pF sample capacitors at 0.35 V (`signoff sim`, schematic):
+
+| attempt | preamplifier | StrongARM | held (mV) | note |
+|---|---|---|---|---|
+| 1 | low-threshold pfet pair 640 um by 2 um, resistor loads | pfet pair 64 um by 1 um | 1.59 | the StrongARM's own offset, referred through a gain of about 3 |
+| 1b | the same | pfet pair 288 um by 2 um | 0.487 | `gain_step` 43.0 ns at ss_hot against 40: 3 pF of input load slows the gain stage |
+| 2 | native nfet pair 1200 um by 0.9 um with native cascodes, 27 kohm loads | nfet pair 48 um by 1 um | 0.453 | |
+| 3 | the same | nfet pair 96 um by 1 um | 0.402 | kept |
+
+The native pair's gate-source voltage is near zero, so its tail sits at the input level and the stage works from 0.30 to 1.1 V of common mode at tt and ff_cold, and 0.30 to 0.90 V at ss_hot and ss_lowrc_hot (scratch sweeps of the comparator, schematic). The kit models the native device only up to 0.9 um long, so its area comes from width; its thick oxide loads each sample capacitor with about 1.4 pF, against 3 pF for the pfet pair of attempt 1. The cascodes hold the pair's drains still: without them the Miller charge raised the input capacitance to 2.3 pF, and a tracking sample coupled 16 % into the held one. With them it couples 6.4 to 8.2 %, the mechanism of N9 about six times weaker; the whole-circuit calibrations hold their codes with it (N51 and the `cal` rows), and no run isolates its share. The preamplifier's bias runs from SENSE, and bench `cmp_settle` gives its wake-up, step response, decision time and current on and off, each with a row.
 
 The search is exact to its 1.2 uV step once the latch pmos are low-threshold. A mismatch-free comparator then gave the same trip point at every time step and reltol tried. With standard latch pmos it moved between -0.52 and +0.13 mV, because the slow regeneration was sensitive to the integration steps.
 
@@ -423,7 +439,7 @@ The code holds within one LSB over the whole range, but the margin is under the 
 
 ### N35 OpenROAD flow of the calibration logic
 
-`make flow` takes opal_cal through the stock flow on sky130hd with the slow and fast Liberty and a 5 % derate. It routes with no violation and leaves 3.00 ns of setup slack (slow, cmp to code[0]) and 0.11 ns of hold slack (fast, en_meta to en_sync), in 85 to 97 s on two cores. The flow buffers every port with a delay cell, which is harmless at 20 MHz.
+`make flow` takes opal_cal through the stock flow on sky130hd with the slow and fast Liberty and a 5 % derate. It routes with no violation. With the `sense` output and the lead-in state of N48 it leaves 2.84 ns of setup slack (slow, cmp to code[0]; 3.00 ns before them) and 0.11 ns of hold slack (fast, en_meta to en_sync), in 85 to 97 s on two cores. The flow buffers every port with a delay cell, which is harmless at 20 MHz.
 
 ## The core as silicon sees it
 
@@ -581,3 +597,43 @@ The first `cal_weak` run at ff_cold stopped ngspice at its last point with a tim
 
 ### N46 Path current with narrow fingers
 The bias replica is one 2 um finger, which set about 4.3 mA a path against the pair's 6 um fingers. Against 64 fingers of 1.5 um it sets 3.3 mA at tt (OUTP at 1.405 V over the 120 ohm load, an operating point of the final CI run's `lna` deck), and the power at tt fell from 17.47 to 14.06 mW. A replica of one 1.5 um finger, which matches the pair's fingers, raised the current, but the cascodes then left saturation at 1.62 V: `lna` on the extracted core gave a noise figure of 9.83 dB at ss_hot and 9.90 dB at ss_lowrc_hot, and 8.8 dB of gain at ss_lowrc_hot (scratch copy). We kept the 2 um replica. The pair's current now follows the narrow-width difference between the replica and the pair's fingers over the corners, which every row runs through.
+
+## The sensing chain
+
+The entries below follow the sensing chain from margins of a few tenths of a mV towards the 4.05 mV of rows `cal_margin`, `cal_weak_margin` and `cal_strong_margin`, with the chain turned off once `done` is high.
+
+### N47 Sensing chain drew current after calibration
+The detector, the gain stage and the comparator were biased for as long as VDD was up, about 0.9 mA at tt, which a radio in use pays for nothing. opal_cal now drives `sense` (`en` and not `done`), which reaches the chain as pin SENSE through a standard-cell buffer. In opal_det a switch in series with XRQ cuts the reference current and every mirror fed from PQ. That alone left 16 to 50 uA: with SENSE low the trough follower's gate and source both sit at VDD, its low-threshold channel still leaks several nA, and the gain stage's three mirrors multiply it about 125 times. Switches in both sources of its nmos mirror cut it. The comparator's preamplifier takes its reference from SENSE itself. Bench `sense_off` runs the chain's own blocks on a supply of their own with SENSE low and high (row `sense_off_ua`, at most 5 uA), and `cmp_settle` runs the comparator alone (rows `cmp_on_current` and `cmp_off_current`). The planted faults `det_bias_on` and `cmp_bias_on` tie each switch's control to VDD and fail those rows. Turning the followers off changes the detector's input little: at 2.4 GHz it is 10.97 fF and 0.116 mS with SENSE high and 10.78 fF and 0.120 mS with SENSE low at tt, and the largest change over the corners is 0.32 fF and 0.005 mS, at ss_hot (scratch AC deck of opal_det alone, VBD 1.45 V, OUTN 1.33 V, `signoff sim` on a copy, schematic). The passive dummy on OUTP (11.06 fF and 0.115 mS at tt, N22) therefore copies both states within 0.3 fF, against the 313 fF that OUTN carries, and the criterion-gap rows, which `lna` runs with SENSE low, are not rerun with SENSE high.
+
+### N48 Code 0 sampled before the chain had woken
+With the chain enabled only from the synchronised `en`, code 0 would have tracked about 50 ns after the chain turned on, while the follower's bias alone needs 60 to 80 ns to settle and the comparator's preamplifier 46 to 74 ns (`cmp_settle`, five corners). `sense` is taken from the pin `en` ahead of the synchroniser, and opal_cal spends one idle clock (state LEAD) before its priming strobe, so code 0 is held 250 to 300 ns after `en` rises, whatever its phase against the clock. `done` comes one clock later than before, 1.84 us after `en` in `cal` at tt (1.79 us before), within the 2 us row. The logic bench checks `sense` in every mode change.
+
+### N49 RF conversion ahead of the detector
+The followers of opal_det read OUTN in weak inversion, where their current rises about as the square of the tone's amplitude, so the contrast at the comparator falls tenfold for 10 dB less tone (N26). Holding 4.05 mV at -30 dBm at ss_lowrc_hot needs about 35 times the difference there. Conversion was tried in a scratch harness: a 2.4 GHz source through 50 ohm into OUTN's 300 fF and route, the candidate stage, a detector and opal_gain with SENSE high, 250 ns of transient at an 8 ps step, and the change of the sample for a tone 2 % larger (d2). OUTN carries 26 to 47 mV at -30 dBm, 83 to 150 mV at -20 dBm and 260 to 470 mV at -10 dBm over the corners, and the whole circuit's margin in `cal` came out at about 1.5 to 1.75 times d2 at tt, 1.15 at ss_hot, 3 at ss_cold, 0.5 at ff_cold and 0.8 at ss_lowrc_hot, so d2 stands for the margin up to a factor of each corner. All figures are scratch runs on schematics, not runs of the rows.
+
+d2 (mV) of the chain as built, at the OUTN amplitude given:
+
+| corner | 26 mV | 47 mV | 83 mV | 150 mV | 260 mV | 470 mV |
+|---|---|---|---|---|---|---|
+| tt | 0.13 | 0.41 | 1.23 | 3.71 | 7.63 | 11.56 |
+| ss_hot | 0.13 | 0.41 | 1.25 | 2.75 | 6.79 | 5.14 |
+| ss_cold | 0.15 | 0.48 | 1.47 | 4.47 | 9.06 | 7.26 |
+| ff_cold | 0.11 | 0.36 | 1.10 | 3.27 | 6.94 | 15.50 |
+| ss_lowrc_hot | 0.06 | 0.21 | 0.63 | 1.99 | 4.12 | 5.20 |
+
+Attempts, d2 (mV) at the same six amplitudes:
+
+| attempt | stage ahead of the detector | tt | ss_lowrc_hot | note |
+|---|---|---|---|---|
+| 1 | two resistive-load differential limiters, a copy of opal_det on each | 0.24, 0.76, 2.10, 2.82, 3.30, 1.63 | 0.03, 0.11, 0.30, 0.70, 1.21, 1.32 | single-ended gain of 0.6 a stage at 2.4 GHz |
+| 2 | one common-source stage (gain 2.7 at tt, 2.2 at ss_lowrc_hot) and a copy of opal_det | 0.78, 2.27, 5.16, 6.56, 2.37, 0.89 | 0.23, 0.69, 1.68, 2.54, 1.98, 0.91 | the strong end is lost |
+| 3 | attempt 2 with a diode clamp on the gain stage's load | 0.73, 1.97, 3.35, 2.77, 1.00, 0.40 | | worse at every level |
+| 4 | limiter taps into detectors weighted for a logarithmic law | 0.57, 1.72, 3.58, 6.30, 4.29, 1.81 | 0.13, 0.40, 0.83, 1.79, 2.10, 1.47 | |
+| 5 | common-source stage (16 um, 0.78 mA) and two limiters (0.22 mA tails), the last load tapped at 0.6 into opal_det, gain-stage mirrors widened (N50) | 1.66, 2.78, 3.57, 3.91, 8.51, 6.80 | 0.24, 0.73, 1.59, 2.43, 5.13, 10.73 | 2.2 to 3 mA more while SENSE is high |
+
+Attempt 5 at the other corners: ss_hot 0.62, 1.51, 2.61, 3.76, 8.01, 7.27; ss_cold 0.98, 2.57, 3.51, 4.36, 10.04, 10.64; ff_cold 3.46, 4.46, 4.11, 4.04, 7.79, 6.10. Scaled by the corners' factors above, it would hold -30 dBm at tt and ss_cold, come near 0.9 mV at ss_hot and stay far off at ss_lowrc_hot, while ff_cold at -10 dBm would fall to about 3 mV and lose the met row `cal_strong_margin` (6.83 mV on the third cut). Its samples also reach 1.4 to 1.5 V, above the comparator's input range. A tap at 0.45 gave the same trade. None landed.
+
+Analysis. The -30 dBm rows need a difference of at least 4.05 mV from a 2 % step of the tone at ss_lowrc_hot, where the contrast between the two nearest codes is about 1.7 %, and about 0.7 % at ff_cold, where the OUTN minimum falls between codes 12 and 13 (N45). With a detector whose sample follows the logarithm of the amplitude, that asks for 240 mV a neper at ss_lowrc_hot and 585 mV a neper at ff_cold, so the 26 to 470 mV of OUTN amplitude would span about 0.7 V of sample voltage at ss_lowrc_hot and more at ff_cold, beyond the samples' 0.3 to 0.9 V range at the slow corners. Resistive-load stages give only 1.2 to 2.7 a stage at 2.4 GHz at the slow corners, so the gain needed at -30 dBm limits at -10 dBm, and opal_det stays square-law up to about 260 mV. A tuned stage would need an inductor beside Lg and Lf, and its centre would move with the corners as the notch's does. `cal_margin` and `cal_weak_margin` stay in `signoff/pending` with these attempts and the figures of N45 and N51; the ff_cold rows are bound by where the OUTN minimum falls between two codes.
+
+### N50 Gain-stage mirrors compress above 10 uA
+In attempt 2 of N49 the detector's current passed 10 uA, and opal_gain's mirrors left saturation: DRAIN fell to 0.57 V, N2 to 1.41 V and P3 to 0.39 V (scratch run at tt, schematic). The same compression is the likely reason that d2 of the chain as built falls between 260 and 470 mV of OUTN at ss_hot and ss_cold; no run isolated it there. Widening the mirrors (wm1 and wm2 two to four times, wm3 twice) alone gave d2 of 0.13, 0.43, 1.32, 3.98, 8.36 and 17.52 mV at tt and 0.07, 0.23, 0.69, 2.23, 4.86 and 11.99 mV at ss_lowrc_hot at the six amplitudes of N49, the same at the weak end. It was not landed, because the weak end is what the open rows need, and `gain_step` was not run on the wider mirrors.
