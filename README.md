@@ -80,7 +80,7 @@ The clean-clone run of `.ci/run` took 25 minutes on 8 cores and 130 CPU minutes.
 
 The plain decks, `flow` (about 95 s on two cores), the planted faults (about 5 minutes of wall time), `opal_core.toml` (about 3 minutes), the build and pytest take the rest.
 
-Five planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row of `signoff/opal.toml`:
+Seven planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row of `signoff/opal.toml`:
 
 | fault | slip | row it fails |
 |---|---|---|
@@ -89,6 +89,8 @@ Five planted faults, each a patch under `tests/faults/` that signoff applies to 
 | swapped_sense | the comparator sense taken for the wrong capacitor | logic bench |
 | sync_reset | a sequencer reset taken only at a clock edge | reset test |
 | scan_code_kept | a scan cut short leaves the bank on its half-searched code | logic bench |
+| det_bias_on | the detector's bias switch held on by VDD in place of SENSE | chain current after calibration (`sense_off`) |
+| cmp_bias_on | the comparator's reference resistor fed from VDD in place of SENSE | comparator current with SENSE low (`cmp_settle`) |
 
 In `signoff/opal_core.toml` the drawn core carries a sixth: the metal 3 strap under the fixed notch capacitor stops short of the VSS rail, which leaves its bottom plate floating and fails LVS.
 
@@ -103,6 +105,7 @@ In `signoff/opal_core.toml` the drawn core carries a sixth: the metal 3 strap un
 | `make signoff` | the whole sign-off of `signoff/opal.toml` |
 | `make cal-step` | the calibration at a 4 ps step, against the 8 ps of sign-off |
 | `make cal-mismatch` | thirty fixed-seed mismatch samples of the calibration at tt with the -30 dBm tone |
+| `make cal-mismatch-lowrc` | ten fixed-seed mismatch samples of the same at ss_lowrc_hot |
 | `make model-tones`, `model-sweep`, `model-spectrum` | the records on the model at tt: calibration from -40 to -5 dBm, a power sweep, and 1 us with a blocker |
 | `make flow` | opal_cal through the OpenROAD flow into `build/flow` |
 | `make plots` | the datasheet's plots and the layout picture |
@@ -122,7 +125,7 @@ Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Ica
 | opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias, the bank driver rail |
 | opal_det | `spice/opal_det.spice` | two-section high-pass from OUTN, weak-inversion follower whose current is the envelope, its bias and cascode, and the switches that turn it off with SENSE low |
 | opal_gain | `spice/opal_gain.spice` | three current mirrors into a 462 ohm load, transmission-gate switches, two 7.3 pF ping-pong sample capacitors |
-| opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch |
+| opal_cmp | `spice/opal_cmp.spice` | native-nfet preamplifier with cascodes and resistor loads, biased from SENSE, ahead of an nfet-input StrongARM with buffered SR latch |
 | opal_ind | `spice/opal_ind.spice` | lumped inductor with series loss for Q = 10 at 2.4 GHz |
 | opal_top | `spice/opal_top.spice` | all of the above with Cdc, Lg, Ls, Lf, the standard-cell buffers, and the estimated gate and route resistance that the extraction cannot see |
 | opal_cal | `rtl/opal_cal.sv` | calibration FSM, 20 MHz |
