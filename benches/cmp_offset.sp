@@ -23,16 +23,12 @@ XCB1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* CALIBRATION ENABLE
-* SENSE is high through the operating point, so the preamplifier has settled before the strobe.
-Vsense sense 0 {vdd}
-
 * CLOCK
 * reset until 2 ns, then 20 ns of evaluation, within the 25 ns that the strobe gives
 Vclk clk 0 pulse({vdd} 0 2n 50p 50p 30n 60n)
 
 * DEVICE UNDER TEST
-XCMP vdd 0 inp inn clk sense q opal_cmp
+XCMP vdd 0 inp inn clk q opal_cmp
 Vload vload 0 {vdd}
 XLOAD q 0 0 vload vload qload sky130_fd_sc_hd__buf_4
 

@@ -21,9 +21,7 @@ Vclk clk 0 pwl(0 {vdd} 165n {vdd} 165.2n 0 190n 0 190.2n {vdd})
 XGAIN vdd 0 drain sa sb va vb opal_gain
 
 * LOAD
-* the comparator biased, as while the calibration runs
-Vsense sense 0 {vdd}
-XCMP vdd 0 va vb clk sense q opal_cmp
+XCMP vdd 0 va vb clk q opal_cmp
 Vload vload 0 {vdd}
 XLOAD q 0 0 vload vload qload sky130_fd_sc_hd__buf_4
 

@@ -24,7 +24,7 @@ Rclock high ck 100
 * DEVICES UNDER TEST
 XDET vdd 0 in vbd sense drain opal_det
 XGAIN vdd 0 drain swa swb va vb opal_gain
-XCMP vdd 0 va vb ck sense q opal_cmp
+XCMP vdd 0 va vb ck q opal_cmp
 
 * LOAD
 Vload vload 0 {vdd}

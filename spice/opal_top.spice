@@ -67,7 +67,7 @@ XBIAS VDD VSS IREF G VCAS VBD VDRV opal_bias
 * DETECTOR AND COMPARATOR
 XDET VDD VSS OUTND VBD SEN DRAIN opal_det
 XGAIN VDD VSS DRAIN SWA SWB VA VB opal_gain
-XCMP VDD VSS VA VB CK SEN Q opal_cmp
+XCMP VDD VSS VA VB CK Q opal_cmp
 
 * LOGIC INTERFACE
 * the code buffers run from the bank driver rail

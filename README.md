@@ -80,7 +80,7 @@ The clean-clone run of `.ci/run` took 25 minutes on 8 cores and 130 CPU minutes.
 
 The plain decks, `flow` (about 95 s on two cores), the planted faults (about 5 minutes of wall time), `opal_core.toml` (about 3 minutes), the build and pytest take the rest.
 
-Seven planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row of `signoff/opal.toml`:
+Six planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row of `signoff/opal.toml`:
 
 | fault | slip | row it fails |
 |---|---|---|
@@ -90,7 +90,6 @@ Seven planted faults, each a patch under `tests/faults/` that signoff applies to
 | sync_reset | a sequencer reset taken only at a clock edge | reset test |
 | scan_code_kept | a scan cut short leaves the bank on its half-searched code | logic bench |
 | det_bias_on | the detector's bias switch held on by VDD in place of SENSE | chain current after calibration (`sense_off`) |
-| cmp_bias_on | the comparator's reference resistor fed from VDD in place of SENSE | comparator current with SENSE low (`cmp_settle`) |
 
 In `signoff/opal_core.toml` the drawn core carries a sixth: the metal 3 strap under the fixed notch capacitor stops short of the VSS rail, which leaves its bottom plate floating and fails LVS.
 
@@ -125,7 +124,7 @@ Other tools: ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Ica
 | opal_bias | `spice/opal_bias.spice` | mirror from the 100 uA reference, gate, cascode and detector bias, the bank driver rail |
 | opal_det | `spice/opal_det.spice` | two-section high-pass from OUTN, weak-inversion follower whose current is the envelope, its bias and cascode, and the switches that turn it off with SENSE low |
 | opal_gain | `spice/opal_gain.spice` | three current mirrors into a 462 ohm load, transmission-gate switches, two 7.3 pF ping-pong sample capacitors |
-| opal_cmp | `spice/opal_cmp.spice` | native-nfet preamplifier with cascodes and resistor loads, biased from SENSE, ahead of an nfet-input StrongARM with buffered SR latch |
+| opal_cmp | `spice/opal_cmp.spice` | PMOS-input StrongARM with buffered SR latch |
 | opal_ind | `spice/opal_ind.spice` | lumped inductor with series loss for Q = 10 at 2.4 GHz |
 | opal_top | `spice/opal_top.spice` | all of the above with Cdc, Lg, Ls, Lf, the standard-cell buffers, and the estimated gate and route resistance that the extraction cannot see |
 | opal_cal | `rtl/opal_cal.sv` | calibration FSM, 20 MHz |
