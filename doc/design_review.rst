@@ -194,8 +194,8 @@ The release (every binding row met on the extracted core at four corners) was re
      - The calibration's margin collapses at ss, 1.62 V, 105 C with low passives.
      - high
      - The corner ``ss_lowrc_hot`` in the lock, and every row run there. The margin is the sensing chain's next step.
-     - Every binding row holds at ss_lowrc_hot. ``cal_margin`` is 0.47 mV and ``cal_weak_margin`` 0.05 mV there, pending, with the code within one LSB. ``cal_margin`` also misses at ss_hot (2.18 mV) and ff_cold (1.33 mV) on the third cut, whose notch is less sharp.
-     - N45
+     - ``cal`` and ``cal_weak`` at ss_lowrc_hot in the final CI run: every binding row holds there, with the code 1 LSB off. ``cal_margin`` is 0.47 mV and ``cal_weak_margin`` 0.05 mV there (10 of 15 decisions against their sign), both pending; ``cal_margin`` also misses at ss_hot (2.18 mV) and ff_cold (1.33 mV). ``make cal-mismatch-lowrc`` records ten mismatch samples there. Five conversion attempts ahead of the detector (scratch runs) and a preamplified comparator, which met its offset row but kept code 10 against 13 at this corner with -30 dBm, did not land.
+     - N45, N49, N51, N52
    * - B6
      - The routes of opal_top and the core's buses carried no resistance, and NT no route capacitance.
      - medium
@@ -214,3 +214,15 @@ The release (every binding row met on the extracted core at four corners) was re
      - M1 at 5 ohm a side, the cascodes within 15 ohm, and the extraction's parallel fingers merged into one device each (``make pex``, ``extracted`` in ``signoff/opal.toml``). The two ripple runs are two benches, and the whole-circuit rows are listed first.
      - The drawn core extracts as 407 devices, 326 of them nfet fingers, and simulates as 92 with 11 nfets. ``cal`` takes 390 to 410 s of CPU at a corner against 510 s on the release's core, and the whole CI run took 25 minutes on 8 cores.
      - N42
+   * - P1
+     - With ``sense`` taken after the synchroniser, code 0 would be held about 50 ns after the sensing chain turns on, while the follower's bias needs 60 to 80 ns, so code 0 would read lowest and be kept.
+     - high
+     - ``sense`` is ``en`` and not ``done``, taken ahead of the synchroniser, and one idle clock (LEAD) before the priming strobe holds code 0 250 to 300 ns after ``en``. ``done`` comes 1.84 us after ``en``. The chain is switched off after ``done`` (own row ``sense_off_ua``, planted fault ``det_bias_on``).
+     - ``cal`` at every corner in the final CI run: the code is 0 LSB off at tt, ss_hot and ss_cold and 1 LSB at ff_cold and ss_lowrc_hot, as before the change, and ``cal_time`` is 1.84 us against 2 us. The logic bench checks ``sense`` in every mode change (201 cases). ``sense_off_ua`` is 0.007 to 0.58 uA against 5 uA.
+     - N47, N48
+   * - P4
+     - The conversion that the plan asked for leaves the fifth corner at a third of its -30 dBm row; about 35 times the difference is needed there, near 15 dB of RF gain ahead of a square-law detector, which then limits at -10 dBm.
+     - medium
+     - Not mended. Five stages ahead of the detector were sized at ss_lowrc_hot with -30 dBm and checked at -10 dBm in a scratch harness. The best (a common-source stage and two limiters) reached about 4 times the difference at ss_lowrc_hot and would have taken the met -10 dBm row at ff_cold under 4.05 mV.
+     - ``cal_weak_margin`` (0.05 to 1.20 mV against 4.05 mV, pending) and ``cal_strong_margin`` (6.84 and 17.11 mV, met) in the final CI run.
+     - N49, N50

@@ -34,17 +34,17 @@ The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.t
 | criterion gap, mismatch, own row (LSB) | within 0.6 | -0.37, sample 19 | | `lna` | extracted core | met |
 | input return loss, stretch (dB) | at most -8 | -22.30, ss_lowrc_hot | -27.55 | `lna` | extracted core | met |
 | calibrated code error, -20 dBm (LSB) | at most 1 | 1, ff_cold and ss_lowrc_hot | 0 | `cal` | extracted core | met |
-| calibration time (us) | at most 2 | 1.79, every corner | 1.79 | `cal` | extracted core | met |
+| calibration time (us) | at most 2 | 1.84, every corner | 1.84 | `cal` | extracted core | met |
 | whole-circuit tone gain after calibration (dB) | at least 6 | 9.92, ss_lowrc_hot | 12.99 | `cal` | extracted core | met |
-| decision margin, own row (mV) | at least 4.05 | 0.47, ss_lowrc_hot | 6.08 | `cal` | extracted core | pending |
+| decision margin, own row (mV) | at least 4.05 | 0.47, ss_lowrc_hot | 6.07 | `cal` | extracted core | pending |
 | calibrated code error, -30 dBm, own row (LSB) | at most 1 | 1, ff_cold and ss_lowrc_hot | 0 | `cal_weak` | extracted core | met |
 | decision margin, -30 dBm, own row (mV) | at least 4.05 | 0.05, ss_lowrc_hot | 0.72 | `cal_weak` | extracted core | pending |
 | calibrated code error, -10 dBm, own row (LSB) | at most 1 | 1, ff_cold | 0 | `cal_strong` | extracted core | met |
-| decision margin, -10 dBm, own row (mV) | at least 4.05 | 6.83, ff_cold | 17.14 | `cal_strong` | extracted core | met |
+| decision margin, -10 dBm, own row (mV) | at least 4.05 | 6.84, ff_cold | 17.11 | `cal_strong` | extracted core | met |
 | calibrated code error with 50 MHz ripple (LSB) | at most 1 | | 0 | `cal_ripple` | extracted core | met |
-| calibration time with 50 MHz ripple (us) | at most 2 | | 1.79 | `cal_ripple` | extracted core | met |
-| calibrated code error with 55 MHz ripple, own row (LSB) | at most 1 | | 1 | `cal_ripple_55` | extracted core | met |
-| calibration time with 55 MHz ripple, own row (us) | at most 2 | | 1.79 | `cal_ripple_55` | extracted core | met |
+| calibration time with 50 MHz ripple (us) | at most 2 | | 1.84 | `cal_ripple` | extracted core | met |
+| calibrated code error with 55 MHz ripple, own row (LSB) | at most 1 | | 0 | `cal_ripple_55` | extracted core | met |
+| calibration time with 55 MHz ripple, own row (us) | at most 2 | | 1.84 | `cal_ripple_55` | extracted core | met |
 | bank junction forward bias at -20 dBm, own row (V) | at most 0.3 | 0.025, ss_hot | 0.017 | `bank_swing` | extracted core | met |
 | largest voltage on a 1.8 V device of the core at -10 dBm, own row (V) | at most 1.98 | 1.951, ff_cold | 1.766 | `bank_swing` | extracted core | met |
 | ringing after a kick (dB) | at most -40 | -95.13, ff_cold | -96.61 | `kick` | extracted core | met |
@@ -52,31 +52,32 @@ The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.t
 | gain-stage overshoot, own row (%) | at most 5 | 0.0007, ss_hot | 0.00004 | `gain_step` | schematic | met |
 | gain-stage settling, own row (ns) | at most 40 | 38.9, ss_hot | 30.7 | `gain_step` | schematic | met |
 | comparator offset sigma, own row (mV) | at most 0.5 | | 0.76 | `cmp_offset` | schematic | pending |
+| sensing chain current after `done`, own row (uA) | at most 5 | 0.58, ss_hot and ss_lowrc_hot | 0.071 | `sense_off` | schematic | met |
 | gain loss under a -15 dBm blocker, stretch (dB) | at most 1 | | 3.51 | `blocker` | extracted core | missed |
-| logic bench failures | 0 | | 0 of 191 cases | `logic` (Icarus) | RTL | met |
+| logic bench failures | 0 | | 0 of 201 cases | `logic` (Icarus) | RTL | met |
 | unknown outputs after reset | 0 | | 0 | `reset` (Icarus) | RTL | met |
 | core gain at the trimmed code, `opal_core.toml` (dB) | at least 6 | 10.91, ss_lowrc_hot | 13.56 | `core` | extracted core | met |
 | input P1dB at 2.4 GHz (dBm) | at least -20 | -19.19, ss_cold | -16.88 | `model` | model | met |
 | model in-band gain against the extracted core (dB) | within 1 | 0.37, ss_cold | 0.25 | `model` | model and extracted core | met |
 | routed violations of the logic's flow | 0 | | 0 | `flow` (OpenROAD) | RTL | met |
-| setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | | 3.00 | `flow` (OpenROAD) | RTL | met |
+| setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | | 2.84 | `flow` (OpenROAD) | RTL | met |
 | hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | | 0.11 | `flow` (OpenROAD) | RTL | met |
 
 `lna` trims to code 8 at tt, 5 at ss_hot and ss_cold, and 12 at ff_cold and ss_lowrc_hot, within the bank's 2 to 13 budget. Where the calibration lands one LSB off (ff_cold and ss_lowrc_hot), the code of highest gain is 13 and the OUTN minimum lies between codes 12 and 13. The noise figure meets its row but not the plan's 8.5 dB budget at ss_hot (8.56 dB) and ss_lowrc_hot (8.61 dB). The design notes keep the runs outside CI: the crossings, the -30 dBm mismatch samples, the records on the model, `en` at another clock phase, and the lna figures without the parasitic estimates.
 
-The clean-clone run of `.ci/run` took 25 minutes on 8 cores and 130 CPU minutes. The whole-circuit calibrations are the longest runs, each one ngspice process on one core, as the benches print in `cpu_s`:
+The last clean-clone run of `.ci/run` took 48 minutes on 8 cores, because the two mismatch records of the design notes (N51) ran beside it, up to 16 ngspice processes on the 8 cores; the run before, alone on the machine, took 25 minutes and 130 CPU minutes. The whole-circuit calibrations are the longest runs, each one ngspice process on one core, as the benches print in `cpu_s` (shared run, about a fifth above the run alone):
 
 | bench | runs | CPU seconds, all runs |
 |---|---|---|
-| `cal` | 5 | 1999 |
-| `cal_weak` | 5 | 1921 |
-| `cal_strong` | 2 | 1556 (836 at ff_cold) |
-| `cal_ripple` | 1 | 404 |
-| `cal_ripple_55` | 1 | 387 |
-| `bank_swing` | 5 | 302 |
-| `model` | 5 | 292 |
-| `lna` | 35 | 138, and about 3 s a run more for the gain plot's wide sweep |
-| `blocker` | 1 | 24 |
+| `cal` | 5 | 2442 |
+| `cal_weak` | 5 | 2402 |
+| `cal_strong` | 2 | 1794 (960 at ff_cold) |
+| `cal_ripple` | 1 | 487 |
+| `cal_ripple_55` | 1 | 475 |
+| `model` | 5 | 347 |
+| `bank_swing` | 5 | 303 |
+| `lna` | 35 | 156, and about 3 s a run more for the gain plot's wide sweep |
+| `blocker` | 1 | 28 |
 
 The plain decks, `flow` (about 95 s on two cores), the planted faults (about 5 minutes of wall time), `opal_core.toml` (about 3 minutes), the build and pytest take the rest.
 
@@ -133,4 +134,4 @@ The benches are under `benches/` (plain ngspice decks, and Python command benche
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its figures and attempts: the comparator offset, the decision margins at -20 dBm (ss_hot, ff_cold and ss_lowrc_hot) and at -30 dBm (every corner), and the rejection at 2.0 GHz from the source. The calibrated code stays within one LSB in every run. The blocker stretch row is missed and gates nothing.
+`signoff/pending` lists what is not met, each with its figures and attempts: the comparator offset, the decision margins at -20 dBm (ss_hot, ff_cold and ss_lowrc_hot) and at -30 dBm (every corner), and the rejection at 2.0 GHz from the source. It also lists the decision margin under supply ripple, an own row not built yet. The calibrated code stays within one LSB in every nominal run; mismatch samples at -30 dBm land at most one LSB off at tt (9 of 30 one LSB off) but 1 to 12 LSB off at ss_lowrc_hot, where the comparator's offset decides most comparisons (design notes, N51). The chain's noise, estimated at 0.9 to 1.3 mV rms on a sample, is of the order of the margins (datasheet, Calibration). The blocker stretch row is missed and gates nothing.

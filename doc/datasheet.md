@@ -59,13 +59,13 @@ The core (input pair, cascodes, loads and bank) is drawn in Magic. The inductors
 
 ## Calibration
 
-The receiver applies the tone, holds `rst_n` high and raises `en`. Two clocks later opal_cal strobes the comparator once with no sample, so that every sample recovers from a strobe alike. It then sets code 0 and lets sample capacitor A track the detector for one clock, and holds it as the best sample. For each code from 1 to 15 it sets the code, lets the free capacitor track for one clock, holds it, strobes the comparator from the falling clock edge, and at the next rising edge keeps the new code when its sample is lower. After code 15 the best code is driven and `done` rises, and `sense` falls, so the sensing chain draws only leakage while the LNA is in use. A tie keeps the earlier code.
+The receiver applies the tone, holds `rst_n` high and raises `en`. `sense` rises with `en` itself, ahead of the synchroniser, and biases the detector and the gain stage through pin SENSE. After the synchroniser's two clocks and one idle clock, opal_cal strobes the comparator once with no sample, so that every sample recovers from a strobe alike, and code 0 is held 250 to 300 ns after `en` rises, once the chain has settled. It then sets code 0 and lets sample capacitor A track the detector for one clock, and holds it as the best sample. For each code from 1 to 15 it sets the code, lets the free capacitor track for one clock, holds it, strobes the comparator from the falling clock edge, and at the next rising edge keeps the new code when its sample is lower. After code 15 the best code is driven and `done` rises, and `sense` falls, so the sensing chain draws only leakage while the LNA is in use. A tie keeps the earlier code.
 
 | event | clocks after en is sampled high | time at 20 MHz |
 |---|---|---|
-| code 0 tracks | 3 | 0.15 us |
+| code 0 tracks | 4 | 0.2 us |
 | each further code | 2 | 0.1 us |
-| done rises | 35 | 1.75 us (1.79 us from `en`, with the synchroniser) |
+| done rises | 36 | 1.8 us (1.84 us from `en` in bench `cal`, with `en` 37.5 ns ahead of the clock edge that samples it) |
 
 The bank holds the trimmed code for as long as `en` stays high. At a mode change:
 
@@ -78,7 +78,30 @@ The bank holds the trimmed code for as long as `en` stays high. At a mode change
 
 Because `en` passes the synchroniser, a fall less than three clocks before `done` lets the scan finish and keeps its code.
 
-With the tone from -30 to -10 dBm the kept code lies within one LSB of the highest-gain code at every corner (benches `cal_weak`, `cal` and `cal_strong`, extracted core). At tt, ss_hot and ss_cold it is the highest-gain code itself. At ff_cold and ss_lowrc_hot the OUTN minimum lies between codes 12 and 13, and the loop keeps 12 where the gain peaks at 13. The smallest difference that the comparator decides falls under five times its offset sigma at three corners with -20 dBm (0.47 mV at ss_lowrc_hot) and at every corner with -30 dBm (0.05 mV at ss_lowrc_hot), so with an unlucky comparator the code can land further off there. Thirty mismatch samples at tt with -30 dBm on the release's core kept the highest-gain code in 26 and one code below it in 4 (design notes, N29). The plot below shows a calibration of the whole circuit at tt (`make plot-calibration`, from `signoff sim signoff/opal.toml cal --corner tt` on the extracted core, -20 dBm tone).
+With the tone from -30 to -10 dBm the kept code lies within one LSB of the highest-gain code at every corner. At tt, ss_hot and ss_cold it is the highest-gain code itself. At ff_cold and ss_lowrc_hot the OUTN minimum lies between codes 12 and 13, and the loop keeps 12 where the gain peaks at 13.
+
+The decision margin is the smallest difference between the two samples that the comparator decides among the codes within two of the kept code. The table gives it with the code error (LSB) and the decisions that went against the sign of their difference, from the final `.ci/run` on a clean clone (benches `cal`, `cal_weak`, `cal_strong`, `cal_ripple` and `cal_ripple_55`, extracted core). The rows ask for at least 4.05 mV, five times the comparator's offset budget.
+
+| tone, available at RFIN | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot |
+|---|---|---|---|---|---|
+| -10 dBm | 17.11 mV, 0 | | | 6.84 mV, 1 | |
+| -20 dBm | 6.07 mV, 0 | 2.18 mV, 0 | 8.68 mV, 0 | 1.33 mV, 1 | 0.47 mV, 1 |
+| -30 dBm | 0.72 mV, 0 | 0.27 mV, 0 | 1.20 mV, 0 | 0.14 mV, 1 | 0.05 mV, 1 (10 of 15 decisions against their sign) |
+| -20 dBm, 20 mV of 50 MHz ripple on VDD | 6.08 mV, 0 | | | | |
+| -20 dBm, 20 mV of 55 MHz ripple on VDD | 1.00 mV, 0 | | | | |
+
+Only the -10 dBm row and the -20 dBm figures at tt and ss_cold hold 4.05 mV. Where the margin is a few tenths of a mV, the code is decided by the comparator's offset (0.76 mV sigma held on the sample capacitors at tt, bench `cmp_offset`, 30 samples, schematic) and by chance, so an unlucky part can land further off than one LSB there. Mismatch records of the whole circuit with -30 dBm (`make cal-mismatch` and `make cal-mismatch-lowrc`, extracted core, design notes N51): of 30 samples at tt, 21 keep the highest-gain code and 9 keep the code one below it; of 10 samples at ss_lowrc_hot, one lands one LSB off and the others 2 to 12 LSB off, so the -30 dBm tone does not calibrate a part reliably at that corner.
+
+The sensing chain (detector, gain stage and comparator) draws its current only while `sense` is high. Its own blocks, on a supply of their own at the operating point of opal_top (bench `sense_off`, schematic, final `.ci/run`):
+
+| SENSE | tt | ss_hot | ss_cold | ff_cold | ss_lowrc_hot | unit |
+|---|---|---|---|---|---|---|
+| high, during calibration | 853 | 708 | 543 | 1071 | 826 | uA |
+| low, after `done` | 0.071 | 0.580 | 0.007 | 0.023 | 0.580 | uA |
+
+The chain's own noise on a sample is estimated with ngspice's `.noise` about the operating point with no tone, from 1 MHz (slower noise is common to two samples 100 ns apart) to 10 GHz, with OUTN held by an ideal source (bench `chain_noise`, `signoff sim signoff/opal.toml chain_noise` at each corner, schematic). ngspice has no periodic noise analysis, so the figure is an estimate: 1.21 mV rms at tt, 1.11 at ss_hot, 0.88 at ss_cold, 1.27 at ff_cold and 1.03 at ss_lowrc_hot. The difference of two samples carries about 1.4 times that, 1.2 to 1.8 mV rms, which is of the order of the -20 dBm margins and well above every -30 dBm margin. The transient runs behind the margins above carry no noise, so they do not show its effect.
+
+The plot below shows a calibration of the whole circuit at tt (`make plot-calibration`, from `signoff sim signoff/opal.toml cal --corner tt` on the extracted core, -20 dBm tone).
 
 ![calibration trace](plots/calibration.png)
 
@@ -109,10 +132,10 @@ The source column says which netlist made each figure. "Extracted core" means th
 | input 1 dB compression point at 2.4 GHz | -19.2 (ss_cold) | -16.9 | -16.1 (ff_cold) | dBm | model | model |
 | gain loss under a -15 dBm blocker at 2.0 GHz | | 3.51 | | dB | extracted core | blocker |
 | supply power, comparator clocked, IREF included | | 14.06 | | mW | extracted core | power |
-| calibration time, en to done | 1.789 | 1.789 | 1.789 | us | extracted core | cal |
+| calibration time, en to done | 1.839 | 1.839 | 1.839 | us | extracted core | cal |
 | trimmed code | 5 (ss_hot, ss_cold) | 8 | 12 (ff_cold, ss_lowrc_hot) | | extracted core | lna |
 | calibrated code less highest-gain code | 0 | 0 | 1 (ff_cold, ss_lowrc_hot) | LSB | extracted core | cal |
-| smallest decision margin at the comparator, -20 dBm | 0.47 (ss_lowrc_hot) | 6.08 | 8.69 (ss_cold) | mV | extracted core | cal |
+| smallest decision margin at the comparator, -20 dBm | 0.47 (ss_lowrc_hot) | 6.07 | 8.68 (ss_cold) | mV | extracted core | cal |
 | forward bias of a bank junction, -20 dBm tone | 0.010 (ff_cold) | 0.017 | 0.025 (ss_hot) | V | extracted core | bank_swing |
 | largest voltage on a 1.8 V device of the core, -10 dBm tone | 1.59 (ss_lowrc_hot) | 1.77 | 1.95 (ff_cold) | V | extracted core | bank_swing |
 | ringing after a 50 ps kick into G, late over early | -98.31 (ss_hot) | -96.61 | -95.13 (ff_cold) | dB | extracted core | kick |
@@ -149,4 +172,4 @@ The drawn core measures 113.5 um by 88.5 um. It passes the kit's DRC with zero e
 
 ## Calibration logic
 
-opal_cal goes through the stock OpenROAD flow on sky130hd at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate. The routed block has no violation, 3.00 ns of setup slack and 0.11 ns of hold slack at 20 MHz (bench `flow`).
+opal_cal goes through the stock OpenROAD flow on sky130hd at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate. The routed block has no violation, 2.84 ns of setup slack and 0.11 ns of hold slack at 20 MHz (bench `flow`).

@@ -15,7 +15,7 @@ An entry is fixed, open (not met, or not mended) or undone (a fix that was taken
 | N5 | opal_core | fixed | Criterion gap above its budget |
 | N6 | opal_core | fixed | Bank trimmed low after the wire loads |
 | N7 | opal_cmp | fixed | Standard pfet pair would not turn on |
-| N8 | opal_cmp | fixed | Comparator offset above its budget |
+| N8 | opal_cmp | open | Comparator offset above its budget |
 | N9 | opal_cmp | undone | Always-on tail broke the calibration |
 | N10 | benches | open | Whole-circuit transient stopped at 5 ps |
 | N11 | opal_core | open | Blocker compresses the input pair |
@@ -58,7 +58,8 @@ An entry is fixed, open (not met, or not mended) or undone (a fix that was taken
 | N48 | opal_cal | fixed | Code 0 sampled before the chain had woken |
 | N49 | opal_det | open | RF conversion ahead of the detector |
 | N50 | opal_gain | record | Gain-stage mirrors compress above 10 uA |
-| N51 | opal_top | record | Mismatch samples at -30 dBm with the preamplified comparator |
+| N51 | opal_top | record | Mismatch samples at -30 dBm, at tt and at the fifth corner |
+| N52 | opal_cmp | undone | Preamplified comparator lost the fifth corner at -30 dBm |
 
 ## Failures
 
@@ -171,16 +172,16 @@ Each attempt is 30 samples of `cmp_offset` at tt. Figures before the third fix a
 
 The kept comparator is the 288 um pair with a clocked tail. It gives 0.73, 0.57 and 1.05 mV held at ss_hot, ss_cold and ff_cold, with the bench's inputs at 0.55 V there too. The row stays open at 0.81 mV. The plan's fallback, a gain stage ahead of the sample capacitors, would lower the offset against the code contrast rather than the offset itself.
 
-The comparator was later rebuilt around a preamplifier, which keeps the StrongARM's kick off the sample capacitors. Each attempt is 30 samples of `cmp_offset` at tt, held on the 7.3 pF sample capacitors at 0.35 V (`signoff sim`, schematic):
+A preamplifier ahead of the StrongARM, which keeps the latch's kick off the sample capacitors, was then built and taken back (N52). Each attempt is 30 samples of `cmp_offset` at tt, held on the 7.3 pF sample capacitors at 0.35 V (`signoff sim`, schematic):
 
 | attempt | preamplifier | StrongARM | held (mV) | note |
 |---|---|---|---|---|
 | 1 | low-threshold pfet pair 640 um by 2 um, resistor loads | pfet pair 64 um by 1 um | 1.59 | the StrongARM's own offset, referred through a gain of about 3 |
 | 1b | the same | pfet pair 288 um by 2 um | 0.487 | `gain_step` 43.0 ns at ss_hot against 40: 3 pF of input load slows the gain stage |
 | 2 | native nfet pair 1200 um by 0.9 um with native cascodes, 27 kohm loads | nfet pair 48 um by 1 um | 0.453 | |
-| 3 | the same | nfet pair 96 um by 1 um | 0.402 | kept |
+| 3 | the same | nfet pair 96 um by 1 um | 0.402 | met the row, taken back (N52) |
 
-The native pair's gate-source voltage is near zero, so its tail sits at the input level and the stage works from 0.30 to 1.1 V of common mode at tt and ff_cold, and 0.30 to 0.90 V at ss_hot and ss_lowrc_hot (scratch sweeps of the comparator, schematic). The kit models the native device only up to 0.9 um long, so its area comes from width; its thick oxide loads each sample capacitor with about 1.4 pF, against 3 pF for the pfet pair of attempt 1. The cascodes hold the pair's drains still: without them the Miller charge raised the input capacitance to 2.3 pF, and a tracking sample coupled 16 % into the held one. With them it couples 6.4 to 8.2 %, the mechanism of N9 about six times weaker; the whole-circuit calibrations hold their codes with it (N51 and the `cal` rows), and no run isolates its share. The preamplifier's bias runs from SENSE, and bench `cmp_settle` gives its wake-up, step response, decision time and current on and off, each with a row.
+The native pair's gate-source voltage is near zero or below, so its tail sits at or above the input level, and the stage worked from 0.30 to 1.1 V of common mode at tt and ff_cold, and 0.30 to 0.90 V at ss_hot and ss_lowrc_hot (scratch sweeps of the comparator, schematic); its gain was still 5.6 at 0.18 V at ss_lowrc_hot. The kit models the native device only up to 0.9 um long, so its area comes from width; its thick oxide loads each sample capacitor with about 1.4 pF, against 3 pF for the pfet pair of attempt 1. The cascodes hold the pair's drains still: without them the Miller charge raised the input capacitance to 2.3 pF, and a tracking sample coupled 16 % into the held one. With them it coupled 6.4 to 8.2 %, the mechanism of N9 about six times weaker. Its bias ran from SENSE, and a bench of its own gave its wake-up (46 to 74 ns over the corners), decision time (1.7 to 4.2 ns) and current (20 to 41 uA on, under 0.15 uA off). The StrongARM on the sample capacitors stays, and the row stays open at 0.76 mV.
 
 The search is exact to its 1.2 uV step once the latch pmos are low-threshold. A mismatch-free comparator then gave the same trip point at every time step and reltol tried. With standard latch pmos it moved between -0.52 and +0.13 mV, because the slow regeneration was sensitive to the integration steps.
 
@@ -603,10 +604,10 @@ The bias replica is one 2 um finger, which set about 4.3 mA a path against the p
 The entries below follow the sensing chain from margins of a few tenths of a mV towards the 4.05 mV of rows `cal_margin`, `cal_weak_margin` and `cal_strong_margin`, with the chain turned off once `done` is high.
 
 ### N47 Sensing chain drew current after calibration
-The detector, the gain stage and the comparator were biased for as long as VDD was up, about 0.9 mA at tt, which a radio in use pays for nothing. opal_cal now drives `sense` (`en` and not `done`), which reaches the chain as pin SENSE through a standard-cell buffer. In opal_det a switch in series with XRQ cuts the reference current and every mirror fed from PQ. That alone left 16 to 50 uA: with SENSE low the trough follower's gate and source both sit at VDD, its low-threshold channel still leaks several nA, and the gain stage's three mirrors multiply it about 125 times. Switches in both sources of its nmos mirror cut it. The comparator's preamplifier takes its reference from SENSE itself. Bench `sense_off` runs the chain's own blocks on a supply of their own with SENSE low and high (row `sense_off_ua`, at most 5 uA), and `cmp_settle` runs the comparator alone (rows `cmp_on_current` and `cmp_off_current`). The planted faults `det_bias_on` and `cmp_bias_on` tie each switch's control to VDD and fail those rows. Turning the followers off changes the detector's input little: at 2.4 GHz it is 10.97 fF and 0.116 mS with SENSE high and 10.78 fF and 0.120 mS with SENSE low at tt, and the largest change over the corners is 0.32 fF and 0.005 mS, at ss_hot (scratch AC deck of opal_det alone, VBD 1.45 V, OUTN 1.33 V, `signoff sim` on a copy, schematic). The passive dummy on OUTP (11.06 fF and 0.115 mS at tt, N22) therefore copies both states within 0.3 fF, against the 313 fF that OUTN carries, and the criterion-gap rows, which `lna` runs with SENSE low, are not rerun with SENSE high.
+The detector, the gain stage and the comparator were biased for as long as VDD was up, about 0.9 mA at tt, which a radio in use pays for nothing. opal_cal now drives `sense` (`en` and not `done`), which reaches the chain as pin SENSE through a standard-cell buffer. In opal_det a switch in series with XRQ cuts the reference current and every mirror fed from PQ. That alone left 16 to 50 uA: with SENSE low the trough follower's gate and source both sit at VDD, its low-threshold channel still leaks several nA, and the gain stage's three mirrors multiply it about 125 times. Switches in both sources of its nmos mirror cut it. The StrongARM draws no static current once its clock holds it in reset. Bench `sense_off` runs the chain's own blocks on a supply of their own with SENSE low and high (row `sense_off_ua`, at most 5 uA), and the planted fault `det_bias_on`, which ties the detector's switch to VDD, fails that row. Turning the followers off changes the detector's input little: at 2.4 GHz it is 10.97 fF and 0.116 mS with SENSE high and 10.78 fF and 0.120 mS with SENSE low at tt, and the largest change over the corners is 0.32 fF and 0.005 mS, at ss_hot (scratch AC deck of opal_det alone, VBD 1.45 V, OUTN 1.33 V, `signoff sim` on a copy, schematic). The passive dummy on OUTP (11.06 fF and 0.115 mS at tt, N22) therefore copies both states within 0.3 fF, against the 313 fF that OUTN carries, and the criterion-gap rows, which `lna` runs with SENSE low, are not rerun with SENSE high.
 
 ### N48 Code 0 sampled before the chain had woken
-With the chain enabled only from the synchronised `en`, code 0 would have tracked about 50 ns after the chain turned on, while the follower's bias alone needs 60 to 80 ns to settle and the comparator's preamplifier 46 to 74 ns (`cmp_settle`, five corners). `sense` is taken from the pin `en` ahead of the synchroniser, and opal_cal spends one idle clock (state LEAD) before its priming strobe, so code 0 is held 250 to 300 ns after `en` rises, whatever its phase against the clock. `done` comes one clock later than before, 1.84 us after `en` in `cal` at tt (1.79 us before), within the 2 us row. The logic bench checks `sense` in every mode change.
+With the chain enabled only from the synchronised `en`, code 0 would have tracked about 50 ns after the chain turned on, while the follower's bias alone needs 60 to 80 ns to settle. `sense` is taken from the pin `en` ahead of the synchroniser, and opal_cal spends one idle clock (state LEAD) before its priming strobe, so code 0 is held 250 to 300 ns after `en` rises, whatever its phase against the clock. `done` comes one clock later than before, 1.84 us after `en` in `cal` at tt (1.79 us before), within the 2 us row. The logic bench checks `sense` in every mode change.
 
 ### N49 RF conversion ahead of the detector
 The followers of opal_det read OUTN in weak inversion, where their current rises about as the square of the tone's amplitude, so the contrast at the comparator falls tenfold for 10 dB less tone (N26). Holding 4.05 mV at -30 dBm at ss_lowrc_hot needs about 35 times the difference there. Conversion was tried in a scratch harness: a 2.4 GHz source through 50 ohm into OUTN's 300 fF and route, the candidate stage, a detector and opal_gain with SENSE high, 250 ns of transient at an 8 ps step, and the change of the sample for a tone 2 % larger (d2). OUTN carries 26 to 47 mV at -30 dBm, 83 to 150 mV at -20 dBm and 260 to 470 mV at -10 dBm over the corners, and the whole circuit's margin in `cal` came out at about 1.5 to 1.75 times d2 at tt, 1.15 at ss_hot, 3 at ss_cold, 0.5 at ff_cold and 0.8 at ss_lowrc_hot, so d2 stands for the margin up to a factor of each corner. All figures are scratch runs on schematics, not runs of the rows.
@@ -637,3 +638,67 @@ Analysis. The -30 dBm rows need a difference of at least 4.05 mV from a 2 % step
 
 ### N50 Gain-stage mirrors compress above 10 uA
 In attempt 2 of N49 the detector's current passed 10 uA, and opal_gain's mirrors left saturation: DRAIN fell to 0.57 V, N2 to 1.41 V and P3 to 0.39 V (scratch run at tt, schematic). The same compression is the likely reason that d2 of the chain as built falls between 260 and 470 mV of OUTN at ss_hot and ss_cold; no run isolated it there. Widening the mirrors (wm1 and wm2 two to four times, wm3 twice) alone gave d2 of 0.13, 0.43, 1.32, 3.98, 8.36 and 17.52 mV at tt and 0.07, 0.23, 0.69, 2.23, 4.86 and 11.99 mV at ss_lowrc_hot at the six amplitudes of N49, the same at the weak end. It was not landed, because the weak end is what the open rows need, and `gain_step` was not run on the wider mirrors.
+
+### N51 Mismatch samples at -30 dBm, at tt and at the fifth corner
+`make cal-mismatch` (`cal_weak` at tt, 30 fixed-seed mismatch samples) and `make cal-mismatch-lowrc` (`cal_weak` at ss_lowrc_hot, 10 samples), on the third layout cut, extracted core, the other blocks on their schematics, with the PMOS StrongARM of the final CI run. Each row gives the kept code, the highest-gain code of that sample, the code error, the smallest decision margin and the decisions that went against the sign of their sampled difference.
+
+At tt:
+
+| sample | kept | highest gain | error (LSB) | margin (mV) | wrong decisions |
+|---|---|---|---|---|---|
+| 1 | 8 | 8 | 0 | 0.76 | 0 |
+| 2 | 8 | 8 | 0 | 0.73 | 0 |
+| 3 | 8 | 8 | 0 | 0.73 | 0 |
+| 4 | 7 | 8 | 1 | 0.14 | 3 |
+| 5 | 7 | 8 | 1 | 0.11 | 2 |
+| 6 | 8 | 8 | 0 | 0.60 | 0 |
+| 7 | 8 | 8 | 0 | 0.79 | 0 |
+| 8 | 7 | 8 | 1 | 0.15 | 2 |
+| 9 | 8 | 8 | 0 | 0.64 | 0 |
+| 10 | 7 | 8 | 1 | 0.08 | 4 |
+| 11 | 8 | 8 | 0 | 0.79 | 0 |
+| 12 | 7 | 8 | 1 | 0.11 | 3 |
+| 13 | 8 | 8 | 0 | 0.63 | 0 |
+| 14 | 8 | 8 | 0 | 0.81 | 0 |
+| 15 | 8 | 8 | 0 | 0.60 | 0 |
+| 16 | 8 | 8 | 0 | 0.83 | 0 |
+| 17 | 7 | 8 | 1 | 0.14 | 3 |
+| 18 | 8 | 8 | 0 | 0.62 | 0 |
+| 19 | 8 | 8 | 0 | 0.66 | 0 |
+| 20 | 7 | 8 | 1 | 0.14 | 2 |
+| 21 | 8 | 8 | 0 | 0.79 | 0 |
+| 22 | 8 | 8 | 0 | 0.66 | 0 |
+| 23 | 8 | 8 | 0 | 0.76 | 0 |
+| 24 | 8 | 8 | 0 | 0.73 | 0 |
+| 25 | 8 | 8 | 0 | 0.80 | 0 |
+| 26 | 8 | 8 | 0 | 0.80 | 0 |
+| 27 | 7 | 8 | 1 | 0.13 | 2 |
+| 28 | 8 | 8 | 0 | 0.80 | 0 |
+| 29 | 7 | 8 | 1 | 0.18 | 4 |
+| 30 | 8 | 8 | 0 | 0.58 | 0 |
+
+Twenty-one samples keep the highest-gain code and nine (4, 5, 8, 10, 12, 17, 20, 27 and 29) keep code 7, one LSB below it, each after two to four wrong decisions. No sample is off by more than one LSB. The margins of the samples that keep code 8 are 0.58 to 0.83 mV, and those of the others 0.08 to 0.18 mV. On the release's core four of thirty kept code 7 (N29), with margins of 0.62 to 1.49 mV; the margins here are about half of those, as the third cut's flatter OUTN curve (N45) would give.
+
+At ss_lowrc_hot, with the tone's gain at the kept code and at the highest-gain code:
+
+| sample | kept | highest gain | error (LSB) | margin (mV) | wrong decisions | gain kept (dB) | gain highest (dB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 11 | 13 | 2 | 0.03 | 5 | 10.67 | 10.56 |
+| 2 | 8 | 13 | 5 | 0.25 | 13 | 9.56 | 10.71 |
+| 3 | 11 | 13 | 2 | 0.01 | 12 | 10.26 | 11.34 |
+| 4 | 11 | 13 | 2 | 0.03 | 12 | 10.16 | 11.07 |
+| 5 | 9 | 13 | 4 | 0.29 | 11 | 10.21 | 11.16 |
+| 6 | 12 | 13 | 1 | 0.04 | 10 | 11.02 | 10.28 |
+| 7 | 11 | 13 | 2 | 0.02 | 7 | 10.14 | 11.04 |
+| 8 | 8 | 13 | 5 | 0.32 | 13 | 9.50 | 10.25 |
+| 9 | 8 | 13 | 5 | 0.28 | 14 | 9.89 | 10.68 |
+| 10 | 1 | 13 | 12 | 0.17 | 14 | 5.29 | 10.82 |
+
+Every sample lands off the one-LSB window but sample 6, and sample 10 keeps code 1, 12 LSB off with 5.29 dB of gain. The margins there are 0.01 to 0.32 mV against 0.76 mV of comparator offset sigma, so the comparator's mismatch decides most comparisons. The nominal run, in the final CI run, keeps code 12 with 10 of 15 decisions against their sign and meets `cal_weak_code` by chance. With the preamplified comparator of N52 the same ten samples landed 1 to 4 LSB off, and the nominal run 3 LSB off.
+
+In the final CI run `cal_ripple` at 50 MHz kept code 8 with 6.08 mV and `cal_ripple_55` at 55 MHz kept code 8 with 1.00 mV, where the third cut's run of N45 had kept code 9 with 0.46 mV.
+
+### N52 Preamplified comparator lost the fifth corner at -30 dBm
+With the preamplifier of N8 (attempt 3), `cal_weak` at ss_lowrc_hot kept code 10 where the highest-gain code is 13, 3 LSB off against the 1 LSB of the locked row `cal_weak_code`, with 7 of 15 decisions against the sign of the sampled difference (`signoff sim signoff/opal.toml cal_weak --corner ss_lowrc_hot`, extracted core). Each of those 7 decisions gave the same comparator output as the decision before it, and each decision that changed the output had at least 0.46 mV at the inputs. The samples sit near 0.24 V there. Ten mismatch samples at that corner (`make cal-mismatch-lowrc`) kept codes 9 to 12, 1 to 4 LSB off, and thirty at tt (`make cal-mismatch`) kept code 8 in 20 and code 7 in 10, with the margins of the samples that kept 8 between 0.55 and 0.80 mV. At tt, ss_hot and ff_cold the nominal runs stayed within one LSB (`cal` at tt 5.37 mV, `cal_weak` at ss_hot 0.18 mV and 1 LSB, `cal_strong` at ff_cold 8.00 mV and 1 LSB). With the PMOS StrongARM on the same sources, the nominal run at ss_lowrc_hot keeps code 12, 1 LSB off, with 10 of 15 decisions against their sign; those favour the held sample rather than the last output.
+
+On the comparator alone at ss_lowrc_hot (scratch decks through `signoff sim` on a copy, schematic): the preamplifier's gain is 5.6 from 0.18 to 0.45 V of common mode, so the samples' level is inside its range. Its step response reaches 99.7 % within 40 ns, inside the 75 ns from the end of a track to the strobe. A deck that holds A while B tracks from an earlier level moved the trip point by 7.8 % of that level's difference, and the held capacitor's own voltage moved by as much (the coupling of N8), so there the comparator followed its inputs. The cause of the repeated outputs in the whole circuit was not found. The preamplifier was taken back, because the nominal run of a locked row failed with it, and `cmp_offset` stays open. Under mismatch it did better at this corner than the PMOS StrongARM, which lands 1 to 12 LSB off there (N51), so it is the better base once the repeated outputs are understood.
