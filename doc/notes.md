@@ -701,4 +701,4 @@ In the final CI run `cal_ripple` at 50 MHz kept code 8 with 6.08 mV and `cal_rip
 ### N52 Preamplified comparator lost the fifth corner at -30 dBm
 With the preamplifier of N8 (attempt 3), `cal_weak` at ss_lowrc_hot kept code 10 where the highest-gain code is 13, 3 LSB off against the 1 LSB of the locked row `cal_weak_code`, with 7 of 15 decisions against the sign of the sampled difference (`signoff sim signoff/opal.toml cal_weak --corner ss_lowrc_hot`, extracted core). Each of those 7 decisions judged the new sample not lower, and each decision that kept a new code had at least 0.46 mV at the inputs. The samples sit near 0.24 V there. Ten mismatch samples at that corner (`make cal-mismatch-lowrc`) kept codes 9 to 12, 1 to 4 LSB off, and thirty at tt (`make cal-mismatch`) kept code 8 in 20 and code 7 in 10, with the margins of the samples that kept 8 between 0.55 and 0.80 mV. At tt, ss_hot and ff_cold the nominal runs stayed within one LSB (`cal` at tt 5.37 mV, `cal_weak` at ss_hot 0.18 mV and 1 LSB, `cal_strong` at ff_cold 8.00 mV and 1 LSB). With the PMOS StrongARM on the same sources, the nominal run at ss_lowrc_hot keeps code 12, 1 LSB off, with 10 of 15 decisions against their sign, which favour the held sample too.
 
-On the comparator alone at ss_lowrc_hot (scratch decks through `signoff sim` on a copy, schematic): the preamplifier's gain is 5.6 from 0.18 to 0.45 V of common mode, so the samples' level is inside its range. Its step response reaches 92 % in 20 ns and 99.7 % in 40 ns, a time constant near 10 ns. A deck that holds A while B tracks from an earlier level moved the trip point by 7.8 % of that level's difference, and the held capacitor's own voltage moved by as much (the coupling of N8), so there the comparator followed its inputs. A rerun of that `cal_weak` with the comparator's internal nodes saved (`signoff sim` on a copy of the preamplifier's commit) shows the cause. When a sample switch opens at the end of a track, its capacitor steps down by about 5 mV (va fell from 0.2476 to 0.2421 V at 801 ns), and the strobe comes only 25 ns later, from the falling edge. The preamplifier's output settles with a time constant near 10 ns there, so at the strobe it still holds part of that step: for the decision at 826 ns its output difference was +1.57 mV while the samples differed by -0.084 mV (gain 5.5), and the StrongARM followed the output. The residue always makes the sample just released look higher, so it favours the held best, by about 0.4 mV at ss_lowrc_hot. The comparator-only deck above tracked through an ideal switch with no such step, which is why it did not show this. The preamplifier was taken back, because the nominal run of a locked row failed with it, and `cmp_offset` stays open. A preamplifier that settles a 5 mV step to under 0.1 mV of input within 25 ns (a time constant under about 6 ns at ss_lowrc_hot, for example the 48 um StrongARM pair of attempt 2 with twice the current on half the load) would remove the bias. A bench row for that settling should guard it. Under mismatch the preamplifier did better at this corner than the PMOS StrongARM, which lands 1 to 12 LSB off there (N51).
+On the comparator alone at ss_lowrc_hot (scratch decks through `signoff sim` on a copy, schematic): the preamplifier's gain is 5.6 from 0.18 to 0.45 V of common mode, so the samples' level is inside its range. Its step response reaches 92 % in 20 ns and 99.7 % in 40 ns, a time constant near 10 ns. A deck that holds A while B tracks from an earlier level moved the trip point by 7.8 % of that level's difference, and the held capacitor's own voltage moved by as much (the coupling of N8), so there the comparator followed its inputs. A rerun of that `cal_weak` with the comparator's internal nodes saved (`signoff sim` on a copy of the preamplifier's commit) shows the cause. When a sample switch opens at the end of a track, its capacitor steps down by about 5 mV (va fell from 0.2476 to 0.2421 V at 801 ns), and the strobe comes only 25 ns later, from the falling edge. The preamplifier's output settles with a time constant near 10 ns there, so at the strobe it still holds part of that step: for the decision at 826 ns its output difference was +1.57 mV while the samples differed by -0.084 mV (gain 5.5), and the StrongARM followed the output. The residue always makes the sample just released look higher, so it favours the held best, by about 0.4 mV at ss_lowrc_hot. The comparator-only deck above tracked through an ideal switch with no such step, which is why it did not show this. The preamplifier was taken back, because the nominal run of a locked row failed with it, and `cmp_offset` stays open. A preamplifier that settles a 5 mV step to under 0.1 mV of input within 25 ns (a time constant under about 6 ns at ss_lowrc_hot, for example the 48 um StrongARM pair of attempt 2 with twice the current on half the load) should remove the bias. A bench row for that settling should guard it. One such variant was run on a copy and not landed: the StrongARM pair at 48 um by 1 um, the tail at four times the reference and the loads at half length (83 um). `cmp_offset` gave 0.485 mV over 30 samples at tt, and `cal_weak` at ss_lowrc_hot kept code 12 with no decision against its sign, where both comparators above had 7 and 10 (`signoff sim` on the copy, extracted core). Its other rows, its current, `gain_step` and the other corners were not run. Under mismatch the preamplifier did better at this corner than the PMOS StrongARM, which lands 1 to 12 LSB off there (N51).
