@@ -69,17 +69,17 @@ The last clean-clone run of `.ci/run`, on the sources of this commit, took 25 mi
 
 | bench | runs | CPU seconds, all runs |
 |---|---|---|
-| `cal_weak` | 5 | 2248 |
-| `cal` | 5 | 2001 |
-| `cal_strong` | 2 | 1705 (909 at ff_cold) |
-| `cal_ripple_55` | 1 | 440 |
-| `cal_ripple` | 1 | 400 |
-| `bank_swing` | 5 | 278 |
-| `model` | 5 | 269 |
-| `lna` | 35 | 131, and about 3 s a run more for the gain plot's wide sweep |
-| `blocker` | 1 | 21 |
+| `cal` | 5 | 2084 |
+| `cal_weak` | 5 | 1956 |
+| `cal_strong` | 2 | 1572 |
+| `cal_ripple` | 1 | 426 |
+| `cal_ripple_55` | 1 | 401 |
+| `model` | 5 | 292 |
+| `bank_swing` | 5 | 283 |
+| `lna` | 35 | 149, and about 3 s a run more for the gain plot's wide sweep |
+| `blocker` | 1 | 24 |
 
-The plain decks, `flow` (about 95 s on two cores), the planted faults (about 5 minutes of wall time, 274 s in that run), `opal_core.toml` (about 3 minutes), the build and pytest take the rest.
+The plain decks, `flow` (about 95 s on two cores), the planted faults (about 5 minutes of wall time), `opal_core.toml` (about 3 minutes), the build and pytest take the rest.
 
 Six planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row of `signoff/opal.toml`:
 
