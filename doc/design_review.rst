@@ -226,3 +226,9 @@ The release (every binding row met on the extracted core at four corners) was re
      - Not mended. Five stages ahead of the detector were sized at ss_lowrc_hot with -30 dBm and checked at -10 dBm in a scratch harness. The best (a common-source stage and two limiters) reached about 4 times the difference at ss_lowrc_hot and would have taken the met -10 dBm row at ff_cold under 4.05 mV.
      - ``cal_weak_margin`` (0.05 to 1.20 mV against 4.05 mV, pending) and ``cal_strong_margin`` (6.84 and 17.11 mV, met) in the final CI run.
      - N49, N50
+   * - B8
+     - A -30 dBm tone, allowed by the datasheet, left nine of ten ss_lowrc_hot mismatch samples 2 to 12 LSB off, one at 5.29 dB of gain.
+     - high
+     - Calibration tone specified from -20 dBm.
+     - ``make cal-mismatch-lowrc``, extracted core.
+     - N51

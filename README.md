@@ -134,4 +134,4 @@ The benches are under `benches/` (plain ngspice decks, and Python command benche
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its figures and attempts: the comparator offset, the decision margins at -20 dBm (ss_hot, ff_cold and ss_lowrc_hot) and at -30 dBm (every corner), and the rejection at 2.0 GHz from the source. It also lists the decision margin under supply ripple, an own row not built yet. The calibrated code stays within one LSB in every nominal run; mismatch samples at -30 dBm land at most one LSB off at tt (9 of 30 one LSB off) but 1 to 12 LSB off at ss_lowrc_hot, where the comparator's offset decides most comparisons (design notes, N51). The chain's noise, estimated at 0.9 to 1.3 mV rms on a sample, is of the order of the margins (datasheet, Calibration). The blocker stretch row is missed and gates nothing.
+`signoff/pending` lists what is not met, each with its figures and attempts: the comparator offset, the decision margins at -20 dBm (ss_hot, ff_cold and ss_lowrc_hot) and at -30 dBm (every corner), and the rejection at 2.0 GHz from the source. It also lists the decision margin under supply ripple, an own row not built yet. The calibrated code stays within one LSB in every nominal run; mismatch samples at -30 dBm land at most one LSB off at tt (9 of 30 one LSB off) but 1 to 12 LSB off at ss_lowrc_hot, where the comparator's offset decides most comparisons (design notes, N51); one of the ss_lowrc_hot samples keeps code 1 with 5.29 dB of gain, so the calibration tone is specified from -20 dBm. The chain's noise, estimated at 0.9 to 1.3 mV rms on a sample, is of the order of the margins (datasheet, Calibration). The blocker stretch row is missed and gates nothing.

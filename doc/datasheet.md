@@ -55,7 +55,7 @@ The core (input pair, cascodes, loads and bank) is drawn in Magic. The inductors
 | source impedance | | 50 | | ohm |
 | load per output (mixer) | | 300 | | fF |
 | calibration clock | | 20 | | MHz |
-| calibration tone at 2.4 GHz, available at RFIN | -30 | -20 | -10 | dBm |
+| calibration tone at 2.4 GHz, available at RFIN | -20 | -20 | -10 | dBm |
 
 ## Calibration
 
@@ -78,7 +78,7 @@ The bank holds the trimmed code for as long as `en` stays high. At a mode change
 
 Because `en` passes the synchroniser, a fall less than three clocks before `done` lets the scan finish and keeps its code.
 
-With the tone from -30 to -10 dBm the kept code lies within one LSB of the highest-gain code at every corner. At tt, ss_hot and ss_cold it is the highest-gain code itself. At ff_cold and ss_lowrc_hot the OUTN minimum lies between codes 12 and 13, and the loop keeps 12 where the gain peaks at 13.
+In the nominal runs, with the tone from -30 to -10 dBm, the kept code lies within one LSB of the highest-gain code at every corner. At tt, ss_hot and ss_cold it is the highest-gain code itself. At ff_cold and ss_lowrc_hot the OUTN minimum lies between codes 12 and 13, and the loop keeps 12 where the gain peaks at 13.
 
 The decision margin is the smallest difference between the two samples that the comparator decides among the codes within two of the kept code. The table gives it with the code error (LSB) and the decisions that went against the sign of their difference, from the final `.ci/run` on a clean clone (benches `cal`, `cal_weak`, `cal_strong`, `cal_ripple` and `cal_ripple_55`, extracted core). The rows ask for at least 4.05 mV, five times the comparator's offset budget.
 
@@ -90,7 +90,7 @@ The decision margin is the smallest difference between the two samples that the 
 | -20 dBm, 20 mV of 50 MHz ripple on VDD | 6.08 mV, 0 | | | | |
 | -20 dBm, 20 mV of 55 MHz ripple on VDD | 1.00 mV, 0 | | | | |
 
-Only the -10 dBm row and the -20 dBm figures at tt and ss_cold hold 4.05 mV. Where the margin is a few tenths of a mV, the code is decided by the comparator's offset (0.76 mV sigma held on the sample capacitors at tt, bench `cmp_offset`, 30 samples, schematic) and by chance, so an unlucky part can land further off than one LSB there. Mismatch records of the whole circuit with -30 dBm (`make cal-mismatch` and `make cal-mismatch-lowrc`, extracted core, design notes N51): of 30 samples at tt, 21 keep the highest-gain code and 9 keep the code one below it; of 10 samples at ss_lowrc_hot, one lands one LSB off and the others 2 to 12 LSB off, so the -30 dBm tone does not calibrate a part reliably at that corner.
+Only the -10 dBm row and the -20 dBm figures at tt and ss_cold hold 4.05 mV. Where the margin is a few tenths of a mV, the code is decided by the comparator's offset (0.76 mV sigma held on the sample capacitors at tt, bench `cmp_offset`, 30 samples, schematic) and by chance, so an unlucky part can land further off than one LSB there. Mismatch records of the whole circuit with -30 dBm (`make cal-mismatch` and `make cal-mismatch-lowrc`, extracted core, design notes N51): of 30 samples at tt, 21 keep the highest-gain code and 9 keep the code one below it; of 10 samples at ss_lowrc_hot, one lands one LSB off and the others 2 to 12 LSB off, so a -30 dBm tone fails at that corner (sample 10 keeps code 1 with 5.29 dB of gain), and the tone must be at least -20 dBm.
 
 The sensing chain (detector, gain stage and comparator) draws its current only while `sense` is high. Its own blocks, on a supply of their own at the operating point of opal_top (bench `sense_off`, schematic, final `.ci/run`):
 
