@@ -188,7 +188,7 @@ The release (every binding row met on the extracted core at four corners) was re
      - Rejection referred to the pin hides the match's tilt, about 3.5 dB at 2.0 GHz.
      - medium
      - Own rows from the available source. No change tried reached 4 dB within the noise-figure row.
-     - ``rej_src_2g0``: 2.19 to 3.37 dB against 4 dB, pending with three attempts. ``rej_src_2g8``: 8.8 dB or more.
+     - ``rej_src_2g0``: 2.20 to 3.37 dB against 4 dB, pending with three attempts. ``rej_src_2g8``: 8.8 dB or more.
      - N40
    * - B5
      - The calibration's margin collapses at ss, 1.62 V, 105 C with low passives.

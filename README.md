@@ -21,17 +21,17 @@ The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.t
 
 | row | limit | worst, where | tt | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| gain (dB) | at least 6 | 10.69, ss_lowrc_hot | 13.39 | `lna` | extracted core | met |
-| rejection at 2.0 GHz (dB) | at least 4 | 5.75, ss_hot | 6.43 | `lna` | extracted core | met |
-| rejection at 2.8 GHz (dB) | at least 4 | 11.75, tt | 11.75 | `lna` | extracted core | met |
+| gain (dB) | at least 6 | 10.70, ss_lowrc_hot | 13.39 | `lna` | extracted core | met |
+| rejection at 2.0 GHz (dB) | at least 4 | 5.75, ss_hot | 6.44 | `lna` | extracted core | met |
+| rejection at 2.8 GHz (dB) | at least 4 | 11.74, tt | 11.74 | `lna` | extracted core | met |
 | rejection at 2.0 GHz, mismatch (dB) | at least 4 | 6.22, sample 6 | | `lna` | extracted core | met |
-| rejection at 2.8 GHz, mismatch (dB) | at least 4 | 11.08, sample 3 | | `lna` | extracted core | met |
-| rejection at 2.0 GHz from the source, own row (dB) | at least 4 | 2.19, ss_hot | 2.90 | `lna` | extracted core | pending |
-| rejection at 2.8 GHz from the source, own row (dB) | at least 4 | 8.78, tt | 8.78 | `lna` | extracted core | met |
+| rejection at 2.8 GHz, mismatch (dB) | at least 4 | 11.07, sample 3 | | `lna` | extracted core | met |
+| rejection at 2.0 GHz from the source, own row (dB) | at least 4 | 2.20, ss_hot | 2.90 | `lna` | extracted core | pending |
+| rejection at 2.8 GHz from the source, own row (dB) | at least 4 | 8.77, tt | 8.77 | `lna` | extracted core | met |
 | noise figure (dB) | at most 9 | 8.61, ss_lowrc_hot | 6.69 | `lna` | extracted core | met |
-| PSRR margin, 2.3 to 2.5 GHz (dB) | at least 10 | 35.30, ss_lowrc_hot | 36.76 | `lna` | extracted core | met |
-| criterion gap, own row (LSB) | within 0.6 | 0.43, ss_lowrc_hot | -0.02 | `lna` | extracted core | met |
-| criterion gap, mismatch, own row (LSB) | within 0.6 | -0.37, sample 19 | | `lna` | extracted core | met |
+| PSRR margin, 2.3 to 2.5 GHz (dB) | at least 10 | 35.38, ss_lowrc_hot | 36.75 | `lna` | extracted core | met |
+| criterion gap, own row (LSB) | within 0.6 | 0.44, ss_lowrc_hot | -0.02 | `lna` | extracted core | met |
+| criterion gap, mismatch, own row (LSB) | within 0.6 | -0.36, sample 19 | | `lna` | extracted core | met |
 | input return loss, stretch (dB) | at most -8 | -22.30, ss_lowrc_hot | -27.55 | `lna` | extracted core | met |
 | calibrated code error, -20 dBm (LSB) | at most 1 | 1, ff_cold and ss_lowrc_hot | 0 | `cal` | extracted core | met |
 | calibration time (us) | at most 2 | 1.84, every corner | 1.84 | `cal` | extracted core | met |

@@ -115,20 +115,20 @@ The source column says which netlist made each figure. "Extracted core" means th
 
 | parameter | min | typ | max | unit | source | bench |
 |---|---|---|---|---|---|---|
-| gain, calibrated | 10.69 (ss_lowrc_hot) | 13.39 | 13.47 (ss_cold) | dB | extracted core | lna |
+| gain, calibrated | 10.70 (ss_lowrc_hot) | 13.39 | 13.47 (ss_cold) | dB | extracted core | lna |
 | gain, untrimmed | 8.85 (ss_lowrc_hot) | 13.39 | 13.39 (tt) | dB | extracted core | lna |
 | gain of the 2.4 GHz tone after calibration, whole circuit | 9.92 (ss_lowrc_hot) | 12.99 | 12.99 (tt) | dB | extracted core | cal |
-| rejection at 2.0 GHz from the pin, calibrated | 5.75 (ss_hot) | 6.43 | 6.85 (ss_lowrc_hot) | dB | extracted core | lna |
-| rejection at 2.0 GHz from the pin, untrimmed | 4.97 (ss_hot) | 7.64 | 7.85 (ss_lowrc_hot) | dB | extracted core | lna |
-| rejection at 2.0 GHz from the source, calibrated | 2.19 (ss_hot) | 2.90 | 3.37 (ff_cold) | dB | extracted core | lna |
-| rejection at 2.0 GHz from the source, untrimmed | 1.39 (ss_hot) | 4.15 | 4.45 (ff_cold) | dB | extracted core | lna |
-| rejection at 2.8 GHz from the pin, calibrated | 11.75 (tt) | 11.75 | 13.60 (ff_cold) | dB | extracted core | lna |
-| rejection at 2.8 GHz from the pin, untrimmed | 4.98 (ff_cold) | 11.75 | 16.93 (ss_cold) | dB | extracted core | lna |
-| rejection at 2.8 GHz from the source, calibrated | 8.78 (tt) | 8.78 | 10.70 (ff_cold) | dB | extracted core | lna |
+| rejection at 2.0 GHz from the pin, calibrated | 5.75 (ss_hot) | 6.44 | 6.85 (ss_lowrc_hot) | dB | extracted core | lna |
+| rejection at 2.0 GHz from the pin, untrimmed | 4.98 (ss_hot) | 7.64 | 7.85 (ss_lowrc_hot) | dB | extracted core | lna |
+| rejection at 2.0 GHz from the source, calibrated | 2.20 (ss_hot) | 2.90 | 3.37 (ff_cold) | dB | extracted core | lna |
+| rejection at 2.0 GHz from the source, untrimmed | 1.40 (ss_hot) | 4.16 | 4.45 (ff_cold) | dB | extracted core | lna |
+| rejection at 2.8 GHz from the pin, calibrated | 11.74 (tt) | 11.74 | 13.59 (ff_cold) | dB | extracted core | lna |
+| rejection at 2.8 GHz from the pin, untrimmed | 4.98 (ff_cold) | 11.74 | 16.93 (ss_cold) | dB | extracted core | lna |
+| rejection at 2.8 GHz from the source, calibrated | 8.77 (tt) | 8.77 | 10.69 (ff_cold) | dB | extracted core | lna |
 | noise figure, calibrated | 5.66 (ff_cold) | 6.69 | 8.61 (ss_lowrc_hot) | dB | extracted core | lna |
 | noise figure, untrimmed | 6.41 (ss_cold) | 6.69 | 10.25 (ss_lowrc_hot) | dB | extracted core | lna |
 | input return loss S11 | -29.76 (ff_cold) | -27.55 | -22.30 (ss_lowrc_hot) | dB | extracted core | lna |
-| gain from input over gain from VDD, 2.3 to 2.5 GHz | 35.30 (ss_lowrc_hot) | 36.76 | 36.80 (ss_cold) | dB | extracted core | lna |
+| gain from input over gain from VDD, 2.3 to 2.5 GHz | 35.38 (ss_lowrc_hot) | 36.75 | 36.75 (tt) | dB | extracted core | lna |
 | input 1 dB compression point at 2.4 GHz | -19.2 (ss_cold) | -16.9 | -16.1 (ff_cold) | dBm | model | model |
 | gain loss under a -15 dBm blocker at 2.0 GHz | | 3.51 | | dB | extracted core | blocker |
 | supply power, comparator clocked, IREF included | | 14.06 | | mW | extracted core | power |
