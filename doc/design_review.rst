@@ -227,8 +227,8 @@ The release (every binding row met on the extracted core at four corners) was re
      - ``cal_weak_margin`` (0.05 to 1.20 mV against 4.05 mV, pending) and ``cal_strong_margin`` (6.84 and 17.11 mV, met) in the final CI run.
      - N49, N50
    * - B8
-     - A -30 dBm tone, allowed by the datasheet, left nine of ten ss_lowrc_hot mismatch samples 2 to 12 LSB off, one at 5.29 dB of gain.
+     - A -30 dBm tone, allowed by the datasheet, left nine of ten ss_lowrc_hot mismatch samples 2 to 12 LSB off, one with 5.29 dB gain.
      - high
-     - Calibration tone specified from -20 dBm.
-     - ``make cal-mismatch-lowrc``, extracted core.
+     - Tone specified from -20 dBm.
+     - ``make cal-mismatch-lowrc`` (-30 dBm only), extracted core.
      - N51
