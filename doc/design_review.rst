@@ -212,7 +212,7 @@ The release (every binding row met on the extracted core at four corners) was re
      - Narrow fingers multiply the simulated devices past CI's time.
      - high
      - M1 at 5 ohm a side, the cascodes within 15 ohm, and the extraction's parallel fingers merged into one device each (``make pex``, ``extracted`` in ``signoff/opal.toml``). The two ripple runs are two benches, and the whole-circuit rows are listed first.
-     - The drawn core extracts as 407 devices, 326 of them nfet fingers, and simulates as 92 with 11 nfets. ``cal`` takes 390 to 410 s of CPU at a corner against 510 s on the release's core, and the whole CI run took 25 minutes on 8 cores.
+     - The drawn core extracts as 407 devices, 326 of them nfet fingers, and simulates as 92 with 11 nfets. ``cal`` takes 401 to 415 s of CPU at a corner against 510 s on the release's core, and the whole CI run took 24 minutes on 8 cores.
      - N42
    * - P1
      - With ``sense`` taken after the synchroniser, code 0 would be held about 50 ns after the sensing chain turns on, while the follower's bias needs 60 to 80 ns, so code 0 would read lowest and be kept.

@@ -65,21 +65,21 @@ The core is drawn (`layout/opal_core.tcl`), and `signoff run signoff/opal_core.t
 
 `lna` trims to code 8 at tt, 5 at ss_hot and ss_cold, and 12 at ff_cold and ss_lowrc_hot, within the bank's 2 to 13 budget. Where the calibration lands one LSB off (ff_cold and ss_lowrc_hot), the code of highest gain is 13 and the OUTN minimum lies between codes 12 and 13. The noise figure meets its row but not the plan's 8.5 dB budget at ss_hot (8.56 dB) and ss_lowrc_hot (8.61 dB). The design notes keep the runs outside CI: the crossings, the -30 dBm mismatch samples, the records on the model, `en` at another clock phase, and the lna figures without the parasitic estimates.
 
-The last clean-clone run of `.ci/run`, on the sources of this commit, took 25 minutes on 8 cores. The whole-circuit calibrations are the longest runs, each one ngspice process on one core, as the benches print in `cpu_s`:
+The last clean-clone run of `.ci/run`, on the sources of this commit, took 24 minutes on 8 cores. The whole-circuit calibrations are the longest runs, each one ngspice process on one core, as the benches print in `cpu_s`:
 
 | bench | runs | CPU seconds, all runs |
 |---|---|---|
-| `cal` | 5 | 2084 |
-| `cal_weak` | 5 | 1956 |
-| `cal_strong` | 2 | 1572 |
-| `cal_ripple` | 1 | 426 |
-| `cal_ripple_55` | 1 | 401 |
-| `model` | 5 | 292 |
-| `bank_swing` | 5 | 283 |
+| `cal` | 5 | 2030 |
+| `cal_weak` | 5 | 2037 |
+| `cal_strong` | 2 | 1584 |
+| `cal_ripple` | 1 | 410 |
+| `cal_ripple_55` | 1 | 417 |
+| `model` | 5 | 272 |
+| `bank_swing` | 5 | 290 |
 | `lna` | 35 | 149, and about 3 s a run more for the gain plot's wide sweep |
-| `blocker` | 1 | 24 |
+| `blocker` | 1 | 21 |
 
-The plain decks, `flow` (about 95 s on two cores), the planted faults (about 5 minutes of wall time), `opal_core.toml` (about 3 minutes), the build and pytest take the rest.
+The plain decks, `flow` (96 s of wall time, 116 s of CPU), the planted faults (272 s), the checks of `opal_core.toml` (27 s), the build and pytest take the rest.
 
 Six planted faults, each a patch under `tests/faults/` that signoff applies to a copy, must fail a row of `signoff/opal.toml`:
 
